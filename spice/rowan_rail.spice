@@ -1,0 +1,74 @@
+* ROWAN-RAIL analog top: leaf cells, kit logic drivers and the sense inverter
+
+.subckt rowan_rail vin vss vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp
+xopen vin vss vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp fb fb rowan_rail_open
+.ends rowan_rail
+
+* The loop is opened between the divider tap (fbdiv) and the OTA input (fb) only in the stability and trim benches.
+.subckt rowan_rail_open vin vss vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp fbdiv fb
+
+* LOGIC DRIVERS
+* Every control reaches the analog cells through a kit cell on VIN, true and complement.
+xbt5 trim5 vss vss vin vin t5 sky130_fd_sc_hd__buf_1
+xbt4 trim4 vss vss vin vin t4 sky130_fd_sc_hd__buf_1
+xbt3 trim3 vss vss vin vin t3 sky130_fd_sc_hd__buf_1
+xbt2 trim2 vss vss vin vin t2 sky130_fd_sc_hd__buf_1
+xbt1 trim1 vss vss vin vin t1 sky130_fd_sc_hd__buf_1
+xbt0 trim0 vss vss vin vin t0 sky130_fd_sc_hd__buf_1
+xit5 trim5 vss vss vin vin tb5 sky130_fd_sc_hd__inv_1
+xit4 trim4 vss vss vin vin tb4 sky130_fd_sc_hd__inv_1
+xit3 trim3 vss vss vin vin tb3 sky130_fd_sc_hd__inv_1
+xit2 trim2 vss vss vin vin tb2 sky130_fd_sc_hd__inv_1
+xit1 trim1 vss vss vin vin tb1 sky130_fd_sc_hd__inv_1
+xit0 trim0 vss vss vin vin tb0 sky130_fd_sc_hd__inv_1
+
+xbcal cal vss vss vin vin cal_on sky130_fd_sc_hd__buf_1
+xical cal vss vss vin vin cal_off sky130_fd_sc_hd__inv_1
+xbrel ss_rel vss vss vin vin rel sky130_fd_sc_hd__buf_1
+xirel ss_rel vss vss vin vin relb sky130_fd_sc_hd__inv_1
+xbbyp ss_byp vss vss vin vin byp sky130_fd_sc_hd__buf_1
+xibyp ss_byp vss vss vin vin bypb sky130_fd_sc_hd__inv_1
+
+* ANALOG CELLS
+xbias vin vss vbp vbn rr_bias
+xsoft vref vrefh ref vss rel relb byp bypb rr_softstart
+xcore vin vss vbp vbn ref fb vrefh cal_on cal_off t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ota sense gate rr_core
+xbuf vin vss vbp ota gate cal_off isense rr_buffer
+xpass vin gate vout isense vss rr_pass
+xdiv vout fbdiv vss rr_divider
+
+* SENSE INVERTER
+xsense sense vss vss vin vin cmp sky130_fd_sc_hd__inv_1
+
+* ESTIMATED WIRE LOAD
+* Routing of a 150 um by 300 um macro, 0.1 fF/um on met1 and met2; the pass gate runs the length of the array.
+cw_vbp vbp vss 30f
+cw_vbn vbn vss 30f
+cw_ref ref vss 20f
+cw_vrefh vrefh vss 20f
+cw_fb fb vss 10f
+cw_fbdiv fbdiv vss 10f
+cw_ota ota vss 20f
+cw_gate gate vss 150f
+cw_isense isense vss 20f
+cw_sense sense vss 10f
+cw_vout vout vss 100f
+cw_cal cal_on vss 30f
+cw_calb cal_off vss 40f
+cw_rel rel vss 10f
+cw_relb relb vss 10f
+cw_byp byp vss 10f
+cw_bypb bypb vss 10f
+cw_t5 t5 vss 15f
+cw_t4 t4 vss 15f
+cw_t3 t3 vss 15f
+cw_t2 t2 vss 15f
+cw_t1 t1 vss 15f
+cw_t0 t0 vss 15f
+cw_tb5 tb5 vss 15f
+cw_tb4 tb4 vss 15f
+cw_tb3 tb3 vss 15f
+cw_tb2 tb2 vss 15f
+cw_tb1 tb1 vss 15f
+cw_tb0 tb0 vss 15f
+.ends rowan_rail_open

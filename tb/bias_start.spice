@@ -1,0 +1,46 @@
+ROWAN-RAIL bias start-up after a VIN ramp
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8 ramp=10u
+
+* SUPPLY
+vvin vin_src 0 pwl(0 0 {ramp} {vdd})
+rvin vin_src vin 10
+* ramp time read back in .control
+vramp ramp_par 0 {ramp}
+rramp ramp_par 0 1meg
+
+xbias vin 0 vbp vbn rr_bias
+
+* MIRROR LOADS
+* The gates of the regulator's own current sources, about 30 units on each line.
+xpl vin vbp vin vin sky130_fd_pr__pfet_01v8 w=60 l=1 ad=16.2 as=16.2 pd=62 ps=62 nf=1
+xnl vss_l vbn 0 0 sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.1 as=8.1 pd=31 ps=31 nf=1
+rnl vin vss_l 10k
+
+* UNIT PROBES
+xpu pd vbp vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.54 as=0.54 pd=4.54 ps=4.54 nf=1
+vpu pd 0 0.6
+xnu nd vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.27 as=0.27 pd=2.54 ps=2.54 nf=1
+vnu vin nd 0.6
+
+.control
+set num_threads=1
+save i(vpu) i(vnu) i(vvin)
+let t_ramp = @vramp[dc]
+let t_check = t_ramp + 5e-6
+let t_end = t_ramp + 100e-6
+tran 20n $&t_end
+meas tran ip_check find i(vpu) at=$&t_check
+meas tran ip_final find i(vpu) at=$&t_end
+meas tran in_check find i(vnu) at=$&t_check
+meas tran in_final find i(vnu) at=$&t_end
+let pct_p = 100*ip_check/ip_final
+let pct_n = 100*in_check/in_final
+let ibias_pct = min(pct_p, pct_n)
+let unit_p_ua = 1e6*ip_final
+let unit_n_ua = 1e6*in_final
+echo "unit_p_ua = $&unit_p_ua"
+echo "unit_n_ua = $&unit_n_ua"
+echo "ibias_pct = $&ibias_pct"
+.endc
+.end

@@ -1,0 +1,76 @@
+ROWAN-RAIL trim, raw error at mid code, SAR from operating points, trimmed error
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/rowan_rail.spice
+.param vdd=1.8
+
+* SUPPLY AND REFERENCE
+vvin vin_src 0 {vdd}
+rvin vin_src vin 50m
+vvref vref_src 0 0.6
+rvref vref_src vref 100
+
+* LOGIC
+* Each line has its own source, so the search in .control can set it.
+vt5 t5s 0 {vdd}
+vt4 t4s 0 0
+vt3 t3s 0 0
+vt2 t2s 0 0
+vt1 t1s 0 0
+vt0 t0s 0 0
+vcal cals 0 0
+vrel rels 0 {vdd}
+vbyp byps 0 {vdd}
+rt5 t5s trim5 1k
+rt4 t4s trim4 1k
+rt3 t3s trim3 1k
+rt2 t2s trim2 1k
+rt1 t1s trim1 1k
+rt0 t0s trim0 1k
+rcal cals cal 1k
+rrel rels ss_rel 1k
+rbyp byps ss_byp 1k
+
+xdut vin 0 vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp rowan_rail
+
+* LOAD
+* 1 mA as a resistor, so VOUT stays at zero while calibration holds the pass device off.
+rload vout 0 1.2k
+cout vout 0 1u
+
+.control
+set num_threads=1
+save v(vout) v(cmp)
+let vd = @vvin[dc]
+
+* RAW ERROR AT 100000
+op
+let raw_mv = 1000*(v(vout) - 1.2)
+
+* SEARCH
+alter vcal dc = $&vd
+alter vrel dc = 0
+alter vbyp dc = 0
+let code = 0
+foreach b 5 4 3 2 1 0
+  alter vt$b dc = $&vd
+  op
+  if v(cmp) > vd/2
+    let code = code + 2^$b
+  else
+    alter vt$b dc = 0
+  end
+end
+
+* TRIMMED ERROR
+alter vcal dc = 0
+alter vrel dc = $&vd
+alter vbyp dc = $&vd
+op
+let err_mv = 1000*abs(v(vout) - 1.2)
+let trimmed_mv = 1000*(v(vout) - 1.2)
+echo "raw_mv = $&raw_mv"
+echo "code = $&code"
+echo "trimmed_mv = $&trimmed_mv"
+echo "err_mv = $&err_mv"
+.endc
+.end
