@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := rr_bias rr_core rr_buffer rr_pass rr_divider rr_softstart
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim clean
+.PHONY: all netlists cosim function test clean
 
 all: netlists cosim
 
@@ -20,7 +20,29 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
 # CALIBRATION LOGIC
-cosim:
+COSIM_RTL := rtl/rr_cal.sv rtl/rr_cal_cosim.sv
+
+cosim: build/cosim/rr_cal_cosim.so
+
+# vlnggen takes the library name from a .v argument and ignores .sv, so the wrapper goes in as a .v copy.
+# It also exits 0 when Verilator fails, so the library is checked by name.
+build/cosim/rr_cal_cosim.so: $(COSIM_RTL)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cp rtl/rr_cal_cosim.sv build/cosim/rr_cal_cosim.v
+	cd build/cosim && ngspice vlnggen -- --top-module rr_cal_cosim rr_cal_cosim.v ../../rtl/rr_cal.sv </dev/null
+	test -f $@
+
+# MAIN JOB AND TESTS
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+function: all
+	signoff sim signoff/rowan_rail.toml function --corner tt
+
+test: all
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config -j 8 || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
