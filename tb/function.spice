@@ -1,0 +1,87 @@
+ROWAN-RAIL function: power-up, calibration, soft-start, load 0 to 20 mA and back
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/rowan_rail.spice
+.include spice/rowan_rail_cosim.spice
+.param vdd=1.8
+
+* SUPPLY, REFERENCE, CLOCK AND ENABLE
+vvin vin_src 0 pwl(0 0 10u {vdd})
+rvin vin_src vin 50m
+vvref vref_src 0 0.6
+rvref vref_src vref 100
+vclk clk_src 0 pulse(0 {vdd} 0.25u 5n 5n 245n 500n)
+rclk clk_src clk 100
+ven en_src 0 pwl(0 0 10u 0 10.01u {vdd})
+ren en_src en 100
+
+xdut vin 0 vout vref clk en ready rowan_rail_cosim
+
+* LOAD
+* 1 mA held first for the trimmed-error reading, then 20 mA and back.
+cout vout vesr 1u
+resr vesr 0 0.1
+iload vout 0 pwl(0 0 55u 0 56u 1m 66u 1m 76u 20m 81u 20m 91u 0)
+
+* SEARCH REFERENCE
+* A second regulator with the logic held by sources, whose code the deck finds from operating points. Without
+* mismatch its devices equal the co-simulated ones, so both searches must find the same code.
+vsvin svin 0 {vdd}
+vst5 st5 0 {vdd}
+vst4 st4 0 0
+vst3 st3 0 0
+vst2 st2 0 0
+vst1 st1 0 0
+vst0 st0 0 0
+vscal scal 0 {vdd}
+xsearch svin 0 svout vref scmp st5 st4 st3 st2 st1 st0 scal 0 0 rowan_rail
+rsload svout 0 1.2k
+
+.control
+set num_threads=1
+save v(vout) v(ready) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
++ v(xdut.xrail.xopen.ota) v(xdut.xrail.xopen.sense) v(xdut.cal) i(vvin)
+let vd = @vsvin[dc]
+
+* DECK SEARCH
+let deck_code = 0
+foreach b 5 4 3 2 1 0
+  alter vst$b dc = $&vd
+  op
+  if v(scmp) > vd/2
+    let deck_code = deck_code + 2^$b
+  else
+    alter vst$b dc = 0
+  end
+end
+* The logic library keeps its state between analyses, so the circuit is reset before the transient.
+reset
+alter vsvin dc = 0
+
+tran 5n 100u
+meas tran t_ready when v(ready)=0.9 rise=1
+meas tran t_release when v(xdut.cal)=0.9 fall=1
+meas tran vmin min v(vout) from=55u to=100u
+meas tran vmax max v(vout) from=55u to=100u
+meas tran v_1ma find v(vout) at=65u
+meas tran ota_level_v find v(xdut.xrail.xopen.ota) at=65u
+let code = 0
+foreach b 5 4 3 2 1 0
+  meas tran bit$b find v(xdut.trim$b) at=99u
+  if bit$b > vd/2
+    let code = code + 2^$b
+  end
+end
+let err_hi = 100*(vmax - 1.2)/1.2
+let err_lo = 100*(1.2 - vmin)/1.2
+let vout_err_pct = max(err_hi, err_lo)
+let err_1ma_mv = 1000*abs(v_1ma - 1.2)
+let code_diff_lsb = abs(code - deck_code)
+let t_ready_us = 1e6*t_ready
+echo "code = $&code"
+echo "deck_code = $&deck_code"
+echo "code_diff_lsb = $&code_diff_lsb"
+echo "err_1ma_mv = $&err_1ma_mv"
+echo "t_ready_us = $&t_ready_us"
+echo "vout_err_pct = $&vout_err_pct"
+.endc
+.end
