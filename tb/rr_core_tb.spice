@@ -1,0 +1,167 @@
+rr_core OTA, trim DAC, calibration sense and accelerator (run from tb/)
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.param vsupply=1.8
+.param code=32 calmode=0 tied=0 loop=1 vid=0 cextra=1f
+.include ../build/xschem/rr_bias.spice
+.include ../build/xschem/rr_core.spice
+
+* SUPPLY AND BIAS
+vsrc src 0 {vsupply}
+rsrc src vin 10
+vmeas vin vcore 0
+xbias vin 0 vbp vbn rr_bias
+
+* REFERENCE AND FEEDBACK
+* The feedback source closes the loop at DC only, with a gain of -0.1 from out,
+* because out rises with fb.
+vref refs 0 0.3 ac 1
+rref refs ref 1k
+vrefh vrefhs 0 0.3
+rrefh vrefhs vrefh 1k
+efb fbloop 0 value={loop*(0.3 - 0.1*(v(outl) - 0.9)) + (1 - loop)*(0.3 + vid)}
+rfb fbloop fbf 1k
+rfilt fbf fb 1meg
+cfilt fb 0 1k
+etied fbt 0 value={0.3}
+rtied fbt fbtt 1k
+stied fb fbtt tiedctl 0 sw1
+vtiedctl tiedctl 0 {tied}
+.model sw1 sw vt=0.5 ron=1 roff=1e15
+
+* TRIM AND CAL DRIVE
+.subckt drive in out vdd
+e1 raw 0 value={v(vdd)*v(in)}
+r1 raw out 1k
+.ends
+vcal calv 0 {calmode}
+vcalb calbv 0 {1 - calmode}
+xcal calv cal vin drive
+xcalb calbv calb vin drive
+.param b5={floor(code/32)} b4={floor(code/16) - 2*floor(code/32)} b3={floor(code/8) - 2*floor(code/16)}
+.param b2={floor(code/4) - 2*floor(code/8)} b1={floor(code/2) - 2*floor(code/4)} b0={code - 2*floor(code/2)}
+vt5 t5v 0 {b5}
+vt4 t4v 0 {b4}
+vt3 t3v 0 {b3}
+vt2 t2v 0 {b2}
+vt1 t1v 0 {b1}
+vt0 t0v 0 {b0}
+vtb5 tb5v 0 {1 - b5}
+vtb4 tb4v 0 {1 - b4}
+vtb3 tb3v 0 {1 - b3}
+vtb2 tb2v 0 {1 - b2}
+vtb1 tb1v 0 {1 - b1}
+vtb0 tb0v 0 {1 - b0}
+xt5 t5v trim5 vin drive
+xt4 t4v trim4 vin drive
+xt3 t3v trim3 vin drive
+xt2 t2v trim2 vin drive
+xt1 t1v trim1 vin drive
+xt0 t0v trim0 vin drive
+xtb5 tb5v trimb5 vin drive
+xtb4 tb4v trimb4 vin drive
+xtb3 tb3v trimb3 vin drive
+xtb2 tb2v trimb2 vin drive
+xtb1 tb1v trimb1 vin drive
+xtb0 tb0v trimb0 vin drive
+
+* CORE UNDER TEST
+xcore vcore 0 vbp vbn ref fb vrefh cal calb trim5 trim4 trim3 trim2 trim1 trim0
++ trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 out sense gate rr_core
+
+* FOLLOWER LOAD ON OUT
+* In cal the follower input is held at VIN by the top level, so the bench does the same.
+rout out outl 1
+xfollow 0 outl fsrc fsrc sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=10 ad=145 as=159.5 pd=1005.8 ps=1106.38
+ifollow vin fsrc 10u
+shold outl vin calctl 0 sw1
+cextra outl 0 {cextra}
+vcalctl calctl 0 {calmode}
+
+* PASS GATE
+vgate gates 0 1.0
+rgate gates gate 10
+
+.control
+set num_threads=1
+save all @m.xcore.xmdis.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmchg.msky130_fd_pr__pfet_01v8[id]
+
+* GAIN AND OUTPUT POLE
+op
+ac dec 20 1 1g
+meas ac gain_db find vdb(outl) at=10
+let gain_lin = mag(v(outl))
+meas ac gain_lf find gain_lin at=10
+let gain_3db = gain_lf/sqrt(2)
+meas ac pole_hz when gain_lin=gain_3db fall=1
+meas ac ugf_hz when gain_lin=1 fall=1
+alterparam cextra=1.5p
+reset
+ac dec 20 1 1g
+let gain_lin = mag(v(outl))
+meas ac gain_lf_1p5 find gain_lin at=10
+let gain_3db = gain_lf_1p5/sqrt(2)
+meas ac pole_1p5p_hz when gain_lin=gain_3db fall=1
+alterparam cextra=1f
+
+* SUPPLY CURRENT
+tran 100n 20u
+meas tran icore_ua avg i(vmeas) from=15u to=20u
+let icore_ua = 1e6*icore_ua
+print icore_ua
+
+* OFFSET AGAINST CODE
+foreach c 0 8 16 24 31 32 33 40 48 56 63
+  alterparam code=$c
+  reset
+  op
+  let offset_mv = 1e3*(v(fb) - v(ref))
+  echo "offset_code_$c = $&offset_mv"
+end
+
+* TIED INPUTS, OUT, SENSE AND ACCELERATOR IDLE
+alterparam loop=0
+alterparam tied=1
+foreach c 0 32 63
+  alterparam code=$c
+  alterparam calmode=0
+  reset
+  op
+  let idis = 1e9*@m.xcore.xmdis.msky130_fd_pr__nfet_01v8[id]
+  let ichg = 1e9*@m.xcore.xmchg.msky130_fd_pr__pfet_01v8[id]
+  echo "out_code_$c = $&v(outl)"
+  echo "accel_discharge_na_code_$c = $&idis"
+  echo "accel_charge_na_code_$c = $&ichg"
+  alterparam calmode=1
+  reset
+  op
+  echo "cal_ota_code_$c = $&v(xcore.ota)"
+  echo "sense_code_$c = $&v(sense)"
+end
+
+* ACCELERATOR THRESHOLDS
+alterparam calmode=0
+alterparam tied=0
+alterparam code=32
+reset
+dc vref 0.2 0.4 0.0005
+let igate = i(vgate)
+let step_mv = 1e3*(0.3 - v(refs))
+meas dc dis_on_mv find step_mv when igate=-10u
+meas dc chg_on_mv find step_mv when igate=10u
+meas dc charge_full_ma find igate at=0.2
+meas dc discharge_full_ma find igate at=0.4
+let charge_full_ma = 1e3*charge_full_ma
+let discharge_full_ma = -1e3*discharge_full_ma
+let charge_20p_500mv_ns = 1e9*20p*0.5/(1e-3*charge_full_ma)
+print charge_full_ma discharge_full_ma charge_20p_500mv_ns
+
+* TAIL HEADROOM AT LOW SUPPLY
+alterparam loop=1
+alterparam vsupply=1.55
+reset
+op
+let tail_vsd = v(vcore) - v(xcore.tail)
+print tail_vsd
+.endc
+.end

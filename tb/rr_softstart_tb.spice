@@ -1,0 +1,50 @@
+rr_softstart testbench, run from /work/main/tb
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/rr_softstart.spice
+.temp 27
+.param supply=1.8
+
+* SUPPLY AND REFERENCE
+vsupply vin 0 {supply}
+vreference vref_source 0 0.6
+rreference vref_source vref 1k
+
+* CONTROLS FROM KIT-CELL LEVELS
+* Release at 1 us, bypass after the 64 cycles of the sequence.
+vrel rel_source 0 pwl(0 0 1u 0 1.001u {supply})
+vrelb relb_source 0 pwl(0 {supply} 1u {supply} 1.001u 0)
+vbyp byp_source 0 pwl(0 0 33u 0 33.001u {supply})
+vbypb bypb_source 0 pwl(0 {supply} 33u {supply} 33.001u 0)
+rrel rel_source ss_rel 500
+rrelb relb_source ss_relb 500
+rbyp byp_source ss_byp 500
+rbypb bypb_source ss_bypb 500
+
+xsoftstart vref vrefh ref 0 ss_rel ss_relb ss_byp ss_bypb rr_softstart
+
+* OTA INPUT GATES AS LOAD
+xload_ref 0 ref tail vin sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=4 ad=5.8 as=8.7 pd=21.16 ps=31.74
+xload_vrefh 0 vrefh tail vin sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=4 ad=5.8 as=8.7 pd=21.16 ps=31.74
+rtail vin tail 1meg
+
+.options reltol=1e-5 abstol=1e-14 vntol=1e-8
+.control
+set num_threads=1
+save v(ref) v(vrefh) v(vref) i(vreference)
+tran 20n 45u
+meas tran vref_final find v(vref) at=44u
+meas tran ref_final find v(ref) at=44u
+let low = 0.1*ref_final
+let high = 0.9*ref_final
+meas tran t10 when v(ref)=low rise=1
+meas tran t90 when v(ref)=high rise=1
+meas tran vref_current find i(vreference) at=44u
+let rise_10_90_us = (t90 - t10)*1e6
+let ref_error_uv = (ref_final - vref_final/2)*1e6
+let vref_load_ua = -vref_current*1e6
+echo "rise_10_90_us = $&rise_10_90_us"
+echo "ref_error_uv = $&ref_error_uv"
+echo "vref_load_ua = $&vref_load_ua"
+.endc
+.end
