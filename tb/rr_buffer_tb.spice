@@ -1,5 +1,7 @@
 rr_buffer testbench with rr_pass and rr_divider, run from /work/main/tb
 
+* Other corners: ss, -40 and 1.6, or ff, 125 and 1.98, in the .lib, .temp, supply and vdd lines.
+
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/rr_buffer.spice
 .include ../build/xschem/rr_pass.spice
@@ -46,7 +48,7 @@ meas dc in_20ma find v(drive) when load_ma=20
 meas dc gate_0ma find v(gate) when load_ma=0
 meas dc gate_20ma find v(gate) when load_ma=20
 meas dc buffer_ua_0ma find i(vmeter) when load_ma=0
-let follower_current = -@m.xbuffer.xmfollow.msky130_fd_pr__pfet_01v8[id]
+let follower_current = @m.xbuffer.xmfollow.msky130_fd_pr__pfet_01v8[id]
 meas dc follower_0ma find follower_current when load_ma=0
 meas dc follower_20ma find follower_current when load_ma=20
 let follower_ua_0ma = follower_0ma*1e6
@@ -101,5 +103,18 @@ op
 let vout_zero_load = v(vout)
 let gate_zero_load = v(gate)
 print vout_zero_load gate_zero_load
+
+* HOLD-OFF
+* The core isolates the OTA output during cal, so the drive resistor is opened here.
+alter rforce = 1m
+alter rdrive = 1e12
+alter vdrive dc=0.1
+alter vholdb dc=0
+op
+let hold_in = v(in)
+let hold_gate = v(gate)
+let hold_load_ma = i(vforce)*1000
+let hold_buffer_ua = i(vmeter)*1e6
+print hold_in hold_gate hold_load_ma hold_buffer_ua
 .endc
 .end

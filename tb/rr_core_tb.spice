@@ -106,8 +106,8 @@ alterparam cextra=1f
 
 * SUPPLY CURRENT
 tran 100n 20u
-meas tran icore_ua avg i(vmeas) from=15u to=20u
-let icore_ua = 1e6*icore_ua
+meas tran icore_avg avg i(vmeas) from=15u to=20u
+let icore_ua = 1e6*icore_avg
 print icore_ua
 
 * OFFSET AGAINST CODE
@@ -139,6 +139,27 @@ foreach c 0 32 63
   echo "sense_code_$c = $&v(sense)"
 end
 
+* SEARCH ON SENSE
+* A high sense means the OTA output is below the replica's 1 mA level, so the bit is dropped.
+alterparam calmode=1
+set sarcode = 0
+foreach bitvalue 32 16 8 4 2 1
+  let trial = $sarcode + $bitvalue
+  set trialcode = "$&trial"
+  alterparam code=$trialcode
+  reset
+  op
+  if v(sense) < 0.5*v(vcore)
+    set sarcode = $trialcode
+  end
+end
+alterparam code=$sarcode
+reset
+op
+let sar_code = $sarcode
+echo "sar_code = $&sar_code"
+echo "sar_ota = $&v(xcore.ota)"
+
 * ACCELERATOR THRESHOLDS
 alterparam calmode=0
 alterparam tied=0
@@ -149,10 +170,10 @@ let igate = i(vgate)
 let step_mv = 1e3*(0.3 - v(refs))
 meas dc dis_on_mv find step_mv when igate=-10u
 meas dc chg_on_mv find step_mv when igate=10u
-meas dc charge_full_ma find igate at=0.2
-meas dc discharge_full_ma find igate at=0.4
-let charge_full_ma = 1e3*charge_full_ma
-let discharge_full_ma = -1e3*discharge_full_ma
+meas dc igate_charge find igate at=0.2
+meas dc igate_discharge find igate at=0.4
+let charge_full_ma = 1e3*igate_charge
+let discharge_full_ma = -1e3*igate_discharge
 let charge_20p_500mv_ns = 1e9*20p*0.5/(1e-3*charge_full_ma)
 print charge_full_ma discharge_full_ma charge_20p_500mv_ns
 
@@ -161,7 +182,7 @@ alterparam loop=1
 alterparam vsupply=1.55
 reset
 op
-let tail_vsd = v(vcore) - v(xcore.tail)
-print tail_vsd
+let tail_vsd_1v55 = v(vcore) - v(xcore.tail)
+print tail_vsd_1v55
 .endc
 .end

@@ -1,5 +1,7 @@
 rr_softstart testbench, run from /work/main/tb
 
+* Other corners: ss, -40 and 1.6, or ff, 125 and 1.98, in the .lib, .temp and supply lines.
+
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/rr_softstart.spice
 .temp 27

@@ -36,7 +36,8 @@ def mos(model, name, x, y, nets, width, length, fingers, note, mult=1):
     for pin, net in nets.items():
         dx, dy = PINS[model][pin]
         label(x + dx, y + dy, net)
-    lines.append(f"T {{{note}}} {x + 40} {y - 20} 0 0 0.2 0.2 {{}}")
+    if note:
+        lines.append(f"T {{{note}}} {x + 40} {y - 20} 0 0 0.2 0.2 {{}}")
 
 
 def resistor(name, x, y, plus, minus, width, length, note):
@@ -45,7 +46,8 @@ def resistor(name, x, y, plus, minus, width, length, note):
     for pin, net in (("P", plus), ("M", minus), ("B", "vss")):
         dx, dy = PINS["res_high_po"][pin]
         label(x + dx, y + dy, net)
-    lines.append(f"T {{{note}}} {x + 20} {y - 10} 0 0 0.2 0.2 {{}}")
+    if note:
+        lines.append(f"T {{{note}}} {x + 20} {y - 10} 0 0 0.2 0.2 {{}}")
 
 
 def capacitor(name, x, y, top, bottom, width, length, count, note):
@@ -54,7 +56,8 @@ def capacitor(name, x, y, top, bottom, width, length, count, note):
     for pin, net in (("c0", top), ("c1", bottom)):
         dx, dy = PINS["cap_mim_m3_1"][pin]
         label(x + dx, y + dy, net)
-    lines.append(f"T {{{note}}} {x + 20} {y - 10} 0 0 0.2 0.2 {{}}")
+    if note:
+        lines.append(f"T {{{note}}} {x + 20} {y - 10} 0 0 0.2 0.2 {{}}")
 
 # PORTS
 for index, (port, direction) in enumerate(PORTS):
@@ -62,7 +65,7 @@ for index, (port, direction) in enumerate(PORTS):
 
 # FOLLOWER
 mos("pfet_01v8", "MFOLLOW", 0, 0, {"D": "vss", "G": "in", "S": "source", "B": "source"}, 100, 0.18, 20,
-    "1000 um, weak inversion at 10 uA,\\nown n-well on its source", mult=10)
+    "1000 um, own n-well on its source;\nL 0.18, since at 0.15 its ff_hot leakage\nheld the pass gate 0.3 V under vin", mult=10)
 mos("pfet_01v8", "MPULLUP", 0, -200, {"D": "source", "G": "vbp", "S": "vin", "B": "vin"}, 20, 1, 10,
     "10 bias units, 10 uA")
 
@@ -71,31 +74,32 @@ mos("nfet_01v8", "MSENSED", 300, 0, {"D": "isense", "G": "isense", "S": "vss", "
     "sense diode, 18 uA at 20 mA")
 mos("nfet_01v8", "MSENSEO", 500, 0, {"D": "mirror", "G": "isense", "S": "vss", "B": "vss"}, 5, 0.5, 1, "1:1")
 mos("pfet_01v8", "MMIRRORD", 300, -200, {"D": "mirror", "G": "mirror", "S": "vin", "B": "vin"}, 10, 0.5, 2,
-    "2:3 to the follower,\\n10 + 30 uA at 20 mA")
+    "2:3 to the follower,\n10 + 30 uA at 20 mA")
 mos("pfet_01v8", "MMIRRORO", 500, -200, {"D": "source", "G": "mirror", "S": "vin", "B": "vin"}, 15, 0.5, 3, "")
 
 # LEVEL SHIFT
-# A fixed 30 uA through RSHIFT, steered on by the OTA output, so the shift is constant
-# over the loaded range and the bypass RC never has to follow a load step there.
-mos("pfet_01v8", "MLIMITA", 800, -200, {"D": "limita", "G": "vbp", "S": "vin", "B": "vin"}, 60, 1, 30,
+# The shift current is limited to 30 uA and steered on by the OTA output, so at ss_cold it is
+# constant over the loaded range and a load step waits only on the bypass divider (RSHIFT times
+# CBYPASS plus the pass gate, a time constant near 1.7 us), not on a 10 kHz control filter.
+mos("pfet_01v8", "MLIMIT", 1100, -200, {"D": "limit", "G": "vbp", "S": "vin", "B": "vin"}, 60, 1, 30,
     "30 units, limits the shift current")
-mos("pfet_01v8", "MSTEERA", 800, 0, {"S": "limita", "G": "in", "D": "source", "B": "vin"}, 40, 0.18, 8,
-    "turns the shift off as in nears vin,\\nreturns the shift current to the follower")
-mos("pfet_01v8", "MLIMITB", 1100, -200, {"D": "limitb", "G": "vbp", "S": "vin", "B": "vin"}, 60, 1, 30,
-    "30 units")
-mos("pfet_01v8", "MSTEERB", 1100, 0, {"S": "limitb", "G": "in", "D": "sink", "B": "vin"}, 40, 0.18, 8,
-    "matched to MSTEERA")
+mos("pfet_01v8", "MSTEER", 1100, 0, {"S": "limit", "G": "in", "D": "sink", "B": "vin"}, 4, 0.18, 1,
+    "narrow, so the shift saturates at heavy load\nand stays small at tt zero load (iq)")
 mos("nfet_01v8", "MSINKD", 1100, 200, {"D": "sink", "G": "sink", "S": "vss", "B": "vss"}, 6, 1, 2, "")
 mos("nfet_01v8", "MSINK", 1400, 200, {"D": "gate", "G": "sink", "S": "vss", "B": "vss"}, 6, 1, 2,
     "1:1, 30 uA from the gate")
-resistor("RSHIFT", 1400, -100, "source", "gate", 1, 67, "20k, 0.6 V shift at 30 uA")
-capacitor("CBYPASS", 1600, -100, "source", "gate", 50, 50, 14,
-          "70 pF, over three times the pass gate;\\nbottom plate on the follower side")
+mos("nfet_01v8", "MRETURNN", 1400, 400, {"D": "return", "G": "sink", "S": "vss", "B": "vss"}, 6, 1, 2, "1:1")
+mos("pfet_01v8", "MRETURND", 1700, 200, {"D": "return", "G": "return", "S": "vin", "B": "vin"}, 10, 0.5, 2, "")
+mos("pfet_01v8", "MRETURN", 1700, 400, {"D": "source", "G": "return", "S": "vin", "B": "vin"}, 10, 0.5, 2,
+    "returns the shift current to the follower source")
+resistor("RSHIFT", 2000, -100, "source", "gate", 1, 67, "20k, 0.6 V shift at 30 uA")
+capacitor("CBYPASS", 2200, -100, "source", "gate", 50, 50, 14,
+          "70 pF, over three times the pass gate\n(7.7 to 12 pF at tt, more in triode)")
 
 # HOLD-OFF
-mos("pfet_01v8", "MHOLDIN", 1900, -200, {"D": "in", "G": "holdb", "S": "vin", "B": "vin"}, 2, 0.15, 1,
+mos("pfet_01v8", "MHOLDIN", 2500, -200, {"D": "in", "G": "holdb", "S": "vin", "B": "vin"}, 2, 0.15, 1,
     "follower off during cal")
-mos("pfet_01v8", "MHOLDGATE", 1900, 0, {"D": "gate", "G": "holdb", "S": "vin", "B": "vin"}, 4, 0.15, 1,
+mos("pfet_01v8", "MHOLDGATE", 2500, 0, {"D": "gate", "G": "holdb", "S": "vin", "B": "vin"}, 4, 0.15, 1,
     "pass gate to vin during cal")
 
 (HERE / f"{CELL}.sch").write_text("\n".join(lines) + "\n")

@@ -26,7 +26,7 @@ PAIR = dict(W=40, L=0.5, nf=8)
 DIODE = dict(W=4, L=2, nf=1)
 MIRROR_N = dict(W=24, L=4, nf=3)
 MIRROR_P = dict(W=6, L=2, nf=1)
-DAC_UNIT = dict(W=0.5, L=16, nf=1)
+DAC_UNIT = dict(W=1, L=16, nf=1)
 SWITCH = dict(W=0.42, L=0.15, nf=1)
 
 
@@ -51,8 +51,13 @@ def build():
     # LOADS WITH CURRENT SPLITTING
     mos("MN1", "n", "d1", "d1", "vss", "vss", DIODE, "diode load, L 2 for matching")
     mos("MN2", "n", "d2", "d2", "vss", "vss", DIODE, "diode load, L 2 for matching")
-    mos("MS1", "n", "d1", "vbn", "vss", "vss", dict(W=1, L=1, nf=1), "split, 1 uA unit")
-    mos("MS2", "n", "d2", "vbn", "vss", "vss", dict(W=1, L=1, nf=1), "split, 1 uA unit")
+    for side in (1, 2):
+        for leg in "AB":
+            mid = f"split{side}{leg.lower()}"
+            mos(f"MS{side}{leg}1", "n", f"d{side}", "vbn", mid, "vss", dict(W=1, L=1, nf=1),
+                "split, 2x2 units, 0.9 uA, area for matching")
+            mos(f"MS{side}{leg}2", "n", mid, "vbn", "vss", "vss", dict(W=1, L=1, nf=1),
+                "split leg, unit size tracks vbn")
 
     # OUTPUT MIRRORS
     mos("MN3", "n", "mid", "d1", "vss", "vss", MIRROR_N, "B = 3 to the output, L 4")
@@ -66,7 +71,7 @@ def build():
     for bit in range(6):
         for unit in range(2 ** bit):
             mos(f"MU{bit}_{unit}", "n", f"tap{bit}", "vdac", "vss", "vss", DAC_UNIT,
-                "DAC unit, L 8 for DNL" if unit == 0 else "")
+                "DAC unit, 16 um2 for DNL")
         mos(f"MDA{bit}", "n", "d1", f"trim{bit}", f"tap{bit}", "vss", SWITCH, "code 1 sinks from d1")
         mos(f"MDC{bit}", "n", "d2", f"trimb{bit}", f"tap{bit}", "vss", SWITCH, "code 0 sinks from d2")
 
@@ -93,8 +98,8 @@ def build():
 
     # ACCELERATOR CHARGE
     mos("MCM", "n", "cmir", "d2", "vss", "vss", DIODE, "copy of the d2 load")
-    mos("MCD", "p", "cmir", "cmir", "vin", "vin", dict(W=2, L=1, nf=1), "")
-    mos("MCO", "p", "chg", "cmir", "vin", "vin", dict(W=2, L=1, nf=1), "")
+    mos("MCD", "p", "cmir", "cmir", "vin", "vin", dict(W=2, L=1, nf=1), "unit size, copies I(d2)")
+    mos("MCO", "p", "chg", "cmir", "vin", "vin", dict(W=2, L=1, nf=1), "1:1 against MCB")
     mos("MCB", "n", "chg", "vbn", "vss", "vss", dict(W=1, L=8, nf=1), "about 0.1 uA, sets the trip on d2")
     mos("MCC", "p", "chg", "calb", "vin", "vin", SWITCH, "off in cal")
     mos("MCHG", "p", "gate", "chg", "vin", "vin", dict(W=40, L=0.25, nf=8), "L 0.25 to limit leakage at 125 C")

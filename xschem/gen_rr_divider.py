@@ -27,7 +27,8 @@ def resistor(name, x, y, plus, minus, width, length, note):
     for pin, net in (("P", plus), ("M", minus), ("B", "vss")):
         dx, dy = RES_PINS[pin]
         label(x + dx, y + dy, net)
-    lines.append(f"T {{{note}}} {x + 20} {y - 10} 0 0 0.2 0.2 {{}}")
+    if note:
+        lines.append(f"T {{{note}}} {x + 20} {y - 10} 0 0 0.2 0.2 {{}}")
 
 
 # PORTS

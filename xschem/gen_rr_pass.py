@@ -33,7 +33,8 @@ def mos(model, name, x, y, nets, width, length, fingers, note, mult=1):
     for pin, net in nets.items():
         dx, dy = PINS[model][pin]
         label(x + dx, y + dy, net)
-    lines.append(f"T {{{note}}} {x + 40} {y - 20} 0 0 0.2 0.2 {{}}")
+    if note:
+        lines.append(f"T {{{note}}} {x + 40} {y - 20} 0 0 0.2 0.2 {{}}")
 
 
 # PORTS
@@ -42,7 +43,7 @@ for index, (port, direction) in enumerate(PORTS):
 
 # PASS DEVICE AND SENSE COPY
 mos("pfet_01v8", "MPASS", 0, 0, {"S": "vin", "G": "gate", "D": "vout", "B": "vin"}, 100, 0.18, 20,
-    "11 mm, L 0.18 keeps ff_hot leakage near 7 uA;\\nm=110 on purpose, one mismatch draw for the array", mult=110)
+    "11 mm, L 0.18 keeps ff_hot leakage near 7 uA;\nm=110 on purpose, one mismatch draw for the array", mult=110)
 mos("pfet_01v8", "MSENSE", 0, 200, {"S": "vin", "G": "gate", "D": "isense", "B": "vin"}, 10, 0.18, 2,
     "1/1100 of the pass device, same finger")
 

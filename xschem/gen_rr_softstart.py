@@ -36,7 +36,8 @@ def mos(model, name, x, y, nets, width, length, fingers, note, mult=1):
     for pin, net in nets.items():
         dx, dy = PINS[model][pin]
         label(x + dx, y + dy, net)
-    lines.append(f"T {{{note}}} {x + 40} {y - 20} 0 0 0.2 0.2 {{}}")
+    if note:
+        lines.append(f"T {{{note}}} {x + 40} {y - 20} 0 0 0.2 0.2 {{}}")
 
 
 def resistor(name, x, y, plus, minus, width, length, note):
@@ -45,7 +46,8 @@ def resistor(name, x, y, plus, minus, width, length, note):
     for pin, net in (("P", plus), ("M", minus), ("B", "vss")):
         dx, dy = PINS["res_high_po"][pin]
         label(x + dx, y + dy, net)
-    lines.append(f"T {{{note}}} {x + 20} {y - 10} 0 0 0.2 0.2 {{}}")
+    if note:
+        lines.append(f"T {{{note}}} {x + 20} {y - 10} 0 0 0.2 0.2 {{}}")
 
 
 def capacitor(name, x, y, top, bottom, width, length, count, note):
@@ -54,7 +56,8 @@ def capacitor(name, x, y, top, bottom, width, length, count, note):
     for pin, net in (("c0", top), ("c1", bottom)):
         dx, dy = PINS["cap_mim_m3_1"][pin]
         label(x + dx, y + dy, net)
-    lines.append(f"T {{{note}}} {x + 20} {y - 10} 0 0 0.2 0.2 {{}}")
+    if note:
+        lines.append(f"T {{{note}}} {x + 20} {y - 10} 0 0 0.2 0.2 {{}}")
 
 
 # PORTS
@@ -71,15 +74,15 @@ for index in range(4):
 resistor("RD2", 800, 0, "vss", "vss", unit_width, unit_length, "dummy")
 
 # SOFT-START FILTER
-resistor("RS1", 0, 300, "vrefh", "filter", unit_width, unit_length, "same unit, 400k with the 200k\\nhalving source, tau near 6 us")
+resistor("RS1", 0, 300, "vrefh", "filter", unit_width, unit_length, "same unit, 400k with the 200k\nhalving source, tau near 6 us")
 resistor("RS2", 160, 300, "filter", "ref", unit_width, unit_length, "")
-capacitor("CS", 320, 300, "ref", "vss", 50, 54, 2, "10.8 pF, bottom plate on vss")
+capacitor("CS", 320, 300, "ref", "vss", 50, 54, 2, "10.8 pF")
 
 # SWITCHES
 mos("nfet_01v8", "MDISCHARGE", 500, 300, {"D": "ref", "G": "ss_relb", "S": "vss", "B": "vss"}, 1, 1, 1,
     "L 1 for low leakage on ref at 125 C")
 mos("nfet_01v8", "MBYPASS", 800, 300, {"D": "vrefh", "G": "ss_byp", "S": "ref", "B": "vss"}, 2, 0.5, 1,
-    "a few kilohms at 0.3 V, against 400k;\\nss_rel and ss_bypb are spare complements")
+    "a few kilohms at 0.3 V, against 400k;\nss_rel and ss_bypb are spare complements")
 
 (HERE / f"{CELL}.sch").write_text("\n".join(lines) + "\n")
 

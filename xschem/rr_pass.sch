@@ -14,7 +14,8 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vin}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vin}
-T {11 mm, L 0.18 keeps ff_hot leakage near 7 uA;\nm=110 on purpose, one mismatch draw for the array} 40 -20 0 0 0.2 0.2 {}
+T {11 mm, L 0.18 keeps ff_hot leakage near 7 uA;
+m=110 on purpose, one mismatch draw for the array} 40 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MSENSE W=10 L=0.18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l5 sig_type=std_logic lab=vin}
 C {lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=gate}

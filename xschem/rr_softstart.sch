@@ -46,16 +46,16 @@ C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RS1 W=0.35 L=200 model=res_high
 C {lab_pin.sym} 0 270 0 0 {name=l19 sig_type=std_logic lab=vrefh}
 C {lab_pin.sym} 0 330 0 0 {name=l20 sig_type=std_logic lab=filter}
 C {lab_pin.sym} -20 300 0 0 {name=l21 sig_type=std_logic lab=vss}
-T {same unit, 400k with the 200k\nhalving source, tau near 6 us} 20 290 0 0 0.2 0.2 {}
+T {same unit, 400k with the 200k
+halving source, tau near 6 us} 20 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 160 300 0 0 {name=RS2 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 160 270 0 0 {name=l22 sig_type=std_logic lab=filter}
 C {lab_pin.sym} 160 330 0 0 {name=l23 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 140 300 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {} 180 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 300 0 0 {name=CS model=cap_mim_m3_1 W=50 L=54 MF=2 spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l25 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 320 330 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {10.8 pF, bottom plate on vss} 340 290 0 0 0.2 0.2 {}
+T {10.8 pF} 340 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=MDISCHARGE W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 270 0 0 {name=l27 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 480 300 0 0 {name=l28 sig_type=std_logic lab=ss_relb}
@@ -67,4 +67,5 @@ C {lab_pin.sym} 820 270 0 0 {name=l31 sig_type=std_logic lab=vrefh}
 C {lab_pin.sym} 780 300 0 0 {name=l32 sig_type=std_logic lab=ss_byp}
 C {lab_pin.sym} 820 330 0 0 {name=l33 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 820 300 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {a few kilohms at 0.3 V, against 400k;\nss_rel and ss_bypb are spare complements} 840 280 0 0 0.2 0.2 {}
+T {a few kilohms at 0.3 V, against 400k;
+ss_rel and ss_bypb are spare complements} 840 280 0 0 0.2 0.2 {}
