@@ -11,12 +11,12 @@ all: netlists cosim
 
 netlists: $(NETLISTS)
 
-# xschem comments out the top cell's .subckt line, so it is restored for standalone decks.
+# xschem comments out the top cell's .subckt line and its continuations, so they are restored for standalone decks.
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p build/xschem build/xschem_home/.xschem
 	HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/xschem \
 	  --tcl 'set undo_type memory' $<
-	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
+	sed -i -e '/^\*\*\.subckt /,/^[^*]/ s/^\*+/+/' -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
 # CALIBRATION LOGIC

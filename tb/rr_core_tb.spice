@@ -158,7 +158,7 @@ reset
 op
 let sar_code = $sarcode
 echo "sar_code = $&sar_code"
-echo "sar_ota = $&v(xcore.ota)"
+echo "ota_at_sar_code = $&v(xcore.ota)"
 
 * ACCELERATOR THRESHOLDS
 alterparam calmode=0

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes xschem/rr_core.sch and xschem/rr_core.sym; the schematic is generated, edit this script instead."""
+"""Generates xschem/rr_core.sch and xschem/rr_core.sym. Edit this script, not the schematic."""
 
 from pathlib import Path
 
