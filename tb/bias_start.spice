@@ -28,8 +28,9 @@ set num_threads=1
 save i(vpu) i(vnu) i(vvin)
 let t_ramp = @vramp[dc]
 let t_check = t_ramp + 5e-6
-let t_end = t_ramp + 100e-6
-tran 20n $&t_end
+let t_stop = t_ramp + 100e-6
+let t_end = t_ramp + 99e-6
+tran 20n $&t_stop
 meas tran ip_check find i(vpu) at=$&t_check
 meas tran ip_final find i(vpu) at=$&t_end
 meas tran in_check find i(vnu) at=$&t_check

@@ -34,20 +34,25 @@ iload vout 0 dc {iload}
 .control
 set num_threads=1
 save v(vout) v(xdut.xopen.gate) v(xdut.xopen.ota)
+
+* LOW SUPPLY
+* Each op starts a new plot, so results are carried as strings.
 op
-let vout_low = v(vout)
-let gate_low = v(xdut.xopen.gate)
-let ota_low = v(xdut.xopen.ota)
+set vout_low = "$&v(vout)"
+set gate_low = "$&v(xdut.xopen.gate)"
+set ota_low = "$&v(xdut.xopen.ota)"
+
+* REGULATED VALUE AT 1.8 V
 alter vvin dc=1.8
 alter vt5 dc=1.8
 alter von dc=1.8
 op
 let vout_reg = v(vout)
-let err_pct = 100*abs(vout_low - vout_reg)/vout_reg
-echo "vout_low_v = $&vout_low"
+let err_pct = 100*abs($vout_low - vout_reg)/vout_reg
+echo "vout_low_v = $vout_low"
 echo "vout_reg_v = $&vout_reg"
-echo "gate_low_v = $&gate_low"
-echo "ota_low_v = $&ota_low"
+echo "gate_low_v = $gate_low"
+echo "ota_low_v = $ota_low"
 echo "err_pct = $&err_pct"
 .endc
 .end

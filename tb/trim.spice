@@ -10,7 +10,7 @@ vvref vref_src 0 0.6
 rvref vref_src vref 100
 
 * LOGIC
-* Each line has its own source, so the search in .control can set it.
+* Each line has its own source, so the search below can set it.
 vt5 t5s 0 {vdd}
 vt4 t4s 0 0
 vt3 t3s 0 0
@@ -41,21 +41,25 @@ cout vout 0 1u
 set num_threads=1
 save v(vout) v(cmp)
 let vd = @vvin[dc]
+set vd = "$&vd"
 
 * RAW ERROR AT 100000
+* Each op starts a new plot, so results are carried as strings.
 op
-let raw_mv = 1000*(v(vout) - 1.2)
+let raw = 1000*(v(vout) - 1.2)
+set raw_mv = "$&raw"
 
 * SEARCH
-alter vcal dc = $&vd
+alter vcal dc = $vd
 alter vrel dc = 0
 alter vbyp dc = 0
-let code = 0
+set code = 0
 foreach b 5 4 3 2 1 0
-  alter vt$b dc = $&vd
+  alter vt$b dc = $vd
   op
-  if v(cmp) > vd/2
-    let code = code + 2^$b
+  if v(cmp) > $vd/2
+    let next = $code + 2^$b
+    set code = "$&next"
   else
     alter vt$b dc = 0
   end
@@ -63,13 +67,13 @@ end
 
 * TRIMMED ERROR
 alter vcal dc = 0
-alter vrel dc = $&vd
-alter vbyp dc = $&vd
+alter vrel dc = $vd
+alter vbyp dc = $vd
 op
 let err_mv = 1000*abs(v(vout) - 1.2)
 let trimmed_mv = 1000*(v(vout) - 1.2)
-echo "raw_mv = $&raw_mv"
-echo "code = $&code"
+echo "raw_mv = $raw_mv"
+echo "code = $code"
 echo "trimmed_mv = $&trimmed_mv"
 echo "err_mv = $&err_mv"
 .endc
