@@ -36,8 +36,11 @@ build/cosim/rr_cal_cosim.so: $(COSIM_RTL)
 # MAIN JOB AND TESTS
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+FUNCTION_RUN := build/signoff/rowan_rail.sim.function/spec/function/tt
+
 function: all
 	signoff sim signoff/rowan_rail.toml function --corner tt
+	python3 tb/plot_function.py $(FUNCTION_RUN)/function_wave.txt doc/function_tt.png
 
 test: all
 	@status=0; for config in $(CONFIGS); do \

@@ -36,26 +36,41 @@ vscal scal 0 {vdd}
 xsearch svin 0 svout vref scmp st5 st4 st3 st2 st1 st0 scal 0 0 rowan_rail
 rsload svout 0 1.2k
 
+* TRIP POINT PROBE
+* A spare kit inverter on the search supply, swept for its switching threshold.
+vtrip tripin 0 0
+xtrip tripin 0 0 svin svin tripout sky130_fd_sc_hd__inv_1
+
 .control
 set num_threads=1
 save v(vout) v(ready) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
-+ v(xdut.xrail.xopen.ota) v(xdut.xrail.xopen.sense) v(xdut.cal) i(vvin)
++ v(xdut.xrail.xopen.xcore.ota) v(xdut.cal) v(scmp) v(tripin) v(tripout)
 let vd = @vsvin[dc]
+set vd = "$&vd"
+
+* INVERTER TRIP POINT
+dc vtrip 0 $vd 1m
+meas dc inv_trip_v when v(tripout)=v(tripin)
+set inv_trip_v = "$&inv_trip_v"
 
 * DECK SEARCH
-let deck_code = 0
+* Each op starts a new plot, so results are carried as strings.
+set deck_code = 0
 foreach b 5 4 3 2 1 0
-  alter vst$b dc = $&vd
+  alter vst$b dc = $vd
   op
-  if v(scmp) > vd/2
-    let deck_code = deck_code + 2^$b
+  if v(scmp) > $vd/2
+    let next = $deck_code + 2^$b
+    set deck_code = "$&next"
   else
     alter vst$b dc = 0
   end
 end
+
 * The logic library keeps its state between analyses, so the circuit is reset before the transient.
 reset
 alter vsvin dc = 0
+alter vtrip dc = 0
 
 tran 5n 100u
 meas tran t_ready when v(ready)=0.9 rise=1
@@ -63,22 +78,34 @@ meas tran t_release when v(xdut.cal)=0.9 fall=1
 meas tran vmin min v(vout) from=55u to=100u
 meas tran vmax max v(vout) from=55u to=100u
 meas tran v_1ma find v(vout) at=65u
-meas tran ota_level_v find v(xdut.xrail.xopen.ota) at=65u
+meas tran ota_level_v find v(xdut.xrail.xopen.xcore.ota) at=65u
+let t_cal = t_release - 0.1e-6
+meas tran ota_cal_v find v(xdut.xrail.xopen.xcore.ota) at=$&t_cal
 let code = 0
 foreach b 5 4 3 2 1 0
   meas tran bit$b find v(xdut.trim$b) at=99u
-  if bit$b > vd/2
+  if bit$b > $vd/2
     let code = code + 2^$b
   end
 end
+
+* WAVEFORM FOR THE DATASHEET PLOT
+let half = $vd/2
+let code_high = 32*(v(xdut.trim5) gt half) + 16*(v(xdut.trim4) gt half) + 8*(v(xdut.trim3) gt half)
+let code_wave = code_high + 4*(v(xdut.trim2) gt half) + 2*(v(xdut.trim1) gt half) + (v(xdut.trim0) gt half)
+set wr_singlescale
+wrdata function_wave.txt v(vout) code_wave
 let err_hi = 100*(vmax - 1.2)/1.2
 let err_lo = 100*(1.2 - vmin)/1.2
 let vout_err_pct = max(err_hi, err_lo)
 let err_1ma_mv = 1000*abs(v_1ma - 1.2)
-let code_diff_lsb = abs(code - deck_code)
+let code_diff_lsb = abs(code - $deck_code)
 let t_ready_us = 1e6*t_ready
 echo "code = $&code"
-echo "deck_code = $&deck_code"
+echo "deck_code = $deck_code"
+echo "inv_trip_v = $inv_trip_v"
+echo "ota_cal_v = $&ota_cal_v"
+echo "ota_level_v = $&ota_level_v"
 echo "code_diff_lsb = $&code_diff_lsb"
 echo "err_1ma_mv = $&err_1ma_mv"
 echo "t_ready_us = $&t_ready_us"

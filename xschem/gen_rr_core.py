@@ -66,8 +66,10 @@ def build():
     mos("MP4", "p", "ota", "mid", "vin", "vin", MIRROR_P, "PMOS mirror, 1:1")
 
     # TRIM DAC
-    mos("MDB", "p", "vdac", "vbp", "vin", "vin", dict(W=2, L=4, nf=1), "DAC reference, 0.18 uA")
-    mos("MDD", "n", "vdac", "vdac", "vss", "vss", DAC_UNIT, "29 units, LSB current 6 nA", mult=29)
+    # The unit gates hold about 9 pF. A diode of units at 6 nA each would take over 30 us to
+    # charge them, so the reference is a short wide diode at 2 uA with the unit's VGS at 6 nA.
+    mos("MDB", "p", "vdac", "vbp", "vin", "vin", dict(W=4, L=1, nf=1), "DAC reference, 2 uA")
+    mos("MDD", "n", "vdac", "vdac", "vss", "vss", dict(W=56, L=4, nf=8), "W/L 14, LSB current 6 nA")
     for bit in range(6):
         for unit in range(2 ** bit):
             mos(f"MU{bit}_{unit}", "n", f"tap{bit}", "vdac", "vss", "vss", DAC_UNIT,

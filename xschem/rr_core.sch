@@ -148,18 +148,18 @@ C {devices/lab_pin.sym} 730 400 0 0 {name=l94 lab=mid}
 C {devices/lab_pin.sym} 770 370 0 0 {name=l95 lab=vin}
 C {devices/lab_pin.sym} 770 400 0 0 {name=l96 lab=vin}
 T {PMOS mirror, 1:1} 710 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MDB W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MDB W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 430 0 0 {name=l97 lab=vdac}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l98 lab=vbp}
 C {devices/lab_pin.sym} 1020 370 0 0 {name=l99 lab=vin}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l100 lab=vin}
-T {DAC reference, 0.18 uA} 960 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 400 0 0 {name=MDD W=1 L=16 nf=1 mult=29 model=nfet_01v8 spiceprefix=X}
+T {DAC reference, 2 uA} 960 445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 400 0 0 {name=MDD W=56 L=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1270 370 0 0 {name=l101 lab=vdac}
 C {devices/lab_pin.sym} 1230 400 0 0 {name=l102 lab=vdac}
 C {devices/lab_pin.sym} 1270 430 0 0 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 1270 400 0 0 {name=l104 lab=vss}
-T {29 units, LSB current 6 nA} 1210 445 0 0 0.15 0.15 {}
+T {W/L 14, LSB current 6 nA} 1210 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MU0_0 W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 370 0 0 {name=l105 lab=tap0}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l106 lab=vdac}
