@@ -30,7 +30,13 @@ rcal cals cal 1k
 rrel rels ss_rel 1k
 rbyp byps ss_byp 1k
 
-xdut vin 0 vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp rowan_rail
+xdut vin 0 vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp fbdiv fb rowan_rail_open
+
+* LOOP BREAK
+* The loop is closed through rclose for the search and the trimmed error, and opened for the accelerator.
+rclose fbdiv fb 1m
+vfbs fbs 0 0.3
+rfbs fbs fb 1e12
 
 * LOAD
 * 1 mA as a resistor, so VOUT stays at zero while calibration holds the pass device off.
@@ -39,7 +45,9 @@ cout vout 0 1u
 
 .control
 set num_threads=1
-save v(vout) v(cmp)
+save v(vout) v(cmp) v(fb)
+save v(xdut.xcore.dis) v(xdut.xcore.chg)
+save @m.xdut.xcore.xmdis.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmchg.msky130_fd_pr__pfet_01v8[id]
 let vd = @vvin[dc]
 set vd = "$&vd"
 
@@ -76,5 +84,28 @@ echo "raw_mv = $raw_mv"
 echo "code = $code"
 echo "trimmed_mv = $&trimmed_mv"
 echo "err_mv = $&err_mv"
+
+* ACCELERATOR AFTER TRIM
+* Idle current at the trimmed operating point, then the VOUT deviation at which the gate of each device
+* crosses half of VIN, with the loop opened at fb and fb swept about its regulating value. The pass gate is not
+* held, so the devices' own currents would read the follower's state instead of the thresholds.
+let idle = 1e9*(abs(@m.xdut.xcore.xmdis.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xcore.xmchg.msky130_fd_pr__pfet_01v8[id]))
+echo "accel_idle_na = $&idle"
+let fb_reg = v(fb)
+let fb_low = fb_reg - 0.08
+let fb_high = fb_reg + 0.08
+set fb_reg = "$&fb_reg"
+set fb_low = "$&fb_low"
+set fb_high = "$&fb_high"
+alter vfbs dc = $fb_reg
+alter rfbs = 1m
+alter rclose = 1e12
+dc vfbs $fb_low $fb_high 0.25m
+meas dc fb_dis find v(fb) when v(xdut.xcore.dis)=$vd/2 fall=last
+meas dc fb_chg find v(fb) when v(xdut.xcore.chg)=$vd/2 fall=last
+let dis_on_mv = 4000*($fb_reg - fb_dis)
+let chg_on_mv = 4000*(fb_chg - $fb_reg)
+echo "dis_on_mv = $&dis_on_mv"
+echo "chg_on_mv = $&chg_on_mv"
 .endc
 .end

@@ -1,0 +1,156 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases
+through it and reported only faults they could show. A second review of the plan added five cases (SR-1 to
+SR-5). The tables below keep each finding, its severity, what was done about it and the run that covers it.
+Figures come from the schematic with estimated wire loads. Unless a row says otherwise they are from
+``signoff run signoff/rowan_rail.toml`` (the sign-off run), whose benches are named in the last column.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - DR-1
+     - Dropout at ss_cold, VIN 1.55 V, 20 mA. The OTA floor plus the follower's VSG leaves the pass gate near
+       0.85 V, while the pass device needs 0.45 V or lower.
+     - serious
+     - Pass device at L 0.18 um, 11 mm. rr_buffer shifts the pass gate below the follower's source as the OTA
+       output falls (0.6 V at most), through a res_high_po resistor bypassed by MIM.
+     - dropout bench at every corner: at most 0.11 % (ss_cold), pass gate at 0.485 V with the OTA output at
+       0.16 V. Met.
+   * - DR-2
+     - OTA input pair at a 0.6 V common mode puts the tail above a 1.55 V supply.
+     - serious
+     - Common mode 0.3 V. rr_softstart halves VREF and rr_divider taps VOUT/4, so input errors count four
+       times at VOUT.
+     - rr_core block bench (tb/rr_core_tb.spice) at VIN 1.55 V: tail VSD 0.371 V (tt), 0.215 V (ss, -40 C),
+       0.581 V (ff, 125 C). Run once outside CI with the process corner and temperature set in the deck.
+   * - DR-3
+     - Gate pole at 20 mA. A 10 uA follower on 10 to 17 pF puts the gate pole at 2.6 to 4.8 MHz and the worst
+       margin near 44 degrees.
+     - serious
+     - Follower pull-up with a part proportional to the pass current from the sense copy in rr_pass.
+     - stability bench, every corner, 20 mA at both ESR ends: 10.3 to 22.3 degrees at 0.1 ohm, 47.7 to 53.9
+       degrees at 1 ohm. Not met, listed in signoff/pending.
+   * - DR-4
+     - Phase margin at 20 mA and 1 ohm. A fast OTA puts the crossover past the gate pole. The DC loop gain is
+       bounded near an A beta of 100.
+     - serious
+     - OTA pole near 0.6 MHz from its output current and the follower's input capacitance, A_OTA 52 to 55 dB,
+       no compensation capacitor.
+     - rr_core block bench: A_OTA 53.3/53.1/54.0 dB (tt/ss/ff), OTA pole with the follower load 253/288/179 kHz,
+       below the planned 0.6 MHz. stability bench: 1 ohm points met, 0.1 ohm points at 1 and 20 mA missed (10.3
+       degrees worst, tt 20 mA). Listed in signoff/pending.
+   * - DR-5
+     - Pass leakage at ff_hot and zero load drives VOUT toward VIN.
+     - serious
+     - Pass device at L 0.18 um and a bleed on VOUT copying a 1/N replica's off-current, times N.
+     - load_step bench prints the VOUT it starts from at zero load: 1.2112 V at ff_hot (untrimmed code 32),
+       1.2022 V at ss_cold, 1.2041 V at tt. function bench at ff_hot starts at zero load and meets 0.89 %.
+   * - DR-6
+     - Start-up. A 5 us soft-start asks for 240 mA into 1 uF, and the pass device limits near 30 to 42 mA at
+       ss_cold. A zero-load overshoot drains at about 100 us per mV.
+     - serious
+     - Start-up budgeted by charge with the pass gate pulled down, soft-start time constant 6.5 us.
+     - startup bench, every corner, zero load and 20 mA, printing peak pass current and overshoot. Settling
+       50.9 to 53.0 us at tt and ff_hot. At ss_cold VOUT settles 16 mV high, outside the 1 % band, because of
+       the calibration error of SR-2, so the row is missed there (listed). Overshoot 17.2 mV at ss_cold, zero
+       load. The peak VIN current after release is 299 mA (tt), 682 mA (ss_cold) and 519 mA (ff_hot): the RC
+       soft-start is steepest at its start, and the pass device catches up late. No row bounds it; a
+       current-limited start is open.
+   * - DR-7
+     - Reset and calibration. With both OTA inputs on the reference the OTA output sits at a rail, so either
+       the pass gate falls during calibration or the regulator draws about 10 mA with EN low.
+     - serious
+     - Isolation switches between the OTA output and the follower during reset and calibration, with the
+       follower's input tied to VIN.
+     - startup bench prints the peak VOUT before release: at most 0.26 mV (ff_hot, zero load). en_low bench
+       (project row en_low, at most 60 uA): 27.1 uA (tt), 13.2 uA (ss_cold), 45.1 uA (ff_hot) with VOUT at
+       0.4 mV or less.
+   * - DR-8
+     - SAR timing. The OTA output recovers too slowly for a 1 us bit, and the MSB is read before the bias
+       has started.
+     - moderate
+     - Isolation brings the OTA output's time constant down. Ten settle cycles before the MSB and two cycles a
+       bit.
+     - function bench prints the co-simulated code beside the code that the deck finds from operating points on
+       a second instance (project row function_code, at most 1 LSB): equal at every corner (30, 45 and 25).
+       It also prints the kit inverter's trip point (0.798 V at tt) and the OTA output at the end of the
+       search (0.681 V) beside its regulating level at 1 mA (0.871 V).
+   * - DR-9
+     - Trim range. A 24 mV span called four sigma is two sigma each side, and the MSB unit's DNL is near
+       0.4 LSB.
+     - serious
+     - Span of about plus and minus 12 mV at the input, units sized for DNL under 0.5 LSB.
+     - rr_core block bench: offset from -11.2 to +12.5 mV over codes 0 to 63 at tt. trim bench: raw error
+       -24.0 to +22.9 mV at VOUT over 60 samples, codes found 17 to 49, none at an end code. The model's
+       500-sample yield is not built yet (listed).
+   * - DR-10
+     - Trim bench. A co-simulated sequence never regulates at code 100000, and 60 co-simulated runs of 60 us
+       may not fit CI.
+     - moderate
+     - Short calibration bench on rowan_rail with the logic static, one ngspice run a sample: raw error at
+       code 100000, the SAR from operating points, the trimmed error at the code found.
+     - trim bench, 20 samples at each corner, in the sign-off run. One sample takes about 2 s (signoff sim,
+       tt, timed once).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - SR-1
+     - At ss_cold, VIN 1.6 V and zero load the level shift is absent, and a shift control filtered at 10 kHz
+       would take about 15 us to reach the 20 mA gate level.
+     - serious for the plan
+     - The built rr_buffer's shift settles in 2.2 to 2.7 us (20 kohm at 30 uA, bypassed by MIM), with the
+       accelerator acting meanwhile.
+     - load_step bench at ss_cold (VIN 1.6 V, from zero load): 17.6 mV at 0.1 ohm and 23.5 mV at 1 ohm,
+       within 50 mV.
+   * - SR-2
+     - The OTA's regulating level differs from the calibration decision point by corner, so one DAC offset
+       cannot cancel both.
+     - serious
+     - The inverter reads a scaled replica of the follower and pass device biased for 1 mA.
+     - function bench: OTA output at the end of the search 0.057 V against 0.409 V in regulation at ss_cold
+       (15.9 mV at VOUT), 1.749 V against 1.460 V at ff_hot (8.4 mV). trim bench: 14.8 mV worst at ff_hot.
+       Still open, listed in signoff/pending.
+   * - SR-3
+     - Trimming unbalances the first stage that the accelerator reads, so with mismatch one accelerator
+       device may conduct at steady state or act late.
+     - moderate
+     - None needed for the built circuit. Its accelerator trips far from the operating point, so a trim of at
+       most 12 mV at the input (48 mV at VOUT) cannot bring a device into conduction. The same margin means the
+       accelerator does not act within the load-step row's 50 mV, which the linear loop meets alone.
+     - trim bench, after trim, each sample: idle current of both devices, and the VOUT deviation at which each
+       device's gate crosses half of VIN with the loop opened at fb. At tt over 20 samples (signoff sim, trim
+       bench, tt): idle 11 to 14 pA, discharge at 175 to 228 mV below, charge at 116 to 211 mV above.
+   * - SR-4
+     - The load step is never run with the extracted core inside the regulator.
+     - serious
+     - The core's layout is not built yet. Its configuration of kind analog will run load_step on rowan_rail
+       with the extracted core at every corner and both ESR ends.
+     - Listed in signoff/pending until the layout exists.
+   * - SR-5
+     - The real calibration search is never held to the trimmed-accuracy limit.
+     - moderate
+     - The function bench fails when the co-simulated code is more than one LSB from the deck's code on the
+       same devices (project row function_code).
+     - function bench, every corner: difference 0. Co-simulated runs of the mismatch samples with the largest
+       offset of each sign are not built yet (listed).

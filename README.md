@@ -1,0 +1,102 @@
+# ROWAN-RAIL
+
+ROWAN-RAIL is a self-calibrating low-dropout regulator hard macro on SKY130. It delivers 1.2 V at up to 20 mA
+from a 1.6 to 1.98 V input over -40 to 125 C, for the sensor and logic domains of an automotive controller, with
+a 1 uF off-chip capacitor whose ESR lies between 0.1 and 1 ohm. A 0.6 V reference and a 2 MHz clock come from
+outside. After power-up a successive-approximation search trims the error amplifier's offset, and the loop then
+closes through a soft-start.
+
+## Block diagram
+
+```
+ VREF 0.6 V ──► rr_softstart ──ref 0.3 V──┐
+                (halves, ramps)           ▼
+                                   ┌─────────────┐   ota   ┌────────────┐  gate  ┌──────────┐
+                       fb ───────► │  rr_core    │ ──────► │ rr_buffer  │ ─────► │ rr_pass  │ ──► VOUT ──┬── 1 uF
+                    (VOUT/4)       │  PMOS OTA   │         │ follower,  │        │ 11 mm    │            │   + ESR
+                       ▲           │  trim DAC   │ ─accel─►│ level shift│        │ PMOS     │            │
+                       │           │  replica    │         └────────────┘        └──────────┘            │
+                       │           └─────────────┘                                                       │
+                       │                  │ sense                                                        │
+                       └──────────── rr_divider ◄────────────────────────────────────────────────────────┘
+                                          ▼
+                                  kit inverter ── cmp ──► rr_cal (SAR) ──► trim[5:0], cal, ss_rel, ss_byp
+ CLK 2 MHz, EN ─────────────────────────────────────────► rr_cal ──► READY
+ rr_bias feeds every block from VIN
+```
+
+| Block | View | Function |
+|---|---|---|
+| rr_bias | xschem/rr_bias.sch | self-biased current reference with start-up, 1 uA units |
+| rr_core | xschem/rr_core.sch | symmetric OTA with PMOS pair, 6-bit trim DAC in the load, transient accelerator, calibration switches and replica |
+| rr_buffer | xschem/rr_buffer.sch | PMOS source follower with load-proportional pull-up, level shift and hold-off |
+| rr_pass | xschem/rr_pass.sch | 11 mm PMOS pass device, 1/1100 sense copy, leakage bleed |
+| rr_divider | xschem/rr_divider.sch | res_high_po divider, VOUT/4 |
+| rr_softstart | xschem/rr_softstart.sch | reference halving and RC soft-start |
+| rr_cal | rtl/rr_cal.sv | calibration sequence: reset, settle, MSB-first SAR, release, soft-start bypass, ready |
+| rowan_rail, rowan_rail_cosim | spice/ | hand-written top levels, without and with the co-simulated logic |
+
+Leaf cells other than rr_bias are written by the Python generators beside them in xschem/, which state so.
+
+## Results
+
+Figures from `signoff run signoff/rowan_rail.toml`, on the schematic with estimated wire loads, at the corners
+tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C) and ff_hot (1.98 V, 125 C). The worst value over the corners and
+points is given, with where it occurred.
+
+| Row | Limit | Worst figure | Bench | Corner and point | Source | Status |
+|---|---|---|---|---|---|---|
+| function_tt | at most 2 % | 0.20 % | function | tt | schematic | met |
+| function | at most 2 % | 1.48 % | function | ss_cold | schematic | met |
+| load_step | at most 50 mV | 24.4 mV | load_step | ff_hot, 1 ohm | schematic | met (extracted core not built) |
+| startup | at most 60 us | 80 us (end of run) | startup | ss_cold | schematic | missed |
+| trim | at most 6 mV | 14.8 mV | trim | ff_hot, sample 19 | schematic | missed |
+| stability | at least 45 deg | 10.3 deg | loop | tt, 20 mA, 0.1 ohm | schematic | missed |
+| psr | at least 40 dB | 42.4 dB | psr | ss_cold, 20 mA | schematic | met |
+| dropout | at most 1 % | 0.11 % | dropout | ss_cold | schematic | met |
+| iq | at most 60 uA | 46.4 uA | iq | tt | schematic | met |
+| bias_start | at least 90 % | 100 % | bias_start | every corner, both ramps | schematic | met |
+| load_step_30mv (stretch) | at most 30 mV | 24.4 mV | load_step | ff_hot, 1 ohm | schematic | met |
+| psr_100k (stretch) | at least 30 dB | 39.4 dB | psr | ss_cold, 20 mA | schematic | met |
+| trim_raw (reported) | none | -24.0 to +22.9 mV | trim | 60 samples | schematic | before trim |
+| function_code (project) | at most 1 LSB | 0 | function | every corner | schematic | met |
+| en_low (project) | at most 60 uA | 45.1 uA | en_low | ff_hot | schematic | met |
+| model_agree, logic_bench, logic_reset, flow_* | | | | | | not built |
+
+The trim row is taken after trim and trim_raw before it. Every open item is listed, with its figure and reason,
+in signoff/pending. doc/design_review.rst keeps the review findings and the runs that cover them, and
+doc/failures.md the design failures met so far.
+
+The function bench (make function) writes doc/function_tt.png: VOUT and the trim code at tt through power-up,
+calibration, soft-start and the load steps.
+
+## Tools
+
+The project needs these tools, all present on the build machine:
+
+- `signoff`, the project's sign-off command (`signoff help`). A run is signed off only when the last line of
+  `signoff run` reads SIGNOFF PASS. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
+- ngspice 45 with d_cosim and `ngspice vlnggen`, Verilator 5, xschem, and the sky130A PDK under `$PDK_ROOT`
+  (default /opt/pdk).
+- Python 3 with numpy and matplotlib, which `.ci/run` installs.
+
+## Use
+
+On a fresh machine two commands do all the set-up:
+
+```
+make function   # netlists, logic library, the function bench at tt and doc/function_tt.png
+make test       # signoff run, whole, on each configuration in signoff/
+```
+
+Single benches run with `signoff sim signoff/rowan_rail.toml BENCH --corner tt`. CI runs `.ci/run`, which
+installs what it uses, builds everything from source and calls `make test`.
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf schematics and symbols, and their generators |
+| spice/ | hand-written top levels |
+| rtl/ | calibration logic and its d_cosim wrapper |
+| tb/ | ngspice benches and block benches |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| doc/ | design review, failures and plots |
