@@ -38,7 +38,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 FUNCTION_RUN := build/signoff/rowan_rail.sim.function/spec/function/tt
 
-function: all
+# Python packages for the plot script
+build/pydeps.stamp: requirements.txt
+	@mkdir -p build
+	python3 -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+function: all build/pydeps.stamp
 	signoff sim signoff/rowan_rail.toml function --corner tt
 	python3 tb/plot_function.py $(FUNCTION_RUN)/function_wave.txt doc/function_tt.png
 
