@@ -26,7 +26,9 @@ First review
      - Pass device at L 0.18 um, 11 mm. rr_buffer shifts the pass gate below the follower's source as the OTA
        output falls (0.6 V at most), through a res_high_po resistor bypassed by MIM.
      - dropout bench at every corner: at most 0.11 % (ss_cold), pass gate at 0.485 V with the OTA output at
-       0.16 V. Met.
+       0.16 V. Met. rr_buffer block bench (tb/rr_buffer_tb.spice, run once outside CI at each process corner
+       with its temperature and VIN): pass gate range 0.338 to 1.800 V (tt), 0.469 to 1.600 V (ss, -40 C,
+       1.6 V), 0.154 to 1.969 V (ff, 125 C, 1.98 V). At VIN 1.55 V the lowest gate carries 36 mA at ss.
    * - DR-2
      - OTA input pair at a 0.6 V common mode puts the tail above a 1.55 V supply.
      - serious
@@ -39,8 +41,10 @@ First review
        margin near 44 degrees.
      - serious
      - Follower pull-up with a part proportional to the pass current from the sense copy in rr_pass.
-     - stability bench, every corner, 20 mA at both ESR ends: 10.3 to 22.3 degrees at 0.1 ohm, 47.7 to 53.9
-       degrees at 1 ohm. Not met, listed in signoff/pending.
+     - rr_buffer block bench, same runs as DR-1: gate pole 2.9/2.5/4.0 MHz at zero load and 17/19/16 MHz at
+       20 mA (tt/ss/ff), follower current 7.7 uA at zero load and 40 uA at 20 mA (tt). stability bench, every
+       corner, 20 mA: 10.3 to 22.3 degrees at 0.1 ohm, 47.7 to 53.9 degrees at 1 ohm. Not met, listed in
+       signoff/pending.
    * - DR-4
      - Phase margin at 20 mA and 1 ohm. A fast OTA puts the crossover past the gate pole. The DC loop gain is
        bounded near an A beta of 100.

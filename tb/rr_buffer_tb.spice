@@ -1,4 +1,4 @@
-rr_buffer testbench with rr_pass and rr_divider, run from /work/main/tb
+rr_buffer testbench with rr_pass and rr_divider, run from tb/
 
 * Other corners: ss, -40 and 1.6, or ff, 125 and 1.98, in the .lib, .temp, supply and vdd lines.
 
