@@ -61,7 +61,8 @@ points is given, with where it occurred.
 | trim_raw (reported) | none | -24.0 to +22.9 mV | trim | 60 samples | schematic | before trim |
 | function_code (project) | at most 1 LSB | 0 | function | every corner | schematic | met |
 | en_low (project) | at most 60 uA | 45.1 uA | en_low | ff_hot | schematic | met |
-| model_agree, logic_bench, logic_reset, flow_* | | | | | | not built |
+| logic_reset | 0 unknown outputs | 0 | logic (Icarus) | no corner | RTL | met |
+| model_agree, logic_bench, flow_* | | | | | | not built |
 
 The trim row is taken after trim and trim_raw before it. Every open item is listed, with its figure and reason,
 in signoff/pending. doc/design_review.rst keeps the review findings and the runs that cover them, and
@@ -97,6 +98,6 @@ installs what it uses, builds everything from source and calls `make test`.
 | xschem/ | leaf schematics and symbols, and their generators |
 | spice/ | hand-written top levels |
 | rtl/ | calibration logic and its d_cosim wrapper |
-| tb/ | ngspice benches and block benches |
+| tb/ | ngspice benches, block benches and the logic reset test |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | design review, failures and plots |
