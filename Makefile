@@ -49,6 +49,7 @@ function: all build/pydeps.stamp
 	python3 tb/plot_function.py $(FUNCTION_RUN)/function_wave.txt doc/function_tt.png
 
 test: all
+	python3 -m unittest discover -s tests
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config -j 8 || status=1; \
 	done; exit $$status

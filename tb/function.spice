@@ -75,8 +75,6 @@ alter vtrip dc = 0
 tran 5n 100u
 meas tran t_ready when v(ready)=0.9 rise=1
 meas tran t_release when v(xdut.cal)=0.9 fall=1
-meas tran vmin min v(vout) from=55u to=100u
-meas tran vmax max v(vout) from=55u to=100u
 meas tran v_1ma find v(vout) at=65u
 meas tran ota_level_v find v(xdut.xrail.xopen.xcore.ota) at=65u
 let t_cal = t_release - 0.1e-6
@@ -95,9 +93,11 @@ let code_high = 32*(v(xdut.trim5) gt half) + 16*(v(xdut.trim4) gt half) + 8*(v(x
 let code_wave = code_high + 4*(v(xdut.trim2) gt half) + 2*(v(xdut.trim1) gt half) + (v(xdut.trim0) gt half)
 set wr_singlescale
 wrdata function_wave.txt v(vout) code_wave
-let err_hi = 100*(vmax - 1.2)/1.2
-let err_lo = 100*(1.2 - vmin)/1.2
-let vout_err_pct = max(err_hi, err_lo)
+
+* WAVEFORM FOR THE REGULATION ERROR
+set wr_vecnames
+wrdata function_vout.txt v(vout)
+
 let err_1ma_mv = 1000*abs(v_1ma - 1.2)
 let code_diff_lsb = abs(code - $deck_code)
 let t_ready_us = 1e6*t_ready
@@ -109,6 +109,5 @@ echo "ota_level_v = $&ota_level_v"
 echo "code_diff_lsb = $&code_diff_lsb"
 echo "err_1ma_mv = $&err_1ma_mv"
 echo "t_ready_us = $&t_ready_us"
-echo "vout_err_pct = $&vout_err_pct"
 .endc
 .end

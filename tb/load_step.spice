@@ -36,14 +36,10 @@ iload vout 0 pwl(0 0 20u 0 20.1u 20m 45u 20m 45.1u 0)
 set num_threads=1
 save v(vout) v(xdut.xopen.gate)
 tran 2n 75u
-meas tran vout_start_v find v(vout) at=19u
-meas tran vmin min v(vout) from=20u to=45u
-meas tran vmax max v(vout) from=45u to=75u
-let dev_down = 1000*(vout_start_v - vmin)
-let dev_up = 1000*(vmax - vout_start_v)
-let dev_mv = max(dev_down, dev_up)
-echo "dev_down_mv = $&dev_down"
-echo "dev_up_mv = $&dev_up"
-echo "dev_mv = $&dev_mv"
+
+* WAVEFORM FOR THE DEVIATION
+set wr_singlescale
+set wr_vecnames
+wrdata load_step_vout.txt v(vout)
 .endc
 .end

@@ -43,11 +43,11 @@ save v(fbdiv) v(fb)
 ac dec 40 10 1e9
 let loopgain = -v(fbdiv)/v(fb)
 let gain_db = db(loopgain)
-let phase_deg = 180/pi*cph(loopgain)
 meas ac dc_gain_db find gain_db at=10
-meas ac ugf_hz when gain_db=0 fall=1
-meas ac phase_at_ugf find phase_deg at=ugf_hz
-let pm_deg = 180 + phase_at_ugf
-echo "pm_deg = $&pm_deg"
+
+* LOOP GAIN FOR THE PHASE MARGIN
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt loopgain
 .endc
 .end

@@ -29,12 +29,6 @@ tran 5n 80u
 meas tran t_release when v(xdut.cal)=0.9 fall=1
 meas tran vout_cal_max_v max v(vout) from=0 to=t_release
 meas tran vout_max max v(vout)
-
-* SETTLING
-* The last instant outside 1% of 1.2 V. A run that never settles gives the end of the run.
-let outside = abs(v(vout) - 1.2) gt 0.012
-let t_outside = time*outside
-let settle_us = 1e6*vecmax(t_outside)
 let overshoot_mv = 1000*(vout_max - 1.2)
 meas tran iin_min min i(vvin) from=$&t_release to=80u
 let peak_pass_ma = -1000*iin_min
@@ -43,6 +37,10 @@ echo "t_release_us = $&t_release_us"
 echo "vout_cal_max_v = $&vout_cal_max_v"
 echo "peak_pass_ma = $&peak_pass_ma"
 echo "overshoot_mv = $&overshoot_mv"
-echo "settle_us = $&settle_us"
+
+* WAVEFORM FOR THE SETTLING TIME
+set wr_singlescale
+set wr_vecnames
+wrdata startup_vout.txt v(vout)
 .endc
 .end

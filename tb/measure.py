@@ -1,0 +1,160 @@
+import sys
+
+import numpy as np
+
+VOUT_TARGET = 1.2
+SETTLE_BAND = 0.012
+
+# LOAD STEP TIMING
+# These follow the iload source of tb/load_step.spice (0 to 20 mA at 20 us, back at 45 us, run ends at 75 us).
+STEP_START = 19e-6
+STEP_DOWN = (20e-6, 45e-6)
+STEP_UP = (45e-6, 75e-6)
+
+# FUNCTION WINDOW
+# From the first 1 mA load of tb/function.spice to the end of its run.
+ERROR_WINDOW = (55e-6, 100e-6)
+
+
+class MeasureError(Exception):
+    pass
+
+
+# READING
+
+def read_waveform(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    names is the header exactly as ngspice writes it, the scale first and a complex vector twice.
+    """
+    try:
+        with open(path) as file:
+            header = file.readline().split()
+            rows = [line.split() for line in file if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if header != list(names):
+        raise MeasureError(f"{path} has the columns {header}, not {list(names)}")
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds {len(rows)} rows")
+    if any(len(row) != len(names) for row in rows):
+        raise MeasureError(f"{path} has a row without exactly {len(names)} columns")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path} holds a value that is not a number") from None
+    if not np.isfinite(data).all():
+        raise MeasureError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"the {names[0]} column of {path} does not rise")
+    return data.T
+
+
+def window(time, values, start, stop):
+    """The samples between start and stop, with the values at both ends interpolated."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, values)
+    return np.concatenate(([ends[0]], values[inside], [ends[1]]))
+
+
+# FIGURES
+
+def settle_time(time, vout, target=VOUT_TARGET, band=SETTLE_BAND):
+    """The last instant at which |VOUT - target| exceeds band, or the end of the run if VOUT is outside there."""
+    outside = np.flatnonzero(np.abs(vout - target) > band)
+    if len(outside) == 0:
+        return time[0]
+    last = outside[-1]
+    if last == len(time) - 1:
+        return time[-1]
+
+    # Edge crossing between the last sample outside and the first one inside
+    edge = target + np.copysign(band, vout[last] - target)
+    fraction = (vout[last] - edge) / (vout[last] - vout[last + 1])
+    return time[last] + fraction * (time[last + 1] - time[last])
+
+
+def step_deviation(time, vout, start=STEP_START, down=STEP_DOWN, up=STEP_UP):
+    """VOUT before the step, the undershoot after the load rises and the overshoot after it falls, in volts."""
+    vout_start = np.interp(start, time, vout)
+    undershoot = vout_start - window(time, vout, *down).min()
+    overshoot = window(time, vout, *up).max() - vout_start
+    return vout_start, undershoot, overshoot
+
+
+def phase_margin(frequency, loop_gain):
+    """The smallest phase margin over every 0 dB crossing of the loop gain, and the frequency where it occurs.
+
+    The phase is unwrapped from the first point, so a margin below zero means the phase has passed -180 deg.
+    """
+    if np.any(loop_gain == 0):
+        raise MeasureError("the loop gain is exactly zero at some frequency")
+    gain_db = 20 * np.log10(np.abs(loop_gain))
+    phase_deg = np.degrees(np.unwrap(np.angle(loop_gain)))
+    above = gain_db >= 0
+    crossings = np.flatnonzero(above[:-1] != above[1:])
+    if len(crossings) == 0:
+        raise MeasureError(f"the loop gain never crosses 0 dB (from {gain_db[0]:.3g} to {gain_db[-1]:.3g} dB)")
+
+    margins, frequencies = [], []
+    for index in crossings:
+        fraction = gain_db[index] / (gain_db[index] - gain_db[index + 1])
+        log_frequency = np.log10(frequency[index]) + fraction * np.log10(frequency[index + 1] / frequency[index])
+        margins.append(180 + phase_deg[index] + fraction * (phase_deg[index + 1] - phase_deg[index]))
+        frequencies.append(10 ** log_frequency)
+    worst = int(np.argmin(margins))
+    return margins[worst], frequencies[worst], len(crossings)
+
+
+def error_percent(time, vout, start=ERROR_WINDOW[0], stop=ERROR_WINDOW[1], target=VOUT_TARGET):
+    """The larger of the high and low excursions of VOUT from target inside the window, in percent of target."""
+    values = window(time, vout, start, stop)
+    high = 100 * (values.max() - target) / target
+    low = 100 * (target - values.min()) / target
+    return max(high, low)
+
+
+# BENCHES
+
+def startup(path):
+    time, vout = read_waveform(path, ["time", "v(vout)"])
+    return {"settle_us": 1e6 * settle_time(time, vout)}
+
+
+def load_step(path):
+    time, vout = read_waveform(path, ["time", "v(vout)"])
+    vout_start, undershoot, overshoot = step_deviation(time, vout)
+    return {"vout_start_v": vout_start, "dev_down_mv": 1e3 * undershoot, "dev_up_mv": 1e3 * overshoot,
+            "dev_mv": 1e3 * max(undershoot, overshoot)}
+
+
+def loop(path):
+    frequency, real, imaginary = read_waveform(path, ["frequency", "loopgain", "loopgain"])
+    margin, unity_hz, count = phase_margin(frequency, real + 1j * imaginary)
+    return {"ugf_hz": unity_hz, "crossings": count, "pm_deg": margin}
+
+
+def function(path):
+    time, vout = read_waveform(path, ["time", "v(vout)"])
+    return {"vout_err_pct": error_percent(time, vout)}
+
+
+BENCHES = {"startup": startup, "load_step": load_step, "loop": loop, "function": function}
+
+
+def main(arguments):
+    if len(arguments) != 2 or arguments[0] not in BENCHES:
+        sys.exit(f"usage: measure.py {{{','.join(BENCHES)}}} WAVE_FILE")
+    bench, path = arguments
+    try:
+        figures = BENCHES[bench](path)
+    except MeasureError as error:
+        sys.exit(f"measure.py {bench}: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,259 @@
+import pathlib
+import subprocess
+import sys
+import unittest
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "tb" / "measure.py"
+sys.path.insert(0, str(ROOT / "tb"))
+
+import measure  # noqa: E402
+
+
+def run_script(*arguments):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], capture_output=True, text=True)
+
+
+def printed(output):
+    figures = {}
+    for line in output.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def read_vout(name):
+    return measure.read_waveform(CASES / name, ["time", "v(vout)"])
+
+
+def read_loop(name):
+    frequency, real, imaginary = measure.read_waveform(CASES / name, ["frequency", "loopgain", "loopgain"])
+    return frequency, real + 1j * imaginary
+
+
+def integrator_loop(frequency, unity_hz, pole_hz, poles):
+    """An integrator and repeated real poles, scaled to cross 0 dB exactly at unity_hz."""
+    shape = lambda f: 1 / (1j * f * (1 + 1j * f / pole_hz) ** poles)
+    return shape(frequency) / abs(shape(unity_hz))
+
+
+def piecewise_loop(frequency, log_nodes, gain_db, phase_deg):
+    """A loop gain whose dB and phase are linear in log frequency between nodes."""
+    log_frequency = np.log10(frequency)
+    magnitude = 10 ** (np.interp(log_frequency, log_nodes, gain_db) / 20)
+    return magnitude * np.exp(1j * np.radians(np.interp(log_frequency, log_nodes, phase_deg)))
+
+
+# READING
+
+class ReadWaveform(unittest.TestCase):
+    def test_columns(self):
+        time, vout = read_vout("startup_vout.txt")
+        self.assertEqual(len(time), 7)
+        self.assertAlmostEqual(time[2], 10e-6)
+        self.assertAlmostEqual(vout[2], 1.25)
+
+    def test_complex_columns(self):
+        frequency, loop_gain = read_loop("loop_gain.txt")
+        self.assertAlmostEqual(frequency[0], 10)
+        self.assertAlmostEqual(loop_gain[0].imag, -100)
+
+    def test_bad_files_fail(self):
+        for name in ["missing.txt", "empty.txt", "header_only.txt", "garbled_value.txt", "short_row.txt",
+                     "extra_column.txt", "wrong_header.txt", "time_backwards.txt", "nan_value.txt"]:
+            with self.subTest(name), self.assertRaises(measure.MeasureError):
+                read_vout(name)
+
+    def test_real_file_read_as_complex_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            read_loop("startup_vout.txt")
+
+
+class Window(unittest.TestCase):
+    def test_ends_interpolated(self):
+        time = np.array([0.0, 1.0, 2.0, 3.0])
+        values = np.array([0.0, 10.0, 20.0, 30.0])
+        np.testing.assert_allclose(measure.window(time, values, 0.5, 2.5), [5, 10, 20, 25])
+
+    def test_outside_run_fails(self):
+        time = np.array([0.0, 1.0, 2.0])
+        for start, stop in [(-1, 1), (1, 3), (1.5, 0.5)]:
+            with self.subTest(start=start, stop=stop), self.assertRaises(measure.MeasureError):
+                measure.window(time, time, start, stop)
+
+
+# SETTLING
+
+class SettleTime(unittest.TestCase):
+    def test_interpolated_edge(self):
+        # Last outside at 10 us (1.25 V), inside at 20 us (1.21 V), so the upper edge 1.212 V is met at 19.5 us.
+        time, vout = read_vout("startup_vout.txt")
+        self.assertAlmostEqual(1e6 * measure.settle_time(time, vout), 19.5, places=9)
+
+    def test_lower_edge(self):
+        time, vout = read_vout("startup_vout.txt")
+        self.assertAlmostEqual(1e6 * measure.settle_time(time, 2.4 - vout), 19.5, places=9)
+
+    def test_exponential(self):
+        tau = 2e-6
+        time = np.linspace(0, 40e-6, 40001)
+        vout = 1.2 * (1 - np.exp(-time / tau))
+        self.assertAlmostEqual(measure.settle_time(time, vout) / (tau * np.log(100)), 1, places=6)
+
+    def test_never_settles(self):
+        time = np.linspace(0, 80e-6, 81)
+        self.assertEqual(measure.settle_time(time, np.full(81, 1.1)), 80e-6)
+        self.assertEqual(measure.settle_time(time, np.full(81, 1.3)), 80e-6)
+
+    def test_always_inside(self):
+        time = np.linspace(10e-6, 80e-6, 71)
+        self.assertEqual(measure.settle_time(time, np.full(71, 1.205)), 10e-6)
+
+    def test_script(self):
+        done = run_script("startup", CASES / "startup_vout.txt")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertAlmostEqual(printed(done.stdout)["settle_us"], 19.5, places=4)
+
+
+# LOAD STEP
+
+class StepDeviation(unittest.TestCase):
+    def test_undershoot_worst(self):
+        time, vout = read_vout("load_step_undershoot.txt")
+        start, undershoot, overshoot = measure.step_deviation(time, vout)
+        self.assertAlmostEqual(start, 1.204, places=12)
+        self.assertAlmostEqual(1e3 * undershoot, 14, places=9)
+        self.assertAlmostEqual(1e3 * overshoot, 6, places=9)
+
+    def test_overshoot_worst(self):
+        time, vout = read_vout("load_step_overshoot.txt")
+        start, undershoot, overshoot = measure.step_deviation(time, vout)
+        self.assertAlmostEqual(1e3 * undershoot, 5, places=9)
+        self.assertAlmostEqual(1e3 * overshoot, 16, places=9)
+
+    def test_script_takes_larger(self):
+        for name, worst in [("load_step_undershoot.txt", 14), ("load_step_overshoot.txt", 16)]:
+            with self.subTest(name):
+                done = run_script("load_step", CASES / name)
+                self.assertEqual(done.returncode, 0, done.stderr)
+                self.assertAlmostEqual(printed(done.stdout)["dev_mv"], worst, places=4)
+
+    def test_run_too_short_fails(self):
+        time, vout = read_vout("startup_vout.txt")
+        with self.assertRaises(measure.MeasureError):
+            measure.step_deviation(time[:4], vout[:4])
+
+
+# PHASE MARGIN
+
+class PhaseMargin(unittest.TestCase):
+    frequency = np.logspace(1, 9, 321)
+
+    def test_one_pole_at_crossing(self):
+        # Integrator with a pole at the crossing: phase -135 deg there
+        margin, unity_hz, count = measure.phase_margin(self.frequency, integrator_loop(self.frequency, 1e5, 1e5, 1))
+        self.assertAlmostEqual(margin, 45, delta=0.05)
+        self.assertAlmostEqual(unity_hz / 1e5, 1, delta=0.002)
+        self.assertEqual(count, 1)
+
+    def test_phase_past_minus_180(self):
+        # Two poles at 1e5/tan(55 deg) give -90 - 110 = -200 deg at the crossing
+        pole_hz = 1e5 / np.tan(np.radians(55))
+        margin, unity_hz, _ = measure.phase_margin(self.frequency, integrator_loop(self.frequency, 1e5, pole_hz, 2))
+        self.assertAlmostEqual(margin, -20, delta=0.05)
+
+    def test_worst_of_three_crossings(self):
+        # Crossings at 10^2.5, 10^3.5 and 10^(13/3) Hz with margins 60, 30 and 40 deg
+        margin, unity_hz, count = measure.phase_margin(*read_loop("loop_gain.txt"))
+        self.assertEqual(count, 3)
+        self.assertAlmostEqual(margin, 30, places=6)
+        self.assertAlmostEqual(np.log10(unity_hz), 3.5, places=6)
+
+    def test_worst_first_and_last(self):
+        log_nodes = [1, 2, 3, 4, 5]
+        gain_db = [20, 10, -10, 10, -10]
+        worst_first = [-90, -150, -170, -120, -120]
+        worst_last = [-90, -100, -120, -150, -170]
+        for phases, log_unity in [(worst_first, 2.5), (worst_last, 4.5)]:
+            with self.subTest(phases=phases):
+                loop_gain = piecewise_loop(self.frequency, log_nodes, gain_db, phases)
+                margin, unity_hz, count = measure.phase_margin(self.frequency, loop_gain)
+                self.assertEqual(count, 3)
+                self.assertAlmostEqual(margin, 20, places=6)
+                self.assertAlmostEqual(np.log10(unity_hz), log_unity, places=6)
+
+    def test_no_crossing_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.phase_margin(*read_loop("loop_no_crossing.txt"))
+        with self.assertRaises(measure.MeasureError):
+            measure.phase_margin(self.frequency, np.full(len(self.frequency), 0.5 + 0j))
+
+    def test_zero_gain_fails(self):
+        loop_gain = integrator_loop(self.frequency, 1e5, 1e5, 1)
+        loop_gain[10] = 0
+        with self.assertRaises(measure.MeasureError):
+            measure.phase_margin(self.frequency, loop_gain)
+
+    def test_script(self):
+        done = run_script("loop", CASES / "loop_gain.txt")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        figures = printed(done.stdout)
+        self.assertAlmostEqual(figures["pm_deg"], 30, places=4)
+        self.assertEqual(figures["crossings"], 3)
+
+    def test_script_no_crossing(self):
+        done = run_script("loop", CASES / "loop_no_crossing.txt")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("pm_deg", done.stdout)
+
+
+# REGULATION ERROR
+
+class ErrorPercent(unittest.TestCase):
+    def test_high_worst(self):
+        # 1.206 V is 0.5 % high and 1.1976 V 0.2 % low; 0 V before 55 us is outside the window
+        time, vout = read_vout("function_vout.txt")
+        self.assertAlmostEqual(measure.error_percent(time, vout), 0.5, places=9)
+
+    def test_low_worst(self):
+        time, vout = read_vout("function_vout.txt")
+        self.assertAlmostEqual(measure.error_percent(time, 2.4 - vout), 0.5, places=9)
+        # Low excursion 0.75 %, high 0.25 %
+        time = np.array([0, 60e-6, 70e-6, 80e-6, 100e-6])
+        vout = np.array([1.2, 1.203, 1.2, 1.191, 1.2])
+        self.assertAlmostEqual(measure.error_percent(time, vout), 0.75, places=9)
+
+    def test_script(self):
+        done = run_script("function", CASES / "function_vout.txt")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertAlmostEqual(printed(done.stdout)["vout_err_pct"], 0.5, places=4)
+
+    def test_run_too_short_fails(self):
+        time = np.linspace(0, 90e-6, 91)
+        with self.assertRaises(measure.MeasureError):
+            measure.error_percent(time, np.full(91, 1.2))
+
+
+# COMMAND LINE
+
+class CommandLine(unittest.TestCase):
+    def test_bad_input_fails_without_figures(self):
+        cases = [("startup", "missing.txt"), ("startup", "empty.txt"), ("load_step", "garbled_value.txt"),
+                 ("function", "short_row.txt"), ("function", "wrong_header.txt"), ("loop", "startup_vout.txt")]
+        for bench, name in cases:
+            with self.subTest(bench=bench, name=name):
+                done = run_script(bench, CASES / name)
+                self.assertNotEqual(done.returncode, 0)
+                self.assertEqual(done.stdout, "")
+                self.assertIn("measure.py", done.stderr)
+
+    def test_usage(self):
+        self.assertNotEqual(run_script().returncode, 0)
+        self.assertNotEqual(run_script("psr", CASES / "startup_vout.txt").returncode, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -87,7 +87,7 @@ On a fresh machine two commands do all the set-up:
 
 ```
 make function   # netlists, logic library, the function bench at tt and doc/function_tt.png
-make test       # signoff run, whole, on each configuration in signoff/
+make test       # unit tests of tb/measure.py, then signoff run, whole, on each configuration in signoff/
 ```
 
 Single benches run with `signoff sim signoff/rowan_rail.toml BENCH --corner tt`. CI runs `.ci/run`, which
@@ -98,6 +98,7 @@ installs what it uses, builds everything from source and calls `make test`.
 | xschem/ | leaf schematics and symbols, and their generators |
 | spice/ | hand-written top levels |
 | rtl/ | calibration logic and its d_cosim wrapper |
-| tb/ | ngspice benches, block benches and the logic reset test |
+| tb/ | ngspice benches, block benches, the logic reset test and measure.py, which computes the settling time, load-step deviation, phase margin and regulation error from the benches' waveforms |
+| tests/ | unit tests of tb/measure.py, with their input files in tests/cases/ |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | design review, failures and plots |

@@ -74,3 +74,8 @@ line, so cells with many ports lost the rest. It now restores the continuation l
 ## Results lost between operating points
 In the dropout and trim benches each `op` starts a new plot, and vectors made with `let` after the first one were no
 longer found. The benches now carry such results in string variables.
+
+## Deck figures rounded to seven digits
+Inside a `.control` block, `meas` results are rounded to the seven digits that ngspice prints before `let`
+arithmetic uses them, about 1 uV at 1.2 V. The settling time, load-step deviation, phase margin and regulation
+error are now computed by tb/measure.py from `wrdata` files, which hold nine to eleven digits.
