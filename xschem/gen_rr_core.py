@@ -14,11 +14,13 @@ PORTS = (
 SYMBOLS = {
     "n": "sky130_fd_pr/nfet_01v8.sym",
     "p": "sky130_fd_pr/pfet_01v8.sym",
+    "r": "sky130_fd_pr/res_high_po.sym",
 }
-MODELS = {"n": "nfet_01v8", "p": "pfet_01v8"}
-PIN_OFFSETS = {  # drain, gate, source, bulk
+MODELS = {"n": "nfet_01v8", "p": "pfet_01v8", "r": "res_high_po"}
+PIN_OFFSETS = {  # drain, gate, source, bulk; plus, minus, body for the resistor
     "n": ((20, -30), (-20, 0), (20, 30), (20, 0)),
     "p": ((20, 30), (-20, 0), (20, -30), (20, 0)),
+    "r": ((0, -30), (0, 30), (-20, 0)),
 }
 
 # SIZES
@@ -35,6 +37,9 @@ def build():
 
     def mos(name, kind, drain, gate, source, bulk, size, note="", mult=1):
         devices.append((name, kind, (drain, gate, source, bulk), dict(size, mult=mult), note))
+
+    def res(name, plus, minus, size, note=""):
+        devices.append((name, "r", (plus, minus, "vss"), dict(size, mult=1), note))
 
     # INPUT SELECTION
     mos("MSWR", "n", "ref", "calb", "inp", "vss", dict(W=1, L=0.15, nf=1), "input switch, off in cal")
@@ -77,18 +82,62 @@ def build():
         mos(f"MDA{bit}", "n", "d1", f"trim{bit}", f"tap{bit}", "vss", SWITCH, "code 1 sinks from d1")
         mos(f"MDC{bit}", "n", "d2", f"trimb{bit}", f"tap{bit}", "vss", SWITCH, "code 0 sinks from d2")
 
+    # The search keeps the last code whose decision is high, so alone it truncates. One unit on d2 in cal
+    # moves the decision by half an LSB, and the search rounds to the nearest code.
+    mos("MUH", "n", "taph", "vdac", "vss", "vss", DAC_UNIT, "half-LSB unit")
+    mos("MDH", "n", "d2", "cal", "taph", "vss", SWITCH, "sinks from d2 in cal only")
+
     # OUTPUT ISOLATION
     mos("MIN", "n", "ota", "calb", "out", "vss", dict(W=1, L=0.15, nf=1), "isolation gate, open in cal")
     mos("MIP", "p", "out", "cal", "ota", "vin", dict(W=2, L=0.15, nf=1), "isolation gate, open in cal")
 
     # REPLICA SENSE BRANCH
-    mos("MRB", "p", "rbias", "vbp", "vin", "vin", dict(W=2, L=8, nf=1), "follower bias, 0.09 uA")
-    mos("MRE", "p", "rsrc", "calb", "rbias", "vin", SWITCH, "bias on in cal")
-    mos("MRF", "p", "rdrain", "ota", "rsrc", "rsrc", dict(W=10, L=0.15, nf=1), "1/100 of the follower")
+    # The replica copies rr_buffer's follower, pull-ups and level shift at 1/10 of their currents, so in cal
+    # the sense node trips where the OTA output would hold the pass device at 1 mA. The follower stays at 1/10,
+    # since a larger one on the OTA output slows the search. The replica's gates reach the OTA output only in
+    # cal, because outside cal their 0.2 pF would sit on the output pole of the regulating loop.
+    mos("MRIN", "n", "ota", "cal", "rin", "vss", SWITCH, "input gate, closed in cal")
+    mos("MRIP", "p", "rin", "calb", "ota", "vin", SWITCH, "input gate, closed in cal")
+    mos("MRIH", "p", "rin", "cal", "vin", "vin", SWITCH, "replica input to vin outside cal")
+    mos("MRB", "p", "rsrc", "vbp", "vin", "vin", dict(W=2, L=1, nf=1), "one unit, 1/10 of MPULLUP")
+    mos("MRF", "p", "rdrain", "rin", "rsrc", "rsrc", dict(W=100, L=0.18, nf=20),
+        "one of the ten MFOLLOW instances, own n-well")
     mos("MRD", "n", "rdrain", "cal", "vss", "vss", SWITCH, "follower off outside cal")
-    mos("MRU", "p", "rsrc", "cal", "vin", "vin", SWITCH, "replica pass off outside cal")
-    mos("MRP", "p", "sense", "rsrc", "vin", "vin", dict(W=110, L=0.18, nf=22), "1/100 of the pass device")
-    mos("MRS", "n", "rsink", "vbn", "vss", "vss", dict(W=1, L=1, nf=1), "10 units, 1 mA / 100", mult=10)
+
+    # The limit copy is biased from a local diode to keep its 60 um2 of gate off vbp, which would delay the bias
+    # start at ss_cold past the first decisions of the search. The steering branch is switched below the
+    # steering device rather than at the PMOS gates, so that cal dumps no gate charge onto vbp.
+    mos("MRVB", "p", "rvbias", "vbp", "vin", "vin", dict(W=2, L=1, nf=1), "one unit for the local bias")
+    mos("MRVS", "p", "rvn", "calb", "rvbias", "vin", SWITCH, "local bias off outside cal")
+    mos("MRVN", "n", "rvn", "rvn", "vss", "vss", dict(W=2, L=2, nf=1), "1:1, L 2 for matching")
+    mos("MRVM", "n", "rvbp", "rvn", "vss", "vss", dict(W=2, L=2, nf=1), "")
+    mos("MRVD", "p", "rvbp", "rvbp", "vin", "vin", dict(W=2, L=1, nf=1), "local unit diode, a copy of vbp")
+    mos("MRL", "p", "rlimit", "rvbp", "vin", "vin", dict(W=60, L=1, nf=30), "copy of MLIMIT, 30 uA")
+    mos("MRG", "p", "rsteer", "rin", "rlimit", "vin", dict(W=4, L=0.18, nf=1),
+        "copy of MSTEER, full size because a narrower finger steers more")
+    mos("MRGS", "n", "rsteer", "cal", "rsinkd", "vss", dict(W=10, L=0.15, nf=2),
+        "wide, its source sits at the diode's VGS")
+    mos("MRKD", "n", "rsinkd", "rsinkd", "vss", "vss", dict(W=30, L=1, nf=10), "ten MSINKD fingers")
+    mos("MRK", "n", "rgate", "rsinkd", "vss", "vss", dict(W=3, L=1, nf=1), "one finger, 1/10 of the shift")
+    mos("MRQN", "n", "rreturn", "rsinkd", "vss", "vss", dict(W=3, L=1, nf=1), "return, 1/10 of the shift")
+    mos("MRQD", "p", "rreturn", "rreturn", "vin", "vin", dict(W=5, L=0.5, nf=1), "one MRETURND finger")
+    mos("MRQ", "p", "rsrc", "rreturn", "vin", "vin", dict(W=5, L=0.5, nf=1),
+        "returns the shift to rsrc, as MRETURN")
+    chain = ["rsrc"] + [f"rshift{index}" for index in range(1, 10)] + ["rgate"]
+    for index in range(10):
+        res(f"RR{index}", chain[index], chain[index + 1], dict(W=1, L=67),
+            "RSHIFT unit, ten in series at 1/10 current")
+
+    mos("MRSN", "p", "risense", "rgate", "vin", "vin", dict(W=1, L=0.18, nf=1), "1/11 of MRP, as MSENSE")
+    mos("MRSD", "n", "risense", "risense", "vss", "vss", dict(W=5, L=0.5, nf=1), "copy of MSENSED")
+    mos("MRSO", "n", "rmirror", "risense", "vss", "vss", dict(W=5, L=0.5, nf=1), "copy of MSENSEO")
+    mos("MRMD", "p", "rmirror", "rmirror", "vin", "vin", dict(W=10, L=0.5, nf=2), "copy of MMIRRORD")
+    mos("MRMO", "p", "rsrc", "rmirror", "vin", "vin", dict(W=15, L=0.5, nf=3), "copy of MMIRRORO, 1.5x")
+
+    mos("MRU", "p", "rgate", "cal", "vin", "vin", SWITCH, "replica pass off outside cal")
+    mos("MRP", "p", "sense", "rgate", "vin", "vin", dict(W=11, L=0.18, nf=2),
+        "1/1000 of the pass device, light gate on rgate")
+    mos("MRS", "n", "rsink", "vbn", "vss", "vss", dict(W=1, L=1, nf=1), "one unit, 1 mA / 1000")
     mos("MRT", "n", "sense", "cal", "rsink", "vss", dict(W=2, L=0.15, nf=1), "sink on in cal")
     mos("MRC", "n", "sense", "calb", "vss", "vss", SWITCH, "clamp outside cal")
 

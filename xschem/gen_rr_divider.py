@@ -31,6 +31,15 @@ def resistor(name, x, y, plus, minus, width, length, note):
         lines.append(f"T {{{note}}} {x + 20} {y - 10} 0 0 0.2 0.2 {{}}")
 
 
+def resistor_quad(name, x, y, plus, minus, width, length, note):
+    """One resistor as two parallel pairs in series: the same value with four times the area for matching."""
+    middle = f"{name.lower()}_mid"
+    resistor(f"{name}A", x, y, plus, middle, width, length, note)
+    resistor(f"{name}B", x + 70, y, plus, middle, width, length, "")
+    resistor(f"{name}C", x, y + 100, middle, minus, width, length, "")
+    resistor(f"{name}D", x + 70, y + 100, middle, minus, width, length, "")
+
+
 # PORTS
 for index, (port, direction) in enumerate(PORTS):
     lines.append(f"C {{{PIN_SYMBOL[direction]}}} -200 {index * 40} 0 0 {{name=p{index + 1} lab={port}}}")
@@ -45,8 +54,11 @@ for index, name in enumerate(names):
         top = bottom = "vss"
         note = "dummy"
     else:
-        note = "30k unit, 10 uA at 1.2 V"
-    resistor(name, index * 160, 0, top, bottom, width, length, note)
+        note = "30k from 2x2 units, 10 uA at 1.2 V; the area keeps\nits mismatch near 1 mV at VOUT"
+    if name.startswith("RD"):
+        resistor(name, index * 160, 0, top, bottom, width, length, note)
+    else:
+        resistor_quad(name, index * 160, 0, top, bottom, width, length, note)
 
 (HERE / f"{CELL}.sch").write_text("\n".join(lines) + "\n")
 

@@ -50,6 +50,15 @@ def resistor(name, x, y, plus, minus, width, length, note):
         lines.append(f"T {{{note}}} {x + 20} {y - 10} 0 0 0.2 0.2 {{}}")
 
 
+def resistor_quad(name, x, y, plus, minus, width, length, note):
+    """One resistor as two parallel pairs in series: the same value with four times the area for matching."""
+    middle = f"{name.lower()}_mid"
+    resistor(f"{name}A", x, y, plus, middle, width, length, note)
+    resistor(f"{name}B", x + 70, y, plus, middle, width, length, "")
+    resistor(f"{name}C", x, y + 100, middle, minus, width, length, "")
+    resistor(f"{name}D", x + 70, y + 100, middle, minus, width, length, "")
+
+
 def capacitor(name, x, y, top, bottom, width, length, count, note):
     lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 "
                  f"{{name={name} model=cap_mim_m3_1 W={width} L={length} MF={count} spiceprefix=X}}")
@@ -69,8 +78,8 @@ unit_width, unit_length = 0.35, 200
 chain = ["vss", "vref", "half1", "vrefh", "half2", "vss"]
 resistor("RD1", 0, 0, "vss", "vss", unit_width, unit_length, "dummy")
 for index in range(4):
-    resistor(f"RH{index + 1}", 160 * (index + 1), 0, chain[index + 1], chain[index + 2], unit_width, unit_length,
-             "200k unit, 0.75 uA from vref")
+    resistor_quad(f"RH{index + 1}", 160 * (index + 1), 0, chain[index + 1], chain[index + 2], unit_width,
+                  unit_length, "200k from 2x2 units, 0.75 uA from vref;\nthe area keeps its mismatch near 1 mV at VOUT")
 resistor("RD2", 800, 0, "vss", "vss", unit_width, unit_length, "dummy")
 
 # SOFT-START FILTER

@@ -79,3 +79,45 @@ longer found. The benches now carry such results in string variables.
 Inside a `.control` block, `meas` results are rounded to the seven digits that ngspice prints before `let`
 arithmetic uses them, about 1 uV at 1.2 V. The settling time, load-step deviation, phase margin and regulation
 error are now computed by tb/measure.py from `wrdata` files, which hold nine to eleven digits.
+
+## Calibration trip away from the regulating level
+The first replica was a W 10 um, L 0.15 um follower at 0.09 uA with no level shift. Its trip sat 0.1 V below the
+OTA's regulating level at 1 mA at tt and 0.35 V below at ss_cold. At ff_hot the follower's leakage exceeded its
+bias, and the trip sat 0.26 V above the level, so the ff_hot trim samples reached 14.8 mV. The replica now copies
+rr_buffer's follower, pull-ups and level shift at 1/10 of their currents, and trips within 25 mV of the level at
+every corner from 1.6 V to 1.98 V.
+
+## Replica follower starved by the shift return
+A replica with the follower at 1/5 and the level shift at full current failed at ss_cold. The shift's return mirror
+delivers about 2 uA less than its sink there, as in rr_buffer, and at 1/5 that deficit exceeded the follower's own
+bias, so the trip moved 0.14 V. Every branch of the replica is now at the same 1/10 scale, so the deficit scales too.
+
+## Narrow copy of the steering device
+A W 0.8 um copy of the W 4 um steering device carried 40% more than a fifth of its current, because of its narrow
+finger. The replica keeps the full W 4 um device and divides its current by ten in the NMOS mirror.
+
+## Switch in the steering path at ss_cold
+A W 0.42 um NMOS switch between the steering device and its mirror dropped 0.9 V at ss_cold and 1.6 V, because its
+source sits at the mirror's VGS, and the shift collapsed. The switch is now W 10 um.
+
+## Replica bias on vbp
+Switching the gates of the replica's PMOS sources between vin and vbp dumped their charge onto vbp at the start of
+cal, lifting it from 0.43 V to 0.65 V at ss_cold, and the DAC reference took 2.5 us to recover. With the 30 limit
+units tied to vbp instead, their 60 um2 of gate delayed the bias start at ss_cold, so vbp settled at 16.2 us
+instead of 13.9 us after the VIN ramp began. The DAC reference was still at 0.07 V when the co-simulated search
+decided its MSB, and the search found 48 where the deck found 31. The limit units now hang on a local diode fed by
+one vbp unit, switched off outside cal.
+
+## Replica gates on the OTA output in regulation
+With the replica's follower and steering gates tied to the OTA output, their 0.2 pF stayed on it after cal, and the
+function bench at tt read 1.31 mV at 1 mA where it had read 0.23 mV with the same code. A transmission gate now
+connects them only in cal and ties them to vin otherwise.
+
+## Heavy replica follower on the OTA output
+With a W 500 um replica follower the OTA output was still 0.25 V from its final value 0.9 us after a code step at
+tt, too slow for two clock cycles a bit. The follower is now W 100 um.
+
+## Search truncating the trim code
+The search keeps the last code whose decision is high, and the DAC's half-LSB offset acts in calibration and in
+regulation alike, so the code found was truncated and the trimmed error carried up to one LSB (1.5 mV) of bias. One
+more DAC unit now sinks from d2 in calibration only, so the search rounds.
