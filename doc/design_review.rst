@@ -43,7 +43,7 @@ First review
      - Follower pull-up with a part proportional to the pass current from the sense copy in rr_pass.
      - rr_buffer block bench, same runs as DR-1: gate pole 2.9/2.5/4.0 MHz at zero load and 17/19/16 MHz at
        20 mA (tt/ss/ff), follower current 7.7 uA at zero load and 40 uA at 20 mA (tt). stability bench, every
-       corner, 20 mA: 10.3 to 22.3 degrees at 0.1 ohm, 47.7 to 53.9 degrees at 1 ohm. Not met, listed in
+       corner, 20 mA: 10.5 to 22.0 degrees at 0.1 ohm, 45.4 to 51.4 degrees at 1 ohm. Not met, listed in
        signoff/pending.
    * - DR-4
      - Phase margin at 20 mA and 1 ohm. A fast OTA puts the crossover past the gate pole. The DC loop gain is
@@ -52,8 +52,10 @@ First review
      - OTA pole near 0.6 MHz from its output current and the follower's input capacitance, A_OTA 52 to 55 dB,
        no compensation capacitor.
      - rr_core block bench: A_OTA 53.3/53.1/54.0 dB (tt/ss/ff), OTA pole with the follower load 253/288/179 kHz,
-       below the planned 0.6 MHz. stability bench: 1 ohm points met, 0.1 ohm points at 1 and 20 mA missed (10.3
-       degrees worst, tt 20 mA). Listed in signoff/pending.
+       below the planned 0.6 MHz, and 45 to 112 kHz inside the loop at tt because the level shift holds the
+       follower's source. stability bench: 1 ohm points met, 0.1 ohm points at 1 and 20 mA missed (10.5
+       degrees worst, tt 20 mA). One recorded attempt reached 48 degrees only with a series RC on the OTA
+       output, which the specification excludes (Design failures). Listed in signoff/pending.
    * - DR-5
      - Pass leakage at ff_hot and zero load drives VOUT toward VIN.
      - serious
@@ -65,21 +67,21 @@ First review
        ss_cold. A zero-load overshoot drains at about 100 us per mV.
      - serious
      - Start-up budgeted by charge with the pass gate pulled down, soft-start time constant 6.5 us.
-     - startup bench, every corner, zero load and 20 mA, printing peak pass current and overshoot. Settling
-       50.9 to 53.0 us at tt and ff_hot. At ss_cold VOUT settles 16 mV high, outside the 1 % band, because of
-       the calibration error of SR-2, so the row is missed there (listed). Overshoot 17.2 mV at ss_cold, zero
-       load. The peak VIN current after release is 299 mA (tt), 682 mA (ss_cold) and 519 mA (ff_hot): the RC
-       soft-start is steepest at its start, and the pass device catches up late. No row bounds it; a
-       current-limited start is open.
+     - startup bench, every corner, zero load and 20 mA, printing peak pass current and overshoot: settling
+       46.3 to 54.4 us (worst ss_cold, 20 mA), overshoot at most 2.8 mV (ff_hot, zero load). The peak VIN
+       current after release is 298 mA (tt), 682 mA (ss_cold) and 528 mA (ff_hot): the RC soft-start is
+       steepest at its start, and the pass device catches up late. No row bounds it; a current-limited start
+       is open.
    * - DR-7
      - Reset and calibration. With both OTA inputs on the reference the OTA output sits at a rail, so either
        the pass gate falls during calibration or the regulator draws about 10 mA with EN low.
      - serious
      - Isolation switches between the OTA output and the follower during reset and calibration, with the
        follower's input tied to VIN.
-     - startup bench prints the peak VOUT before release: at most 0.26 mV (ff_hot, zero load). en_low bench
-       (project row en_low, at most 60 uA): 27.1 uA (tt), 13.2 uA (ss_cold), 45.1 uA (ff_hot) with VOUT at
-       0.4 mV or less.
+     - startup bench prints the peak VOUT before release: at most 0.24 mV (ff_hot, zero load). en_low bench
+       (project row en_low, at most 60 uA): VOUT stays at 0.4 mV or less, but the VIN current is 124 uA
+       (tt), 43 uA (ss_cold) and 219 uA (ff_hot), because the logic holds calibration while EN is low and the
+       calibration replica draws current then (Design failures). Listed in signoff/pending.
    * - DR-8
      - SAR timing. The OTA output recovers too slowly for a 1 us bit, and the MSB is read before the bias
        has started.
@@ -87,16 +89,16 @@ First review
      - Isolation brings the OTA output's time constant down. Ten settle cycles before the MSB and two cycles a
        bit.
      - function bench prints the co-simulated code beside the code that the deck finds from operating points on
-       a second instance (project row function_code, at most 1 LSB): equal at every corner (30, 45 and 25).
+       a second instance (project row function_code, at most 1 LSB): equal at every corner (30, 31 and 29).
        It also prints the kit inverter's trip point (0.798 V at tt) and the OTA output at the end of the
-       search (0.681 V) beside its regulating level at 1 mA (0.871 V).
+       search (0.793 V) beside its regulating level at 1 mA (0.878 V).
    * - DR-9
      - Trim range. A 24 mV span called four sigma is two sigma each side, and the MSB unit's DNL is near
        0.4 LSB.
      - serious
      - Span of about plus and minus 12 mV at the input, units sized for DNL under 0.5 LSB.
      - rr_core block bench: offset from -11.2 to +12.5 mV over codes 0 to 63 at tt. trim bench: raw error
-       -24.0 to +22.9 mV at VOUT over 60 samples, codes found 17 to 49, none at an end code. The model's
+       -20.3 to +36.2 mV at VOUT over 60 samples, codes found 10 to 47, none at an end code. The model's
        500-sample yield is not built yet (listed).
    * - DR-10
      - Trim bench. A co-simulated sequence never regulates at code 100000, and 60 co-simulated runs of 60 us
@@ -132,9 +134,13 @@ Second review
        cannot cancel both.
      - serious
      - The inverter reads a scaled replica of the follower and pass device biased for 1 mA.
-     - function bench: OTA output at the end of the search 0.057 V against 0.409 V in regulation at ss_cold
-       (15.9 mV at VOUT), 1.749 V against 1.460 V at ff_hot (8.4 mV). trim bench: 14.8 mV worst at ff_hot.
-       Still open, listed in signoff/pending.
+     - The first replica (a small follower and a 1/100 pass copy, no level shift) missed: the function bench
+       read 15.9 mV at 1 mA at ss_cold and 8.4 mV at ff_hot, and the trim bench 14.8 mV at ff_hot. The
+       replica now copies rr_buffer's follower, pull-ups and level shift at 1/10 of their currents, and one
+       DAC unit active only in calibration makes the search round (Design failures). function bench: 0.22,
+       0.25 and 1.04 mV at 1 mA (tt/ss_cold/ff_hot), OTA output at the end of the search 0.793/0.426/1.574 V
+       against 0.878/0.397/1.460 V in regulation. trim bench: 5.90 mV worst (tt), met at every corner, after
+       the divider and halving resistors were given four times their area.
    * - SR-3
      - Trimming unbalances the first stage that the accelerator reads, so with mismatch one accelerator
        device may conduct at steady state or act late.
@@ -143,8 +149,8 @@ Second review
        most 12 mV at the input (48 mV at VOUT) cannot bring a device into conduction. The same margin means the
        accelerator does not act within the load-step row's 50 mV, which the linear loop meets alone.
      - trim bench, after trim, each sample: idle current of both devices, and the VOUT deviation at which each
-       device's gate crosses half of VIN with the loop opened at fb. At tt over 20 samples (signoff sim, trim
-       bench, tt): idle 11 to 14 pA, discharge at 175 to 228 mV below, charge at 116 to 211 mV above.
+       device's gate crosses half of VIN with the loop opened at fb. Over 20 samples at each corner: idle at
+       most 5.9 nA (ff_hot), discharge at 128 to 279 mV below, charge at 77 to 246 mV above.
    * - SR-4
      - The load step is never run with the extracted core inside the regulator.
      - serious

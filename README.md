@@ -46,27 +46,27 @@ points is given, with where it occurred.
 
 | Row | Limit | Worst figure | Bench | Corner and point | Source | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at most 2 % | 0.20 % | function | tt | schematic | met |
-| function | at most 2 % | 1.48 % | function | ss_cold | schematic | met |
-| load_step | at most 50 mV | 24.4 mV | load_step | ff_hot, 1 ohm | schematic | met (extracted core not built) |
-| startup | at most 60 us | 80 us (end of run) | startup | ss_cold | schematic | missed |
-| trim | at most 6 mV | 14.8 mV | trim | ff_hot, sample 19 | schematic | missed |
-| stability | at least 45 deg | 10.3 deg | loop | tt, 20 mA, 0.1 ohm | schematic | missed |
+| function_tt | at most 2 % | 0.19 % | function | tt | schematic | met |
+| function | at most 2 % | 0.56 % | function | ss_cold | schematic | met |
+| load_step | at most 50 mV | 24.3 mV | load_step | ff_hot, 1 ohm | schematic | met (extracted core not built) |
+| startup | at most 60 us | 54.4 us | startup | ss_cold, 20 mA | schematic | met |
+| trim | at most 6 mV | 5.90 mV | trim | tt, sample 7 | schematic | met |
+| stability | at least 45 deg | 10.5 deg | loop | tt, 20 mA, 0.1 ohm | schematic | missed |
 | psr | at least 40 dB | 42.4 dB | psr | ss_cold, 20 mA | schematic | met |
 | dropout | at most 1 % | 0.11 % | dropout | ss_cold | schematic | met |
 | iq | at most 60 uA | 46.4 uA | iq | tt | schematic | met |
 | bias_start | at least 90 % | 100 % | bias_start | every corner, both ramps | schematic | met |
-| load_step_30mv (stretch) | at most 30 mV | 24.4 mV | load_step | ff_hot, 1 ohm | schematic | met |
+| load_step_30mv (stretch) | at most 30 mV | 24.3 mV | load_step | ff_hot, 1 ohm | schematic | met |
 | psr_100k (stretch) | at least 30 dB | 39.4 dB | psr | ss_cold, 20 mA | schematic | met |
-| trim_raw (reported) | none | -24.0 to +22.9 mV | trim | 60 samples | schematic | before trim |
-| function_code (project) | at most 1 LSB | 0 | function | every corner | schematic | met |
-| en_low (project) | at most 60 uA | 45.1 uA | en_low | ff_hot | schematic | met |
+| trim_raw (reported) | none | -20.3 to +36.2 mV | trim | 60 samples | schematic | before trim |
 | logic_reset | 0 unknown outputs | 0 | logic (Icarus) | no corner | RTL | met |
+| function_code (project) | at most 1 LSB | 0 | function | every corner | schematic | met |
+| en_low (project) | at most 60 uA | 219 uA | en_low | ff_hot | schematic | missed |
 | model_agree, logic_bench, flow_* | | | | | | not built |
 
 The trim row is taken after trim and trim_raw before it. Every open item is listed, with its figure and reason,
 in signoff/pending. doc/design_review.rst keeps the review findings and the runs that cover them, and
-doc/failures.md the design failures met so far.
+doc/failures.md the design failures met so far, among them the recorded attempt on the stability row.
 
 The function bench (make function) writes doc/function_tt.png: VOUT and the trim code at tt through power-up,
 calibration, soft-start and the load steps.

@@ -121,3 +121,29 @@ tt, too slow for two clock cycles a bit. The follower is now W 100 um.
 The search keeps the last code whose decision is high, and the DAC's half-LSB offset acts in calibration and in
 regulation alike, so the code found was truncated and the trimmed error carried up to one LSB (1.5 mV) of bias. One
 more DAC unit now sinks from d2 in calibration only, so the search rounds.
+
+## Loop phase margin at 0.1 ohm ESR (open, first recorded attempt)
+The stability bench gave 10 to 42 deg at 1 and 20 mA with 0.1 ohm at every corner, while the 1 ohm points met
+45 deg. Block responses taken inside the loop bench at tt show why. The OTA output pole sits at 45 kHz at 20 mA and
+112 kHz at 1 mA, far below the planned 0.6 MHz, because the level shift and the load-proportional pull-up hold the
+follower's source, so its 0.7 pF of gate capacitance is not bootstrapped. The level shift, steered directly by the
+OTA output, gives the buffer a gain step of about 3 with up to 35 deg of lag between 30 and 300 kHz, where the loop
+crosses over. A fit of the measured responses shows that a crossover above the 1.6 MHz ESR zero would need about
+300 MHz of OTA gain-bandwidth.
+
+In a trial copy of rr_buffer, MSTEER saw the OTA output through a 1 kHz low-pass (5 Mohm, 30 pF to VIN), a
+parallel steering device driven by the unfiltered output carried the shift in start-up, a series 0.8 Mohm and
+3.5 pF loaded the OTA output above 15 kHz, and the follower grew to 1400 um. The worst margin became 48.3 deg, but
+the series RC is a compensation network on the OTA output, which the specification excludes, the load step at ff_hot
+rose from 18 to 39 mV, PSR at ss_cold fell to 40.6 dB, and start-up at ff_hot with 20 mA missed 60 us. The trial was
+not taken into the design, and the row stays open.
+
+## Decks copied out of signoff
+A run.sp copied out of a bench folder and run by hand gave a different operating point (PM 35 deg against 22 deg at
+ss_cold, 20 mA) and different mismatch draws, because signoff starts ngspice with `set ngbehavior=hsa` from its own
+`.spiceinit`. Copies are run with SPICE_USERINIT_DIR set to the bench's `spice` folder.
+
+## Replica sense copy running away outside the search
+The replica's copy of the load-proportional pull-up (MRSN, 1/11 of the replica pass device) has no limit. With EN
+held low the logic holds calibration, and when the OTA output sits low the copy and its 1.5x mirror carry about
+40 and 60 uA at ff_hot, so the VIN current with EN low reached 219 uA (open, see the pending list).
