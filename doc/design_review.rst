@@ -79,9 +79,9 @@ First review
      - Isolation switches between the OTA output and the follower during reset and calibration, with the
        follower's input tied to VIN.
      - startup bench prints the peak VOUT before release: at most 0.24 mV (ff_hot, zero load). en_low bench
-       (project row en_low, at most 60 uA): VOUT stays at 0.4 mV or less, but the VIN current is 124 uA
-       (tt), 43 uA (ss_cold) and 219 uA (ff_hot), because the logic holds calibration while EN is low and the
-       calibration replica draws current then (Design failures). Listed in signoff/pending.
+       (project row en_low, at most 60 uA): VOUT stays at 0.4 mV or less and the VIN current is 16.6 uA
+       (tt), 12.8 uA (ss_cold) and 30.5 uA (ff_hot). The calibration replica is switched by its own logic
+       output, low in reset, after it first drew up to 219 uA with EN low (Design failures).
    * - DR-8
      - SAR timing. The OTA output recovers too slowly for a 1 us bit, and the MSB is read before the bias
        has started.
@@ -98,7 +98,7 @@ First review
      - serious
      - Span of about plus and minus 12 mV at the input, units sized for DNL under 0.5 LSB.
      - rr_core block bench: offset from -11.2 to +12.5 mV over codes 0 to 63 at tt. trim bench: raw error
-       -20.3 to +36.2 mV at VOUT over 60 samples, codes found 10 to 47, none at an end code. The model's
+       -17.3 to +21.9 mV at VOUT over 60 samples, codes found 14 to 46, none at an end code. The model's
        500-sample yield is not built yet (listed).
    * - DR-10
      - Trim bench. A co-simulated sequence never regulates at code 100000, and 60 co-simulated runs of 60 us
@@ -139,8 +139,9 @@ Second review
        replica now copies rr_buffer's follower, pull-ups and level shift at 1/10 of their currents, and one
        DAC unit active only in calibration makes the search round (Design failures). function bench: 0.22,
        0.25 and 1.04 mV at 1 mA (tt/ss_cold/ff_hot), OTA output at the end of the search 0.793/0.426/1.574 V
-       against 0.878/0.397/1.460 V in regulation. trim bench: 5.90 mV worst (tt), met at every corner, after
-       the divider and halving resistors were given four times their area.
+       against 0.878/0.397/1.460 V in regulation. trim bench, met at every corner: 3.34 mV worst (tt), 2.43
+       mV (ss_cold), 2.69 mV (ff_hot), after the divider and halving resistors were given four times their
+       area. An earlier set of draws, before two logic drivers were added, gave 5.90 mV worst.
    * - SR-3
      - Trimming unbalances the first stage that the accelerator reads, so with mismatch one accelerator
        device may conduct at steady state or act late.
@@ -150,7 +151,8 @@ Second review
        accelerator does not act within the load-step row's 50 mV, which the linear loop meets alone.
      - trim bench, after trim, each sample: idle current of both devices, and the VOUT deviation at which each
        device's gate crosses half of VIN with the loop opened at fb. Over 20 samples at each corner: idle at
-       most 5.9 nA (ff_hot), discharge at 128 to 279 mV below, charge at 77 to 246 mV above.
+       most 6.0 nA (ff_hot), discharge at 117 to 268 mV below, charge at 40 to 241 mV above (40 mV at
+       ss_cold is the nearest).
    * - SR-4
      - The load step is never run with the extracted core inside the regulator.
      - serious

@@ -7,7 +7,8 @@ module rr_cal (
     output logic       cal,
     output logic       ss_rel,
     output logic       ss_byp,
-    output logic       ready
+    output logic       ready,
+    output logic       sense_en   // calibration replica on, settle and search only
 );
 
     localparam logic [6:0] SETTLE_LAST    = 7'd9;   // 10 cycles
@@ -38,9 +39,11 @@ module rr_cal (
             ss_rel    <= 1'b0;
             ss_byp    <= 1'b0;
             ready     <= 1'b0;
+            sense_en  <= 1'b0;
         end else begin
             case (state)
                 SETTLE: begin
+                    sense_en <= 1'b1;
                     if (count == SETTLE_LAST) begin
                         count <= '0;
                         state <= SEARCH;
@@ -56,8 +59,9 @@ module rr_cal (
                         count           <= '0;
                         trim[bit_index] <= cmp;
                         if (bit_index == 3'd0) begin
-                            cal    <= 1'b0;
-                            ss_rel <= 1'b1;
+                            cal      <= 1'b0;
+                            sense_en <= 1'b0;
+                            ss_rel   <= 1'b1;
                             state  <= SOFTSTART;
                         end else begin
                             trim[bit_index - 3'd1] <= 1'b1;

@@ -1,11 +1,11 @@
 * ROWAN-RAIL analog top: leaf cells, kit logic drivers and the sense inverter
 
-.subckt rowan_rail vin vss vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp
-xopen vin vss vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp fb fb rowan_rail_open
+.subckt rowan_rail vin vss vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp sense_en
+xopen vin vss vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp sense_en fb fb rowan_rail_open
 .ends rowan_rail
 
 * The loop is opened between the divider tap (fbdiv) and the OTA input (fb) only in the stability and trim benches.
-.subckt rowan_rail_open vin vss vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp fbdiv fb
+.subckt rowan_rail_open vin vss vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp sense_en fbdiv fb
 
 * LOGIC DRIVERS
 * Every control reaches the analog cells through a kit cell on VIN, true and complement.
@@ -28,11 +28,13 @@ xbrel ss_rel vss vss vin vin rel sky130_fd_sc_hd__buf_1
 xirel ss_rel vss vss vin vin relb sky130_fd_sc_hd__inv_1
 xbbyp ss_byp vss vss vin vin byp sky130_fd_sc_hd__buf_1
 xibyp ss_byp vss vss vin vin bypb sky130_fd_sc_hd__inv_1
+xbsen sense_en vss vss vin vin sen sky130_fd_sc_hd__buf_1
+xisen sense_en vss vss vin vin senb sky130_fd_sc_hd__inv_1
 
 * ANALOG CELLS
 xbias vin vss vbp vbn rr_bias
 xsoft vref vrefh ref vss rel relb byp bypb rr_softstart
-xcore vin vss vbp vbn ref fb vrefh cal_on cal_off t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ota sense gate rr_core
+xcore vin vss vbp vbn ref fb vrefh cal_on cal_off sen senb t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ota sense gate rr_core
 xbuf vin vss vbp ota gate cal_off isense rr_buffer
 xpass vin gate vout isense vss rr_pass
 xdiv vout fbdiv vss rr_divider
@@ -59,6 +61,8 @@ cw_rel rel vss 10f
 cw_relb relb vss 10f
 cw_byp byp vss 10f
 cw_bypb bypb vss 10f
+cw_sen sen vss 30f
+cw_senb senb vss 30f
 cw_t5 t5 vss 15f
 cw_t4 t4 vss 15f
 cw_t3 t3 vss 15f

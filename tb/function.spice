@@ -33,7 +33,7 @@ vst2 st2 0 0
 vst1 st1 0 0
 vst0 st0 0 0
 vscal scal 0 {vdd}
-xsearch svin 0 svout vref scmp st5 st4 st3 st2 st1 st0 scal 0 0 rowan_rail
+xsearch svin 0 svout vref scmp st5 st4 st3 st2 st1 st0 scal 0 0 scal rowan_rail
 rsload svout 0 1.2k
 
 * TRIP POINT PROBE

@@ -1,5 +1,5 @@
 ROWAN-RAIL rr_cal SAR and sequencer in d_cosim against a behavioral comparator
-* Run from /work/main after `make cosim`: ngspice -b tb/rr_cal_cosim_tb.spice
+* Run from the project root after `make cosim`: ngspice -b tb/rr_cal_cosim_tb.spice
 .options num_threads=1
 
 * CLOCK AND RESET
@@ -18,9 +18,9 @@ crst rst_n 0 5f
 
 abridge_in [cmp clk rst_n] [cmp_d clk_d rst_n_d] to_digital
 acal [cmp_d rst_n_d clk_d]
-+ [ready_d ss_byp_d ss_rel_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] rr_cal_lib
-abridge_out [ready_d ss_byp_d ss_rel_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
-+ [ready ss_byp ss_rel cal trim5 trim4 trim3 trim2 trim1 trim0] to_analog
++ [sense_en_d ready_d ss_byp_d ss_rel_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] rr_cal_lib
+abridge_out [sense_en_d ready_d ss_byp_d ss_rel_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
++ [sense_en ready ss_byp ss_rel cal trim5 trim4 trim3 trim2 trim1 trim0] to_analog
 
 * COMPARATOR
 * The code the SAR must find is set by vtarget, so the control block can alter it.

@@ -5,23 +5,24 @@ module rr_cal_reset_tb;
     logic       rst_n;
     logic       cmp = 1'bx;
     logic [5:0] trim;
-    logic       cal, ss_rel, ss_byp, ready;
+    logic       cal, ss_rel, ss_byp, ready, sense_en;
     integer     unknowns = 0;
     integer     checks = 0;
 
     rr_cal dut (
         .clk(clk), .rst_n(rst_n), .cmp(cmp),
-        .trim(trim), .cal(cal), .ss_rel(ss_rel), .ss_byp(ss_byp), .ready(ready)
+        .trim(trim), .cal(cal), .ss_rel(ss_rel), .ss_byp(ss_byp), .ready(ready),
+        .sense_en(sense_en)
     );
 
     always #250 clk = ~clk;
 
     task automatic check(input string phase);
         checks = checks + 1;
-        if ((^{trim, cal, ss_rel, ss_byp, ready}) === 1'bx) begin
+        if ((^{trim, cal, ss_rel, ss_byp, ready, sense_en}) === 1'bx) begin
             unknowns = unknowns + 1;
-            $display("unknown output %s at %0t ns: trim=%b cal=%b ss_rel=%b ss_byp=%b ready=%b",
-                     phase, $time, trim, cal, ss_rel, ss_byp, ready);
+            $display("unknown output %s at %0t ns: trim=%b cal=%b ss_rel=%b ss_byp=%b ready=%b sense_en=%b",
+                     phase, $time, trim, cal, ss_rel, ss_byp, ready, sense_en);
         end
     endtask
 
@@ -44,9 +45,9 @@ module rr_cal_reset_tb;
         // RESET AGAIN FROM DONE
         rst_n = 1'b0;
         #10 check("in a second reset");
-        if (!(cal === 1'b1 && trim === 6'b100000 && ready === 1'b0)) begin
+        if (!(cal === 1'b1 && trim === 6'b100000 && ready === 1'b0 && sense_en === 1'b0)) begin
             unknowns = unknowns + 1;
-            $display("second reset did not restore cal, trim and ready");
+            $display("second reset did not restore cal, trim, ready and sense_en");
         end
 
         if (checks < 120) begin

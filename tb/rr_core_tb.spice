@@ -66,7 +66,7 @@ xtb1 tb1v trimb1 vin drive
 xtb0 tb0v trimb0 vin drive
 
 * CORE UNDER TEST
-xcore vcore 0 vbp vbn ref fb vrefh cal calb trim5 trim4 trim3 trim2 trim1 trim0
+xcore vcore 0 vbp vbn ref fb vrefh cal calb cal calb trim5 trim4 trim3 trim2 trim1 trim0
 + trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 out sense gate rr_core
 
 * FOLLOWER LOAD ON OUT

@@ -27,10 +27,11 @@ rt2 t2s trim2 1k
 rt1 t1s trim1 1k
 rt0 t0s trim0 1k
 rcal cals cal 1k
+rsen cals sense_en 1k
 rrel rels ss_rel 1k
 rbyp byps ss_byp 1k
 
-xdut vin 0 vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp fbdiv fb rowan_rail_open
+xdut vin 0 vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp sense_en fbdiv fb rowan_rail_open
 
 * LOOP BREAK
 * The loop is closed through rclose for the search and the trimmed error, and opened for the accelerator.

@@ -33,7 +33,7 @@ closes through a soft-start.
 | rr_pass | xschem/rr_pass.sch | 11 mm PMOS pass device, 1/1100 sense copy, leakage bleed |
 | rr_divider | xschem/rr_divider.sch | res_high_po divider, VOUT/4 |
 | rr_softstart | xschem/rr_softstart.sch | reference halving and RC soft-start |
-| rr_cal | rtl/rr_cal.sv | calibration sequence: reset, settle, MSB-first SAR, release, soft-start bypass, ready |
+| rr_cal | rtl/rr_cal.sv | calibration sequence: reset, settle, MSB-first SAR with the replica enabled, release, soft-start bypass, ready |
 | rowan_rail, rowan_rail_cosim | spice/ | hand-written top levels, without and with the co-simulated logic |
 
 Leaf cells other than rr_bias are written by the Python generators beside them in xschem/, which state so.
@@ -50,7 +50,7 @@ points is given, with where it occurred.
 | function | at most 2 % | 0.56 % | function | ss_cold | schematic | met |
 | load_step | at most 50 mV | 24.3 mV | load_step | ff_hot, 1 ohm | schematic | met (extracted core not built) |
 | startup | at most 60 us | 54.4 us | startup | ss_cold, 20 mA | schematic | met |
-| trim | at most 6 mV | 5.90 mV | trim | tt, sample 7 | schematic | met |
+| trim | at most 6 mV | 3.34 mV | trim | tt, sample 17 | schematic | met |
 | stability | at least 45 deg | 10.5 deg | loop | tt, 20 mA, 0.1 ohm | schematic | missed |
 | psr | at least 40 dB | 42.4 dB | psr | ss_cold, 20 mA | schematic | met |
 | dropout | at most 1 % | 0.11 % | dropout | ss_cold | schematic | met |
@@ -58,10 +58,10 @@ points is given, with where it occurred.
 | bias_start | at least 90 % | 100 % | bias_start | every corner, both ramps | schematic | met |
 | load_step_30mv (stretch) | at most 30 mV | 24.3 mV | load_step | ff_hot, 1 ohm | schematic | met |
 | psr_100k (stretch) | at least 30 dB | 39.4 dB | psr | ss_cold, 20 mA | schematic | met |
-| trim_raw (reported) | none | -20.3 to +36.2 mV | trim | 60 samples | schematic | before trim |
+| trim_raw (reported) | none | -17.3 to +21.9 mV | trim | 60 samples | schematic | before trim |
 | logic_reset | 0 unknown outputs | 0 | logic (Icarus) | no corner | RTL | met |
 | function_code (project) | at most 1 LSB | 0 | function | every corner | schematic | met |
-| en_low (project) | at most 60 uA | 219 uA | en_low | ff_hot | schematic | missed |
+| en_low (project) | at most 60 uA | 30.5 uA | en_low | ff_hot | schematic | met |
 | model_agree, logic_bench, flow_* | | | | | | not built |
 
 The trim row is taken after trim and trim_raw before it. Every open item is listed, with its figure and reason,

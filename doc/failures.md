@@ -143,7 +143,10 @@ A run.sp copied out of a bench folder and run by hand gave a different operating
 ss_cold, 20 mA) and different mismatch draws, because signoff starts ngspice with `set ngbehavior=hsa` from its own
 `.spiceinit`. Copies are run with SPICE_USERINIT_DIR set to the bench's `spice` folder.
 
-## Replica sense copy running away outside the search
-The replica's copy of the load-proportional pull-up (MRSN, 1/11 of the replica pass device) has no limit. With EN
-held low the logic holds calibration, and when the OTA output sits low the copy and its 1.5x mirror carry about
-40 and 60 uA at ff_hot, so the VIN current with EN low reached 219 uA (open, see the pending list).
+## Replica drawing current while EN is low
+The replica was first switched by cal, which the logic holds high in reset. With EN held low and the OTA output
+low, the replica's copy of the load-proportional pull-up (1/11 of the replica pass device) and its 1.5x mirror
+carried about 40 and 60 uA at ff_hot, and the limit copy 30 uA, so the VIN current with EN low reached 219 uA. The
+logic now has its own output sense_en, low in reset and high only through settling and the search, and the
+replica is switched by it. The VIN current with EN low is now 30 uA at ff_hot. Adding the two logic drivers
+reordered the mismatch draws, so the trim samples after this change are new draws.
