@@ -45,7 +45,7 @@ for index, (port, direction) in enumerate(PORTS):
     lines.append(f"C {{{PIN_SYMBOL[direction]}}} -200 {index * 40} 0 0 {{name=p{index + 1} lab={port}}}")
 
 # DIVIDER STRING
-width, length = 1, 90
+width, length = 2, 180
 chain = ["vss", "vss", "vout", "mid1", "mid2", "fb", "vss", "vss"]
 names = ["RD1", "R1", "R2", "R3", "R4", "RD2"]
 for index, name in enumerate(names):
@@ -54,7 +54,7 @@ for index, name in enumerate(names):
         top = bottom = "vss"
         note = "dummy"
     else:
-        note = "30k from 2x2 units, 10 uA at 1.2 V; the area keeps\nits mismatch near 1 mV at VOUT"
+        note = "30k from 2x2 units, 10 uA at 1.2 V; the area keeps\nits mismatch under 1 mV at VOUT"
     if name.startswith("RD"):
         resistor(name, index * 160, 0, top, bottom, width, length, note)
     else:

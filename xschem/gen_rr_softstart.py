@@ -74,12 +74,12 @@ for index, (port, direction) in enumerate(PORTS):
     lines.append(f"C {{{PIN_SYMBOL[direction]}}} -300 {index * 40} 0 0 {{name=p{index + 1} lab={port}}}")
 
 # REFERENCE HALVING
-unit_width, unit_length = 0.35, 200
+unit_width, unit_length = 0.5, 285
 chain = ["vss", "vref", "half1", "vrefh", "half2", "vss"]
 resistor("RD1", 0, 0, "vss", "vss", unit_width, unit_length, "dummy")
 for index in range(4):
     resistor_quad(f"RH{index + 1}", 160 * (index + 1), 0, chain[index + 1], chain[index + 2], unit_width,
-                  unit_length, "200k from 2x2 units, 0.75 uA from vref;\nthe area keeps its mismatch near 1 mV at VOUT")
+                  unit_length, "200k from 2x2 units, 0.75 uA from vref;\nthe area keeps its mismatch under 1 mV at VOUT")
 resistor("RD2", 800, 0, "vss", "vss", unit_width, unit_length, "dummy")
 
 # SOFT-START FILTER

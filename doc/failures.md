@@ -150,3 +150,11 @@ carried about 40 and 60 uA at ff_hot, and the limit copy 30 uA, so the VIN curre
 logic now has its own output sense_en, low in reset and high only through settling and the search, and the
 replica is switched by it. The VIN current with EN low is now 30 uA at ff_hot. Adding the two logic drivers
 reordered the mismatch draws, so the trim samples after this change are new draws.
+
+## Trim margin set by resistor mismatch
+With the divider and halving resistors at four times their first area, one trim sample at tt still reached 5.90 mV
+against the 6 mV limit, and 6.05 mV at VIN 1.98 V. Its divider ratio and halved reference alone gave 5.88 mV,
+which calibration cannot see because it ties both OTA inputs to the halved reference. The divider units are now
+W 2 um, L 180 um and the halving units W 0.5 um, L 285 um, the same values with four and two times the area again.
+The larger divider adds capacitance at fb, and the stability bench at tt, 20 mA, 0.1 ohm moved from 10.5 to 8.7
+deg (that row is open).
