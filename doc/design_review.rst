@@ -166,3 +166,49 @@ Second review
        same devices (project row function_code).
      - function bench, every corner: difference 0. Co-simulated runs of the mismatch samples with the largest
        offset of each sign are not built yet (listed).
+
+Review of the design changes
+----------------------------
+
+Three changes were made after the plan, each for a failure recorded in doc/failures.md: the trim DAC's
+reference became a short wide diode at 2 uA, the calibration replica became a 1/10 copy of rr_buffer's follower,
+pull-ups and level shift with a rounding unit in the DAC, and the divider and halving resistors were made of
+four units each. They were reviewed by a reviewer who had no part in them, with its own runs. Two later changes
+were checked only by the benches, not reviewed: the replica's own enable from the logic (sense_en) and the second
+enlargement of the halving resistors (CR-1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - CR-1
+     - One trim sample at tt reached 5.90 mV against 6 mV at VIN 1.8 V, and 6.05 mV at VIN 1.98 V. Its
+       divider ratio and halved reference gave 5.88 mV, which calibration cannot see.
+     - moderate
+     - Halving units W 0.5 um, L 285 um, the same value with twice the area. The divider keeps its units,
+       because larger ones cost the loop up to 5 degrees at 20 mA and 1 ohm (Design failures).
+     - trim bench, 20 samples at each corner: TRIM_FIGURES
+   * - CR-2
+     - The rounding unit acts as about 0.41 LSB at ff_hot, because the replica trips 15.6 mV below the
+       regulating level there, so the search keeps code 29 (-1.03 mV) where 30 gives +0.84 mV.
+     - low
+     - None. The residual is 0.1 mV beyond half an LSB.
+     - function bench at ff_hot: FF_ERR mV at 1 mA.
+   * - CR-3
+     - The lowest code found at ss_cold leaves 10 codes of range, and the codes spread with a sigma of 10
+       around 28.8, so the low side is 2.9 sigma where the plan asks for 4.
+     - low
+     - None yet. The model's 500-sample yield record is to confirm it (listed).
+     - trim bench codes at ss_cold: SS_CODES.
+
+The reviewer also found sound, with its own runs: the replica trips within 22 mV of the OTA's regulating level at
+every corner and at VIN 1.6, 1.8 and 1.98 V (at most 0.5 mV at VOUT with mismatch); the LSB is 1.15 to 1.87 mV at
+VOUT with DNL at most 0.03 LSB; the DAC reference settles at ss_cold 1.45 us before bit 4 is decided (the MSB
+decision at code 32 does not depend on it); the OTA output settles within 0.07 LSB of its final value at each
+decision edge; no replica branch draws current outside calibration. It did not check charge injection at release
+or stability, load step and PSR after the changes, which the sign-off run covers.

@@ -45,7 +45,7 @@ for index, (port, direction) in enumerate(PORTS):
     lines.append(f"C {{{PIN_SYMBOL[direction]}}} -200 {index * 40} 0 0 {{name=p{index + 1} lab={port}}}")
 
 # DIVIDER STRING
-width, length = 2, 180
+width, length = 1, 90
 chain = ["vss", "vss", "vout", "mid1", "mid2", "fb", "vss", "vss"]
 names = ["RD1", "R1", "R2", "R3", "R4", "RD2"]
 for index, name in enumerate(names):

@@ -154,7 +154,7 @@ reordered the mismatch draws, so the trim samples after this change are new draw
 ## Trim margin set by resistor mismatch
 With the divider and halving resistors at four times their first area, one trim sample at tt still reached 5.90 mV
 against the 6 mV limit, and 6.05 mV at VIN 1.98 V. Its divider ratio and halved reference alone gave 5.88 mV,
-which calibration cannot see because it ties both OTA inputs to the halved reference. The divider units are now
-W 2 um, L 180 um and the halving units W 0.5 um, L 285 um, the same values with four and two times the area again.
-The larger divider adds capacitance at fb, and the stability bench at tt, 20 mA, 0.1 ohm moved from 10.5 to 8.7
-deg (that row is open).
+which calibration cannot see because it ties both OTA inputs to the halved reference. The halving units are now
+W 0.5 um, L 285 um, the same value with twice the area. Larger divider units were tried as well, but their
+capacitance at fb took the stability bench at tt, 20 mA, 1 ohm from 45.4 to 40.1 deg (W 2 um, L 180 um) and 43.7
+deg (W 1.4 um, L 126 um), so the divider stays at W 1 um, L 90 um in groups of four.
