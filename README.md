@@ -40,17 +40,17 @@ Leaf cells other than rr_bias are written by the Python generators beside them i
 
 ## Results
 
-Figures from `signoff run signoff/rowan_rail.toml`, on the schematic with estimated wire loads, at the corners
+Figures from `signoff run signoff/rowan_rail.toml` as run by `.ci/run` on a clean clone, on the schematic with estimated wire loads, at the corners
 tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C) and ff_hot (1.98 V, 125 C). The worst value over the corners and
 points is given, with where it occurred.
 
 | Row | Limit | Worst figure | Bench | Corner and point | Source | Status |
 |---|---|---|---|---|---|---|
 | function_tt | at most 2 % | 0.19 % | function | tt | schematic | met |
-| function | at most 2 % | 0.56 % | function | ss_cold | schematic | met |
+| function | at most 2 % | 0.44 % | function | ss_cold | schematic | met |
 | load_step | at most 50 mV | 24.3 mV | load_step | ff_hot, 1 ohm | schematic | met (extracted core not built) |
-| startup | at most 60 us | 54.4 us | startup | ss_cold, 20 mA | schematic | met |
-| trim | at most 6 mV | 3.34 mV | trim | tt, sample 17 | schematic | met |
+| startup | at most 60 us | 53.6 us | startup | ss_cold, zero load | schematic | met |
+| trim | at most 6 mV | 2.92 mV | trim | tt, sample 17 | schematic | met |
 | stability | at least 45 deg | 10.5 deg | loop | tt, 20 mA, 0.1 ohm | schematic | missed |
 | psr | at least 40 dB | 42.4 dB | psr | ss_cold, 20 mA | schematic | met |
 | dropout | at most 1 % | 0.11 % | dropout | ss_cold | schematic | met |
@@ -58,7 +58,7 @@ points is given, with where it occurred.
 | bias_start | at least 90 % | 100 % | bias_start | every corner, both ramps | schematic | met |
 | load_step_30mv (stretch) | at most 30 mV | 24.3 mV | load_step | ff_hot, 1 ohm | schematic | met |
 | psr_100k (stretch) | at least 30 dB | 39.4 dB | psr | ss_cold, 20 mA | schematic | met |
-| trim_raw (reported) | none | -17.3 to +21.9 mV | trim | 60 samples | schematic | before trim |
+| trim_raw (reported) | none | -16.8 to +22.1 mV | trim | 60 samples | schematic | before trim |
 | logic_reset | 0 unknown outputs | 0 | logic (Icarus) | no corner | RTL | met |
 | function_code (project) | at most 1 LSB | 0 | function | every corner | schematic | met |
 | en_low (project) | at most 60 uA | 30.5 uA | en_low | ff_hot | schematic | met |
@@ -91,7 +91,9 @@ make test       # unit tests of tb/measure.py, then signoff run, whole, on each 
 ```
 
 Single benches run with `signoff sim signoff/rowan_rail.toml BENCH --corner tt`. CI runs `.ci/run`, which
-installs what it uses, builds everything from source and calls `make test`.
+installs what it uses, builds everything from source and calls `make test`. On this 8-core machine it took
+5 minutes from a clean clone with an empty HOME, and its verdict is SIGNOFF OPEN while rows stand in the pending
+list.
 
 | Folder | Contents |
 |---|---|
