@@ -20,7 +20,7 @@ closes through a soft-start.
                        │                  │ sense                                                        │
                        └──────────── rr_divider ◄────────────────────────────────────────────────────────┘
                                           ▼
-                                  kit inverter ── cmp ──► rr_cal (SAR) ──► trim[5:0], cal, ss_rel, ss_byp
+                                  kit inverter ── cmp ──► rr_cal (SAR) ──► trim[5:0], cal, sense_en, ss_rel, ss_byp
  CLK 2 MHz, EN ─────────────────────────────────────────► rr_cal ──► READY
  rr_bias feeds every block from VIN
 ```
