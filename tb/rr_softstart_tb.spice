@@ -1,4 +1,4 @@
-rr_softstart testbench, run from /work/main/tb
+rr_softstart testbench, run from tb/
 
 * Other corners: ss, -40 and 1.6, or ff, 125 and 1.98, in the .lib, .temp and supply lines.
 

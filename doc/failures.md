@@ -12,7 +12,7 @@ and passes it with `--top-module rr_cal_cosim`.
 exists, so a broken RTL source stops the build.
 
 ## Logic outputs stuck at zero in a second analysis
-A second `tran` in one ngspice session left every d_cosim output at 0, because the shim keeps its output history in
+A second `tran` in one ngspice run left every d_cosim output at 0, because the shim keeps its output history in
 a static array. Decks that run more than one analysis with the logic in circuit `reset` before the transient.
 
 
