@@ -175,7 +175,8 @@ reference became a short wide diode at 2 uA, the calibration replica became a 1/
 pull-ups and level shift with a rounding unit in the DAC, and the divider and halving resistors were made of
 four units each. They were reviewed by a reviewer who had no part in them, with its own runs. Two later changes
 were checked only by the benches, not reviewed: the replica's own enable from the logic (sense_en) and the second
-enlargement of the halving resistors (CR-1).
+enlargement of the halving resistors (CR-1). A second reviewer, who had no part in either, then reviewed those
+two (CR-4 and CR-5).
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +191,7 @@ enlargement of the halving resistors (CR-1).
      - One trim sample at tt reached 5.90 mV against 6 mV at VIN 1.8 V, and 6.05 mV at VIN 1.98 V. Its
        divider ratio and halved reference gave 5.88 mV, which calibration cannot see.
      - moderate
-     - Halving units W 0.5 um, L 285 um, the same value with twice the area. The divider keeps its units,
+     - Halving units W 0.5 um, L 298 um, the same value with about twice the area. The divider keeps its units,
        because larger ones cost the loop up to 5 degrees at 20 mA and 1 ohm (Design failures).
      - trim bench, 20 samples at each corner: 2.92 mV (tt), 2.00 mV (ss_cold), 2.54 mV (ff_hot). Before the
        second enlargement and on other draws the worst was 5.90 mV.
@@ -206,6 +207,19 @@ enlargement of the halving resistors (CR-1).
      - low
      - None yet. The model's 500-sample yield record is to confirm it (listed).
      - trim bench codes at ss_cold: 14 to 46 over 20 samples.
+   * - CR-4
+     - The enlarged halving unit at W 0.5 um, L 285 um came out 4.5 % below the old unit's value in the kit
+       model (191 against 200 kohm at tt), shortening the soft-start time constant from 6.49 to 6.20 us.
+     - low
+     - Unit length 298 um, which gives 199.6 kohm at tt.
+     - startup bench at every corner, and the reviewer's single-unit operating points at each corner.
+   * - CR-5
+     - While ss_rel is low the soft-start discharge grounds ref, and the filter resistors load the halving
+       divider, so calibration runs with both OTA inputs at 0.2 V instead of 0.3 V.
+     - information
+     - None. A search with the discharge disabled (0.3 V) finds the same code at ff_hot, and the trim bench
+       searches at the same 0.2 V as the chip.
+     - reviewer's trim search at ff_hot without mismatch: code 29 in both cases.
 
 The reviewer also found sound, with its own runs: the replica trips within 22 mV of the OTA's regulating level at
 every corner and at VIN 1.6, 1.8 and 1.98 V (at most 0.5 mV at VOUT with mismatch); the LSB is 1.15 to 1.87 mV at

@@ -74,7 +74,7 @@ for index, (port, direction) in enumerate(PORTS):
     lines.append(f"C {{{PIN_SYMBOL[direction]}}} -300 {index * 40} 0 0 {{name=p{index + 1} lab={port}}}")
 
 # REFERENCE HALVING
-unit_width, unit_length = 0.5, 285
+unit_width, unit_length = 0.5, 298
 chain = ["vss", "vref", "half1", "vrefh", "half2", "vss"]
 resistor("RD1", 0, 0, "vss", "vss", unit_width, unit_length, "dummy")
 for index in range(4):

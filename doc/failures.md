@@ -155,6 +155,8 @@ reordered the mismatch draws, so the trim samples after this change are new draw
 With the divider and halving resistors at four times their first area, one trim sample at tt still reached 5.90 mV
 against the 6 mV limit, and 6.05 mV at VIN 1.98 V. Its divider ratio and halved reference alone gave 5.88 mV,
 which calibration cannot see because it ties both OTA inputs to the halved reference. The halving units are now
-W 0.5 um, L 285 um, the same value with twice the area. Larger divider units were tried as well, but their
+W 0.5 um, L 298 um, the same value with about twice the area. A first try at L 285 um came out 4.5 % low, because
+the kit narrows res_high_po below W 0.69 um and its head resistance depends on width, and it shortened the
+soft-start time constant by 0.3 us. Larger divider units were tried as well, but their
 capacitance at fb took the stability bench at tt, 20 mA, 1 ohm from 45.4 to 40.1 deg (W 2 um, L 180 um) and 43.7
 deg (W 1.4 um, L 126 um), so the divider stays at W 1 um, L 90 um in groups of four.
