@@ -227,3 +227,10 @@ VOUT with DNL at most 0.03 LSB; the DAC reference settles at ss_cold 1.45 us bef
 decision at code 32 does not depend on it); the OTA output settles within 0.07 LSB of its final value at each
 decision edge; no replica branch draws current outside calibration. It did not check charge injection at release
 or stability, load step and PSR after the changes, which the sign-off run covers.
+
+The second reviewer found sound, with its own runs: sense_en is never high while cal is low, in any state of
+rr_cal or after a second reset (Icarus, 285 cycles); at ss_cold the replica settles as it did when it was always
+on, with the OTA output 9.7 mV (about 0.1 LSB) from its final value when the MSB is decided, the thin margin being
+set by the bias start; a second reset in the co-simulated run at ss_cold finds the same code; the sense node is
+clamped and cmp is at VIN in reset once VIN is up; every bench ties the new port as intended. It did not check
+mismatch samples for the MSB settling margin, nor EN rising before VIN has settled.
