@@ -69,8 +69,8 @@ First review
      - serious
      - Start-up budgeted by charge with the pass gate pulled down, soft-start time constant 6.5 us.
      - startup bench, every corner, zero load and 20 mA, printing peak pass current and overshoot: settling
-       44.9 to 53.6 us (worst ss_cold, zero load), overshoot at most 2.9 mV (ff_hot, zero load). The peak VIN
-       current after release is 307 mA (tt), 682 mA (ss_cold) and 548 mA (ff_hot): the RC soft-start is
+       46.0 to 54.6 us (worst ss_cold, 20 mA), overshoot at most 2.8 mV (ff_hot, zero load). The peak VIN
+       current after release is 298 mA (tt), 682 mA (ss_cold) and 533 mA (ff_hot): the RC soft-start is
        steepest at its start, and the pass device catches up late. No row bounds it; a current-limited start
        is open.
    * - DR-7
@@ -92,7 +92,7 @@ First review
      - function bench prints the co-simulated code beside the code that the deck finds from operating points on
        a second instance (project row function_code, at most 1 LSB): equal at every corner (30, 31 and 29).
        It also prints the kit inverter's trip point (0.798 V at tt) and the OTA output at the end of the
-       search (0.793 V) beside its regulating level at 1 mA (0.860 V).
+       search (0.793 V) beside its regulating level at 1 mA (0.878 V).
    * - DR-9
      - Trim range. A 24 mV span called four sigma is two sigma each side, and the MSB unit's DNL is near
        0.4 LSB.
@@ -138,10 +138,10 @@ Second review
      - The first replica (a small follower and a 1/100 pass copy, no level shift) missed: the function bench
        read 15.9 mV at 1 mA at ss_cold and 8.4 mV at ff_hot, and the trim bench 14.8 mV at ff_hot. The
        replica now copies rr_buffer's follower, pull-ups and level shift at 1/10 of their currents, and one
-       DAC unit active only in calibration makes the search round (Design failures). function bench: 0.04,
-       0.16 and 1.04 mV at 1 mA (tt/ss_cold/ff_hot), OTA output at the end of the search 0.793/0.426/1.574 V
-       against 0.860/0.402/1.460 V in regulation. trim bench, met at every corner: 2.92 mV worst (tt), 2.00
-       mV (ss_cold), 2.54 mV (ff_hot), after the divider and halving resistors were enlarged (CR-1).
+       DAC unit active only in calibration makes the search round (Design failures). function bench: 0.22,
+       0.28 and 1.04 mV at 1 mA (tt/ss_cold/ff_hot), OTA output at the end of the search 0.793/0.426/1.574 V
+       against 0.878/0.396/1.460 V in regulation. trim bench, met at every corner: 2.89 mV worst (tt), 1.98
+       mV (ss_cold), 2.53 mV (ff_hot), after the divider and halving resistors were enlarged (CR-1).
    * - SR-3
      - Trimming unbalances the first stage that the accelerator reads, so with mismatch one accelerator
        device may conduct at steady state or act late.
@@ -193,7 +193,7 @@ two (CR-4 and CR-5).
      - moderate
      - Halving units W 0.5 um, L 298 um, the same value with about twice the area. The divider keeps its units,
        because larger ones cost the loop up to 5 degrees at 20 mA and 1 ohm (Design failures).
-     - trim bench, 20 samples at each corner: 2.92 mV (tt), 2.00 mV (ss_cold), 2.54 mV (ff_hot). Before the
+     - trim bench, 20 samples at each corner: 2.89 mV (tt), 1.98 mV (ss_cold), 2.53 mV (ff_hot). Before the
        second enlargement and on other draws the worst was 5.90 mV.
    * - CR-2
      - The rounding unit acts as about 0.41 LSB at ff_hot, because the replica trips 15.6 mV below the

@@ -47,10 +47,10 @@ points is given, with where it occurred.
 | Row | Limit | Worst figure | Bench | Corner and point | Source | Status |
 |---|---|---|---|---|---|---|
 | function_tt | at most 2 % | 0.19 % | function | tt | schematic | met |
-| function | at most 2 % | 0.44 % | function | ss_cold | schematic | met |
+| function | at most 2 % | 0.60 % | function | ss_cold | schematic | met |
 | load_step | at most 50 mV | 24.3 mV | load_step | ff_hot, 1 ohm | schematic | met (extracted core not built) |
-| startup | at most 60 us | 53.6 us | startup | ss_cold, zero load | schematic | met |
-| trim | at most 6 mV | 2.92 mV | trim | tt, sample 17 | schematic | met |
+| startup | at most 60 us | 54.6 us | startup | ss_cold, 20 mA | schematic | met |
+| trim | at most 6 mV | 2.89 mV | trim | tt, sample 17 | schematic | met |
 | stability | at least 45 deg | 10.5 deg | loop | tt, 20 mA, 0.1 ohm | schematic | missed |
 | psr | at least 40 dB | 42.4 dB | psr | ss_cold, 20 mA | schematic | met |
 | dropout | at most 1 % | 0.11 % | dropout | ss_cold | schematic | met |
