@@ -146,9 +146,10 @@ Second review
      - Trimming unbalances the first stage that the accelerator reads, so with mismatch one accelerator
        device may conduct at steady state or act late.
      - moderate
-     - None needed for the built circuit. Its accelerator trips far from the operating point, so a trim of at
-       most 12 mV at the input (48 mV at VOUT) cannot bring a device into conduction. The same margin means the
-       accelerator does not act within the load-step row's 50 mV, which the linear loop meets alone.
+     - None needed for the built circuit. Its accelerator trips far from the operating point: after trim, in
+       every sample, the nearest turn-on is 40 mV from the regulated VOUT, so no device conducts at rest. The
+       same margin means the accelerator does not act within the load-step row's 50 mV, which the linear loop
+       meets alone.
      - trim bench, after trim, each sample: idle current of both devices, and the VOUT deviation at which each
        device's gate crosses half of VIN with the loop opened at fb. Over 20 samples at each corner: idle at
        most 6.0 nA (ff_hot), discharge at 117 to 268 mV below, charge at 40 to 241 mV above (40 mV at
