@@ -1,6 +1,8 @@
 # Design failures
 
-Each entry is a failure met while building the macro, with its cause and the fix that was made.
+Each entry is a failure met while building the macro, with its cause and the fix that was made, or its state
+where it is still open. Figures come from the schematic with estimated wire loads, in the bench or block bench
+that each entry names.
 
 ## Calibration logic library named `.so`
 `ngspice vlnggen` given only `.sv` sources wrote a hidden file `.so` and a folder `_obj_dir`. The script takes the
