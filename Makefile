@@ -2,7 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := rr_bias rr_core rr_buffer rr_pass rr_divider rr_softstart
+CELLS := rr_bias rr_core rr_replica rr_buffer rr_pass rr_divider rr_softstart
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists cosim function test clean

@@ -34,7 +34,9 @@ xisen sense_en vss vss vin vin senb sky130_fd_sc_hd__inv_1
 * ANALOG CELLS
 xbias vin vss vbp vbn rr_bias
 xsoft vref vrefh ref vss rel relb byp bypb rr_softstart
-xcore vin vss vbp vbn ref fb vrefh cal_on cal_off sen senb t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ota sense gate rr_core
+xcore vin vss vbp vbn ref fb vrefh cal_on cal_off byp bypb t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ota ota_core gate
++ rr_core
+xrep vin vss vbp vbn ota_core sen senb sense rr_replica
 xbuf vin vss vbp ota gate cal_off isense rr_buffer
 xpass vin gate vout isense vss rr_pass
 xdiv vout fbdiv vss rr_divider
@@ -51,6 +53,7 @@ cw_vrefh vrefh vss 20f
 cw_fb fb vss 10f
 cw_fbdiv fbdiv vss 10f
 cw_ota ota vss 20f
+cw_ota_core ota_core vss 10f
 cw_gate gate vss 150f
 cw_isense isense vss 20f
 cw_sense sense vss 10f

@@ -44,7 +44,7 @@ xtrip tripin 0 0 svin svin tripout sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(vout) v(ready) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
-+ v(xdut.xrail.xopen.xcore.ota) v(xdut.cal) v(scmp) v(tripin) v(tripout)
++ v(xdut.xrail.xopen.ota_core) v(xdut.cal) v(scmp) v(tripin) v(tripout)
 let vd = @vsvin[dc]
 set vd = "$&vd"
 
@@ -76,9 +76,9 @@ tran 5n 100u
 meas tran t_ready when v(ready)=0.9 rise=1
 meas tran t_release when v(xdut.cal)=0.9 fall=1
 meas tran v_1ma find v(vout) at=65u
-meas tran ota_level_v find v(xdut.xrail.xopen.xcore.ota) at=65u
+meas tran ota_level_v find v(xdut.xrail.xopen.ota_core) at=65u
 let t_cal = t_release - 0.1e-6
-meas tran ota_cal_v find v(xdut.xrail.xopen.xcore.ota) at=$&t_cal
+meas tran ota_cal_v find v(xdut.xrail.xopen.ota_core) at=$&t_cal
 let code = 0
 foreach b 5 4 3 2 1 0
   meas tran bit$b find v(xdut.trim$b) at=99u

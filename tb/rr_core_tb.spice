@@ -5,6 +5,7 @@ rr_core OTA, trim DAC, calibration sense and accelerator (run from tb/)
 .param code=32 calmode=0 tied=0 loop=1 vid=0 cextra=1f
 .include ../build/xschem/rr_bias.spice
 .include ../build/xschem/rr_core.spice
+.include ../build/xschem/rr_replica.spice
 
 * SUPPLY AND BIAS
 vsrc src 0 {vsupply}
@@ -66,8 +67,9 @@ xtb1 tb1v trimb1 vin drive
 xtb0 tb0v trimb0 vin drive
 
 * CORE UNDER TEST
-xcore vcore 0 vbp vbn ref fb vrefh cal calb cal calb trim5 trim4 trim3 trim2 trim1 trim0
-+ trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 out sense gate rr_core
+xcore vcore 0 vbp vbn ref fb vrefh cal calb calb cal trim5 trim4 trim3 trim2 trim1 trim0
++ trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 out ota gate rr_core
+xrep vcore 0 vbp vbn ota cal calb sense rr_replica
 
 * FOLLOWER LOAD ON OUT
 * In cal the follower input is held at VIN by the top level, so the bench does the same.
@@ -135,7 +137,7 @@ foreach c 0 32 63
   alterparam calmode=1
   reset
   op
-  echo "cal_ota_code_$c = $&v(xcore.ota)"
+  echo "cal_ota_code_$c = $&v(ota)"
   echo "sense_code_$c = $&v(sense)"
 end
 
@@ -158,7 +160,7 @@ reset
 op
 let sar_code = $sarcode
 echo "sar_code = $&sar_code"
-echo "ota_at_sar_code = $&v(xcore.ota)"
+echo "ota_at_sar_code = $&v(ota)"
 
 * ACCELERATOR THRESHOLDS
 alterparam calmode=0

@@ -6,10 +6,10 @@ from pathlib import Path
 PORTS = (
     [("vin", "iopin"), ("vss", "iopin"), ("vbp", "ipin"), ("vbn", "ipin"),
      ("ref", "ipin"), ("fb", "ipin"), ("vrefh", "ipin"), ("cal", "ipin"), ("calb", "ipin"),
-     ("sense_en", "ipin"), ("sense_enb", "ipin")]
+     ("acc_en", "ipin"), ("acc_enb", "ipin")]
     + [(f"trim{bit}", "ipin") for bit in range(5, -1, -1)]
     + [(f"trimb{bit}", "ipin") for bit in range(5, -1, -1)]
-    + [("out", "opin"), ("sense", "opin"), ("gate", "iopin")]
+    + [("out", "opin"), ("ota", "opin"), ("gate", "iopin")]
 )
 
 SYMBOLS = {
@@ -91,57 +91,6 @@ def build():
     # OUTPUT ISOLATION
     mos("MIN", "n", "ota", "calb", "out", "vss", dict(W=1, L=0.15, nf=1), "isolation gate, open in cal")
     mos("MIP", "p", "out", "cal", "ota", "vin", dict(W=2, L=0.15, nf=1), "isolation gate, open in cal")
-
-    # REPLICA SENSE BRANCH
-    # The replica copies rr_buffer's follower, pull-ups and level shift at 1/10 of their currents, so in the
-    # search the sense node trips where the OTA output would hold the pass device at 1 mA. The follower stays at
-    # 1/10, since a larger one on the OTA output slows the search. The replica's gates reach the OTA output only
-    # while sense_en is high, because otherwise their 0.2 pF would sit on the output pole of the regulating loop.
-    # sense_en is low in reset, so the replica draws nothing while EN is held low.
-    mos("MRIN", "n", "ota", "sense_en", "rin", "vss", SWITCH, "input gate, closed while sensing")
-    mos("MRIP", "p", "rin", "sense_enb", "ota", "vin", SWITCH, "input gate, closed while sensing")
-    mos("MRIH", "p", "rin", "sense_en", "vin", "vin", SWITCH, "replica input to vin outside the search")
-    mos("MRB", "p", "rsrc", "vbp", "vin", "vin", dict(W=2, L=1, nf=1), "one unit, 1/10 of MPULLUP")
-    mos("MRF", "p", "rdrain", "rin", "rsrc", "rsrc", dict(W=100, L=0.18, nf=20),
-        "one of the ten MFOLLOW instances, own n-well")
-    mos("MRD", "n", "rdrain", "sense_en", "vss", "vss", SWITCH, "follower off outside the search")
-
-    # The limit copy is biased from a local diode to keep its 60 um2 of gate off vbp, which would delay the bias
-    # start at ss_cold past the first decisions of the search. The steering branch is switched below the
-    # steering device rather than at the PMOS gates, so that switching it on dumps no gate charge onto vbp.
-    mos("MRVB", "p", "rvbias", "vbp", "vin", "vin", dict(W=2, L=1, nf=1), "one unit for the local bias")
-    mos("MRVS", "p", "rvn", "sense_enb", "rvbias", "vin", SWITCH, "local bias off outside the search")
-    mos("MRVN", "n", "rvn", "rvn", "vss", "vss", dict(W=2, L=2, nf=1), "1:1, L 2 for matching")
-    mos("MRVM", "n", "rvbp", "rvn", "vss", "vss", dict(W=2, L=2, nf=1), "")
-    mos("MRVD", "p", "rvbp", "rvbp", "vin", "vin", dict(W=2, L=1, nf=1), "local unit diode, a copy of vbp")
-    mos("MRL", "p", "rlimit", "rvbp", "vin", "vin", dict(W=60, L=1, nf=30), "copy of MLIMIT, 30 uA")
-    mos("MRG", "p", "rsteer", "rin", "rlimit", "vin", dict(W=4, L=0.18, nf=1),
-        "copy of MSTEER, full size because a narrower finger steers more")
-    mos("MRGS", "n", "rsteer", "sense_en", "rsinkd", "vss", dict(W=10, L=0.15, nf=2),
-        "wide, its source sits at the diode's VGS")
-    mos("MRKD", "n", "rsinkd", "rsinkd", "vss", "vss", dict(W=30, L=1, nf=10), "ten MSINKD fingers")
-    mos("MRK", "n", "rgate", "rsinkd", "vss", "vss", dict(W=3, L=1, nf=1), "one finger, 1/10 of the shift")
-    mos("MRQN", "n", "rreturn", "rsinkd", "vss", "vss", dict(W=3, L=1, nf=1), "return, 1/10 of the shift")
-    mos("MRQD", "p", "rreturn", "rreturn", "vin", "vin", dict(W=5, L=0.5, nf=1), "one MRETURND finger")
-    mos("MRQ", "p", "rsrc", "rreturn", "vin", "vin", dict(W=5, L=0.5, nf=1),
-        "returns the shift to rsrc, as MRETURN")
-    chain = ["rsrc"] + [f"rshift{index}" for index in range(1, 10)] + ["rgate"]
-    for index in range(10):
-        res(f"RR{index}", chain[index], chain[index + 1], dict(W=1, L=67),
-            "RSHIFT unit, ten in series at 1/10 current")
-
-    mos("MRSN", "p", "risense", "rgate", "vin", "vin", dict(W=1, L=0.18, nf=1), "1/11 of MRP, as MSENSE")
-    mos("MRSD", "n", "risense", "risense", "vss", "vss", dict(W=5, L=0.5, nf=1), "copy of MSENSED")
-    mos("MRSO", "n", "rmirror", "risense", "vss", "vss", dict(W=5, L=0.5, nf=1), "copy of MSENSEO")
-    mos("MRMD", "p", "rmirror", "rmirror", "vin", "vin", dict(W=10, L=0.5, nf=2), "copy of MMIRRORD")
-    mos("MRMO", "p", "rsrc", "rmirror", "vin", "vin", dict(W=15, L=0.5, nf=3), "copy of MMIRRORO, 1.5x")
-
-    mos("MRU", "p", "rgate", "sense_en", "vin", "vin", SWITCH, "replica pass off outside the search")
-    mos("MRP", "p", "sense", "rgate", "vin", "vin", dict(W=11, L=0.18, nf=2),
-        "1/1000 of the pass device, light gate on rgate")
-    mos("MRS", "n", "rsink", "vbn", "vss", "vss", dict(W=1, L=1, nf=1), "one unit, 1 mA / 1000")
-    mos("MRT", "n", "sense", "sense_en", "rsink", "vss", dict(W=2, L=0.15, nf=1), "sink on while sensing")
-    mos("MRC", "n", "sense", "sense_enb", "vss", "vss", SWITCH, "clamp outside the search")
 
     # ACCELERATOR DISCHARGE
     mos("MAB", "p", "dis", "vbp", "vin", "vin", dict(W=2, L=4, nf=1), "0.18 uA, trips at I(d1) 0.09 uA")

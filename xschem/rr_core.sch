@@ -634,289 +634,66 @@ C {devices/lab_pin.sym} 980 2000 0 0 {name=l418 lab=cal}
 C {devices/lab_pin.sym} 1020 1970 0 0 {name=l419 lab=ota}
 C {devices/lab_pin.sym} 1020 2000 0 0 {name=l420 lab=vin}
 T {isolation gate, open in cal} 960 2045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 2000 0 0 {name=MRIN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1270 1970 0 0 {name=l421 lab=ota}
-C {devices/lab_pin.sym} 1230 2000 0 0 {name=l422 lab=sense_en}
-C {devices/lab_pin.sym} 1270 2030 0 0 {name=l423 lab=rin}
-C {devices/lab_pin.sym} 1270 2000 0 0 {name=l424 lab=vss}
-T {input gate, closed while sensing} 1210 2045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2000 0 0 {name=MRIP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 2030 0 0 {name=l425 lab=rin}
-C {devices/lab_pin.sym} 1480 2000 0 0 {name=l426 lab=sense_enb}
-C {devices/lab_pin.sym} 1520 1970 0 0 {name=l427 lab=ota}
-C {devices/lab_pin.sym} 1520 2000 0 0 {name=l428 lab=vin}
-T {input gate, closed while sensing} 1460 2045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1750 2000 0 0 {name=MRIH W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1770 2030 0 0 {name=l429 lab=rin}
-C {devices/lab_pin.sym} 1730 2000 0 0 {name=l430 lab=sense_en}
-C {devices/lab_pin.sym} 1770 1970 0 0 {name=l431 lab=vin}
-C {devices/lab_pin.sym} 1770 2000 0 0 {name=l432 lab=vin}
-T {replica input to vin outside the search} 1710 2045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2000 0 0 {name=MRB W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 2030 0 0 {name=l433 lab=rsrc}
-C {devices/lab_pin.sym} 1980 2000 0 0 {name=l434 lab=vbp}
-C {devices/lab_pin.sym} 2020 1970 0 0 {name=l435 lab=vin}
-C {devices/lab_pin.sym} 2020 2000 0 0 {name=l436 lab=vin}
-T {one unit, 1/10 of MPULLUP} 1960 2045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2250 2000 0 0 {name=MRF W=100 L=0.18 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2270 2030 0 0 {name=l437 lab=rdrain}
-C {devices/lab_pin.sym} 2230 2000 0 0 {name=l438 lab=rin}
-C {devices/lab_pin.sym} 2270 1970 0 0 {name=l439 lab=rsrc}
-C {devices/lab_pin.sym} 2270 2000 0 0 {name=l440 lab=rsrc}
-T {one of the ten MFOLLOW instances, own n-well} 2210 2045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MRD W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2170 0 0 {name=l441 lab=rdrain}
-C {devices/lab_pin.sym} -20 2200 0 0 {name=l442 lab=sense_en}
-C {devices/lab_pin.sym} 20 2230 0 0 {name=l443 lab=vss}
-C {devices/lab_pin.sym} 20 2200 0 0 {name=l444 lab=vss}
-T {follower off outside the search} -40 2245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 2200 0 0 {name=MRVB W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 270 2230 0 0 {name=l445 lab=rvbias}
-C {devices/lab_pin.sym} 230 2200 0 0 {name=l446 lab=vbp}
+C {sky130_fd_pr/pfet_01v8.sym} 1250 2000 0 0 {name=MAB W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1270 2030 0 0 {name=l421 lab=dis}
+C {devices/lab_pin.sym} 1230 2000 0 0 {name=l422 lab=vbp}
+C {devices/lab_pin.sym} 1270 1970 0 0 {name=l423 lab=vin}
+C {devices/lab_pin.sym} 1270 2000 0 0 {name=l424 lab=vin}
+T {0.18 uA, trips at I(d1) 0.09 uA} 1210 2045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2000 0 0 {name=MAM W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1970 0 0 {name=l425 lab=dis}
+C {devices/lab_pin.sym} 1480 2000 0 0 {name=l426 lab=d1}
+C {devices/lab_pin.sym} 1520 2030 0 0 {name=l427 lab=vss}
+C {devices/lab_pin.sym} 1520 2000 0 0 {name=l428 lab=vss}
+T {2x the d1 load} 1460 2045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1750 2000 0 0 {name=MAC W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1770 1970 0 0 {name=l429 lab=dis}
+C {devices/lab_pin.sym} 1730 2000 0 0 {name=l430 lab=cal}
+C {devices/lab_pin.sym} 1770 2030 0 0 {name=l431 lab=vss}
+C {devices/lab_pin.sym} 1770 2000 0 0 {name=l432 lab=vss}
+T {off in cal} 1710 2045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2000 0 0 {name=MDIS W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1970 0 0 {name=l433 lab=gate}
+C {devices/lab_pin.sym} 1980 2000 0 0 {name=l434 lab=dis}
+C {devices/lab_pin.sym} 2020 2030 0 0 {name=l435 lab=vss}
+C {devices/lab_pin.sym} 2020 2000 0 0 {name=l436 lab=vss}
+T {several mA on the pass gate} 1960 2045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2250 2000 0 0 {name=MCM W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2270 1970 0 0 {name=l437 lab=cmir}
+C {devices/lab_pin.sym} 2230 2000 0 0 {name=l438 lab=d2}
+C {devices/lab_pin.sym} 2270 2030 0 0 {name=l439 lab=vss}
+C {devices/lab_pin.sym} 2270 2000 0 0 {name=l440 lab=vss}
+T {copy of the d2 load} 2210 2045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MCD W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2230 0 0 {name=l441 lab=cmir}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l442 lab=cmir}
+C {devices/lab_pin.sym} 20 2170 0 0 {name=l443 lab=vin}
+C {devices/lab_pin.sym} 20 2200 0 0 {name=l444 lab=vin}
+T {unit size, copies I(d2)} -40 2245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 250 2200 0 0 {name=MCO W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 270 2230 0 0 {name=l445 lab=chg}
+C {devices/lab_pin.sym} 230 2200 0 0 {name=l446 lab=cmir}
 C {devices/lab_pin.sym} 270 2170 0 0 {name=l447 lab=vin}
 C {devices/lab_pin.sym} 270 2200 0 0 {name=l448 lab=vin}
-T {one unit for the local bias} 210 2245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 2200 0 0 {name=MRVS W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 2230 0 0 {name=l449 lab=rvn}
-C {devices/lab_pin.sym} 480 2200 0 0 {name=l450 lab=sense_enb}
-C {devices/lab_pin.sym} 520 2170 0 0 {name=l451 lab=rvbias}
-C {devices/lab_pin.sym} 520 2200 0 0 {name=l452 lab=vin}
-T {local bias off outside the search} 460 2245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 2200 0 0 {name=MRVN W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 770 2170 0 0 {name=l453 lab=rvn}
-C {devices/lab_pin.sym} 730 2200 0 0 {name=l454 lab=rvn}
-C {devices/lab_pin.sym} 770 2230 0 0 {name=l455 lab=vss}
-C {devices/lab_pin.sym} 770 2200 0 0 {name=l456 lab=vss}
-T {1:1, L 2 for matching} 710 2245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2200 0 0 {name=MRVM W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 2170 0 0 {name=l457 lab=rvbp}
-C {devices/lab_pin.sym} 980 2200 0 0 {name=l458 lab=rvn}
-C {devices/lab_pin.sym} 1020 2230 0 0 {name=l459 lab=vss}
-C {devices/lab_pin.sym} 1020 2200 0 0 {name=l460 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1250 2200 0 0 {name=MRVD W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1270 2230 0 0 {name=l461 lab=rvbp}
-C {devices/lab_pin.sym} 1230 2200 0 0 {name=l462 lab=rvbp}
-C {devices/lab_pin.sym} 1270 2170 0 0 {name=l463 lab=vin}
-C {devices/lab_pin.sym} 1270 2200 0 0 {name=l464 lab=vin}
-T {local unit diode, a copy of vbp} 1210 2245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2200 0 0 {name=MRL W=60 L=1 nf=30 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 2230 0 0 {name=l465 lab=rlimit}
-C {devices/lab_pin.sym} 1480 2200 0 0 {name=l466 lab=rvbp}
-C {devices/lab_pin.sym} 1520 2170 0 0 {name=l467 lab=vin}
-C {devices/lab_pin.sym} 1520 2200 0 0 {name=l468 lab=vin}
-T {copy of MLIMIT, 30 uA} 1460 2245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1750 2200 0 0 {name=MRG W=4 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1770 2230 0 0 {name=l469 lab=rsteer}
-C {devices/lab_pin.sym} 1730 2200 0 0 {name=l470 lab=rin}
-C {devices/lab_pin.sym} 1770 2170 0 0 {name=l471 lab=rlimit}
-C {devices/lab_pin.sym} 1770 2200 0 0 {name=l472 lab=vin}
-T {copy of MSTEER, full size because a narrower finger steers more} 1710 2245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 2200 0 0 {name=MRGS W=10 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 2170 0 0 {name=l473 lab=rsteer}
-C {devices/lab_pin.sym} 1980 2200 0 0 {name=l474 lab=sense_en}
-C {devices/lab_pin.sym} 2020 2230 0 0 {name=l475 lab=rsinkd}
-C {devices/lab_pin.sym} 2020 2200 0 0 {name=l476 lab=vss}
-T {wide, its source sits at the diode's VGS} 1960 2245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2250 2200 0 0 {name=MRKD W=30 L=1 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2270 2170 0 0 {name=l477 lab=rsinkd}
-C {devices/lab_pin.sym} 2230 2200 0 0 {name=l478 lab=rsinkd}
-C {devices/lab_pin.sym} 2270 2230 0 0 {name=l479 lab=vss}
-C {devices/lab_pin.sym} 2270 2200 0 0 {name=l480 lab=vss}
-T {ten MSINKD fingers} 2210 2245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MRK W=3 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2370 0 0 {name=l481 lab=rgate}
-C {devices/lab_pin.sym} -20 2400 0 0 {name=l482 lab=rsinkd}
-C {devices/lab_pin.sym} 20 2430 0 0 {name=l483 lab=vss}
-C {devices/lab_pin.sym} 20 2400 0 0 {name=l484 lab=vss}
-T {one finger, 1/10 of the shift} -40 2445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 2400 0 0 {name=MRQN W=3 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 270 2370 0 0 {name=l485 lab=rreturn}
-C {devices/lab_pin.sym} 230 2400 0 0 {name=l486 lab=rsinkd}
-C {devices/lab_pin.sym} 270 2430 0 0 {name=l487 lab=vss}
-C {devices/lab_pin.sym} 270 2400 0 0 {name=l488 lab=vss}
-T {return, 1/10 of the shift} 210 2445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 2400 0 0 {name=MRQD W=5 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 2430 0 0 {name=l489 lab=rreturn}
-C {devices/lab_pin.sym} 480 2400 0 0 {name=l490 lab=rreturn}
-C {devices/lab_pin.sym} 520 2370 0 0 {name=l491 lab=vin}
-C {devices/lab_pin.sym} 520 2400 0 0 {name=l492 lab=vin}
-T {one MRETURND finger} 460 2445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 750 2400 0 0 {name=MRQ W=5 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 770 2430 0 0 {name=l493 lab=rsrc}
-C {devices/lab_pin.sym} 730 2400 0 0 {name=l494 lab=rreturn}
-C {devices/lab_pin.sym} 770 2370 0 0 {name=l495 lab=vin}
-C {devices/lab_pin.sym} 770 2400 0 0 {name=l496 lab=vin}
-T {returns the shift to rsrc, as MRETURN} 710 2445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 2400 0 0 {name=RR0 W=1 L=67 mult=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 1000 2370 0 0 {name=l497 lab=rsrc}
-C {devices/lab_pin.sym} 1000 2430 0 0 {name=l498 lab=rshift1}
-C {devices/lab_pin.sym} 980 2400 0 0 {name=l499 lab=vss}
-T {RSHIFT unit, ten in series at 1/10 current} 960 2445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1250 2400 0 0 {name=RR1 W=1 L=67 mult=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 1250 2370 0 0 {name=l500 lab=rshift1}
-C {devices/lab_pin.sym} 1250 2430 0 0 {name=l501 lab=rshift2}
-C {devices/lab_pin.sym} 1230 2400 0 0 {name=l502 lab=vss}
-T {RSHIFT unit, ten in series at 1/10 current} 1210 2445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 2400 0 0 {name=RR2 W=1 L=67 mult=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 1500 2370 0 0 {name=l503 lab=rshift2}
-C {devices/lab_pin.sym} 1500 2430 0 0 {name=l504 lab=rshift3}
-C {devices/lab_pin.sym} 1480 2400 0 0 {name=l505 lab=vss}
-T {RSHIFT unit, ten in series at 1/10 current} 1460 2445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1750 2400 0 0 {name=RR3 W=1 L=67 mult=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 1750 2370 0 0 {name=l506 lab=rshift3}
-C {devices/lab_pin.sym} 1750 2430 0 0 {name=l507 lab=rshift4}
-C {devices/lab_pin.sym} 1730 2400 0 0 {name=l508 lab=vss}
-T {RSHIFT unit, ten in series at 1/10 current} 1710 2445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 2400 0 0 {name=RR4 W=1 L=67 mult=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 2000 2370 0 0 {name=l509 lab=rshift4}
-C {devices/lab_pin.sym} 2000 2430 0 0 {name=l510 lab=rshift5}
-C {devices/lab_pin.sym} 1980 2400 0 0 {name=l511 lab=vss}
-T {RSHIFT unit, ten in series at 1/10 current} 1960 2445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2250 2400 0 0 {name=RR5 W=1 L=67 mult=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 2250 2370 0 0 {name=l512 lab=rshift5}
-C {devices/lab_pin.sym} 2250 2430 0 0 {name=l513 lab=rshift6}
-C {devices/lab_pin.sym} 2230 2400 0 0 {name=l514 lab=vss}
-T {RSHIFT unit, ten in series at 1/10 current} 2210 2445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2600 0 0 {name=RR6 W=1 L=67 mult=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 0 2570 0 0 {name=l515 lab=rshift6}
-C {devices/lab_pin.sym} 0 2630 0 0 {name=l516 lab=rshift7}
-C {devices/lab_pin.sym} -20 2600 0 0 {name=l517 lab=vss}
-T {RSHIFT unit, ten in series at 1/10 current} -40 2645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 250 2600 0 0 {name=RR7 W=1 L=67 mult=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 250 2570 0 0 {name=l518 lab=rshift7}
-C {devices/lab_pin.sym} 250 2630 0 0 {name=l519 lab=rshift8}
-C {devices/lab_pin.sym} 230 2600 0 0 {name=l520 lab=vss}
-T {RSHIFT unit, ten in series at 1/10 current} 210 2645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 500 2600 0 0 {name=RR8 W=1 L=67 mult=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 500 2570 0 0 {name=l521 lab=rshift8}
-C {devices/lab_pin.sym} 500 2630 0 0 {name=l522 lab=rshift9}
-C {devices/lab_pin.sym} 480 2600 0 0 {name=l523 lab=vss}
-T {RSHIFT unit, ten in series at 1/10 current} 460 2645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 750 2600 0 0 {name=RR9 W=1 L=67 mult=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 750 2570 0 0 {name=l524 lab=rshift9}
-C {devices/lab_pin.sym} 750 2630 0 0 {name=l525 lab=rgate}
-C {devices/lab_pin.sym} 730 2600 0 0 {name=l526 lab=vss}
-T {RSHIFT unit, ten in series at 1/10 current} 710 2645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 2600 0 0 {name=MRSN W=1 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 2630 0 0 {name=l527 lab=risense}
-C {devices/lab_pin.sym} 980 2600 0 0 {name=l528 lab=rgate}
-C {devices/lab_pin.sym} 1020 2570 0 0 {name=l529 lab=vin}
-C {devices/lab_pin.sym} 1020 2600 0 0 {name=l530 lab=vin}
-T {1/11 of MRP, as MSENSE} 960 2645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 2600 0 0 {name=MRSD W=5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1270 2570 0 0 {name=l531 lab=risense}
-C {devices/lab_pin.sym} 1230 2600 0 0 {name=l532 lab=risense}
-C {devices/lab_pin.sym} 1270 2630 0 0 {name=l533 lab=vss}
-C {devices/lab_pin.sym} 1270 2600 0 0 {name=l534 lab=vss}
-T {copy of MSENSED} 1210 2645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2600 0 0 {name=MRSO W=5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 2570 0 0 {name=l535 lab=rmirror}
-C {devices/lab_pin.sym} 1480 2600 0 0 {name=l536 lab=risense}
-C {devices/lab_pin.sym} 1520 2630 0 0 {name=l537 lab=vss}
-C {devices/lab_pin.sym} 1520 2600 0 0 {name=l538 lab=vss}
-T {copy of MSENSEO} 1460 2645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1750 2600 0 0 {name=MRMD W=10 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1770 2630 0 0 {name=l539 lab=rmirror}
-C {devices/lab_pin.sym} 1730 2600 0 0 {name=l540 lab=rmirror}
-C {devices/lab_pin.sym} 1770 2570 0 0 {name=l541 lab=vin}
-C {devices/lab_pin.sym} 1770 2600 0 0 {name=l542 lab=vin}
-T {copy of MMIRRORD} 1710 2645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2600 0 0 {name=MRMO W=15 L=0.5 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 2630 0 0 {name=l543 lab=rsrc}
-C {devices/lab_pin.sym} 1980 2600 0 0 {name=l544 lab=rmirror}
-C {devices/lab_pin.sym} 2020 2570 0 0 {name=l545 lab=vin}
-C {devices/lab_pin.sym} 2020 2600 0 0 {name=l546 lab=vin}
-T {copy of MMIRRORO, 1.5x} 1960 2645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2250 2600 0 0 {name=MRU W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2270 2630 0 0 {name=l547 lab=rgate}
-C {devices/lab_pin.sym} 2230 2600 0 0 {name=l548 lab=sense_en}
-C {devices/lab_pin.sym} 2270 2570 0 0 {name=l549 lab=vin}
-C {devices/lab_pin.sym} 2270 2600 0 0 {name=l550 lab=vin}
-T {replica pass off outside the search} 2210 2645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2800 0 0 {name=MRP W=11 L=0.18 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2830 0 0 {name=l551 lab=sense}
-C {devices/lab_pin.sym} -20 2800 0 0 {name=l552 lab=rgate}
-C {devices/lab_pin.sym} 20 2770 0 0 {name=l553 lab=vin}
-C {devices/lab_pin.sym} 20 2800 0 0 {name=l554 lab=vin}
-T {1/1000 of the pass device, light gate on rgate} -40 2845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 2800 0 0 {name=MRS W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 270 2770 0 0 {name=l555 lab=rsink}
-C {devices/lab_pin.sym} 230 2800 0 0 {name=l556 lab=vbn}
-C {devices/lab_pin.sym} 270 2830 0 0 {name=l557 lab=vss}
-C {devices/lab_pin.sym} 270 2800 0 0 {name=l558 lab=vss}
-T {one unit, 1 mA / 1000} 210 2845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 2800 0 0 {name=MRT W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 2770 0 0 {name=l559 lab=sense}
-C {devices/lab_pin.sym} 480 2800 0 0 {name=l560 lab=sense_en}
-C {devices/lab_pin.sym} 520 2830 0 0 {name=l561 lab=rsink}
-C {devices/lab_pin.sym} 520 2800 0 0 {name=l562 lab=vss}
-T {sink on while sensing} 460 2845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 2800 0 0 {name=MRC W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 770 2770 0 0 {name=l563 lab=sense}
-C {devices/lab_pin.sym} 730 2800 0 0 {name=l564 lab=sense_enb}
-C {devices/lab_pin.sym} 770 2830 0 0 {name=l565 lab=vss}
-C {devices/lab_pin.sym} 770 2800 0 0 {name=l566 lab=vss}
-T {clamp outside the search} 710 2845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 2800 0 0 {name=MAB W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 2830 0 0 {name=l567 lab=dis}
-C {devices/lab_pin.sym} 980 2800 0 0 {name=l568 lab=vbp}
-C {devices/lab_pin.sym} 1020 2770 0 0 {name=l569 lab=vin}
-C {devices/lab_pin.sym} 1020 2800 0 0 {name=l570 lab=vin}
-T {0.18 uA, trips at I(d1) 0.09 uA} 960 2845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 2800 0 0 {name=MAM W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1270 2770 0 0 {name=l571 lab=dis}
-C {devices/lab_pin.sym} 1230 2800 0 0 {name=l572 lab=d1}
-C {devices/lab_pin.sym} 1270 2830 0 0 {name=l573 lab=vss}
-C {devices/lab_pin.sym} 1270 2800 0 0 {name=l574 lab=vss}
-T {2x the d1 load} 1210 2845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2800 0 0 {name=MAC W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 2770 0 0 {name=l575 lab=dis}
-C {devices/lab_pin.sym} 1480 2800 0 0 {name=l576 lab=cal}
-C {devices/lab_pin.sym} 1520 2830 0 0 {name=l577 lab=vss}
-C {devices/lab_pin.sym} 1520 2800 0 0 {name=l578 lab=vss}
-T {off in cal} 1460 2845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1750 2800 0 0 {name=MDIS W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1770 2770 0 0 {name=l579 lab=gate}
-C {devices/lab_pin.sym} 1730 2800 0 0 {name=l580 lab=dis}
-C {devices/lab_pin.sym} 1770 2830 0 0 {name=l581 lab=vss}
-C {devices/lab_pin.sym} 1770 2800 0 0 {name=l582 lab=vss}
-T {several mA on the pass gate} 1710 2845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 2800 0 0 {name=MCM W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 2770 0 0 {name=l583 lab=cmir}
-C {devices/lab_pin.sym} 1980 2800 0 0 {name=l584 lab=d2}
-C {devices/lab_pin.sym} 2020 2830 0 0 {name=l585 lab=vss}
-C {devices/lab_pin.sym} 2020 2800 0 0 {name=l586 lab=vss}
-T {copy of the d2 load} 1960 2845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2250 2800 0 0 {name=MCD W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2270 2830 0 0 {name=l587 lab=cmir}
-C {devices/lab_pin.sym} 2230 2800 0 0 {name=l588 lab=cmir}
-C {devices/lab_pin.sym} 2270 2770 0 0 {name=l589 lab=vin}
-C {devices/lab_pin.sym} 2270 2800 0 0 {name=l590 lab=vin}
-T {unit size, copies I(d2)} 2210 2845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3000 0 0 {name=MCO W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 3030 0 0 {name=l591 lab=chg}
-C {devices/lab_pin.sym} -20 3000 0 0 {name=l592 lab=cmir}
-C {devices/lab_pin.sym} 20 2970 0 0 {name=l593 lab=vin}
-C {devices/lab_pin.sym} 20 3000 0 0 {name=l594 lab=vin}
-T {1:1 against MCB} -40 3045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 3000 0 0 {name=MCB W=1 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 270 2970 0 0 {name=l595 lab=chg}
-C {devices/lab_pin.sym} 230 3000 0 0 {name=l596 lab=vbn}
-C {devices/lab_pin.sym} 270 3030 0 0 {name=l597 lab=vss}
-C {devices/lab_pin.sym} 270 3000 0 0 {name=l598 lab=vss}
-T {about 0.1 uA, sets the trip on d2} 210 3045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 3000 0 0 {name=MCC W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 3030 0 0 {name=l599 lab=chg}
-C {devices/lab_pin.sym} 480 3000 0 0 {name=l600 lab=calb}
-C {devices/lab_pin.sym} 520 2970 0 0 {name=l601 lab=vin}
-C {devices/lab_pin.sym} 520 3000 0 0 {name=l602 lab=vin}
-T {off in cal} 460 3045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 750 3000 0 0 {name=MCHG W=40 L=0.25 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 770 3030 0 0 {name=l603 lab=gate}
-C {devices/lab_pin.sym} 730 3000 0 0 {name=l604 lab=chg}
-C {devices/lab_pin.sym} 770 2970 0 0 {name=l605 lab=vin}
-C {devices/lab_pin.sym} 770 3000 0 0 {name=l606 lab=vin}
-T {L 0.25 to limit leakage at 125 C} 710 3045 0 0 0.15 0.15 {}
+T {1:1 against MCB} 210 2245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2200 0 0 {name=MCB W=1 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 2170 0 0 {name=l449 lab=chg}
+C {devices/lab_pin.sym} 480 2200 0 0 {name=l450 lab=vbn}
+C {devices/lab_pin.sym} 520 2230 0 0 {name=l451 lab=vss}
+C {devices/lab_pin.sym} 520 2200 0 0 {name=l452 lab=vss}
+T {about 0.1 uA, sets the trip on d2} 460 2245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 750 2200 0 0 {name=MCC W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 770 2230 0 0 {name=l453 lab=chg}
+C {devices/lab_pin.sym} 730 2200 0 0 {name=l454 lab=calb}
+C {devices/lab_pin.sym} 770 2170 0 0 {name=l455 lab=vin}
+C {devices/lab_pin.sym} 770 2200 0 0 {name=l456 lab=vin}
+T {off in cal} 710 2245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2200 0 0 {name=MCHG W=40 L=0.25 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2230 0 0 {name=l457 lab=gate}
+C {devices/lab_pin.sym} 980 2200 0 0 {name=l458 lab=chg}
+C {devices/lab_pin.sym} 1020 2170 0 0 {name=l459 lab=vin}
+C {devices/lab_pin.sym} 1020 2200 0 0 {name=l460 lab=vin}
+T {L 0.25 to limit leakage at 125 C} 960 2245 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=vin}
 C {devices/iopin.sym} -300 30 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -300 60 0 0 {name=p3 lab=vbp}
@@ -926,8 +703,8 @@ C {devices/ipin.sym} -300 150 0 0 {name=p6 lab=fb}
 C {devices/ipin.sym} -300 180 0 0 {name=p7 lab=vrefh}
 C {devices/ipin.sym} -300 210 0 0 {name=p8 lab=cal}
 C {devices/ipin.sym} -300 240 0 0 {name=p9 lab=calb}
-C {devices/ipin.sym} -300 270 0 0 {name=p10 lab=sense_en}
-C {devices/ipin.sym} -300 300 0 0 {name=p11 lab=sense_enb}
+C {devices/ipin.sym} -300 270 0 0 {name=p10 lab=acc_en}
+C {devices/ipin.sym} -300 300 0 0 {name=p11 lab=acc_enb}
 C {devices/ipin.sym} -300 330 0 0 {name=p12 lab=trim5}
 C {devices/ipin.sym} -300 360 0 0 {name=p13 lab=trim4}
 C {devices/ipin.sym} -300 390 0 0 {name=p14 lab=trim3}
@@ -941,6 +718,6 @@ C {devices/ipin.sym} -300 600 0 0 {name=p21 lab=trimb2}
 C {devices/ipin.sym} -300 630 0 0 {name=p22 lab=trimb1}
 C {devices/ipin.sym} -300 660 0 0 {name=p23 lab=trimb0}
 C {devices/opin.sym} -300 690 0 0 {name=p24 lab=out}
-C {devices/opin.sym} -300 720 0 0 {name=p25 lab=sense}
+C {devices/opin.sym} -300 720 0 0 {name=p25 lab=ota}
 C {devices/iopin.sym} -300 750 0 0 {name=p26 lab=gate}
 T {Generated by gen_rr_core.py. Edit the script, not this file.} -300 -250 0 0 0.3 0.3 {}
