@@ -2,6 +2,11 @@
 
 .subckt rowan_rail_cosim vin vss vout vref clk en ready
 
+* REGULATOR
+* The regulator is the first instance, so a mismatch sample draws its devices in the same order as the static
+* benches' sample of that seed.
+xrail vin vss vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp sense_en rowan_rail
+
 * INPUT BUFFERS
 xbclk clk vss vss vin vin clk_b sky130_fd_sc_hd__buf_1
 xben en vss vss vin vin en_b sky130_fd_sc_hd__buf_1
@@ -16,9 +21,6 @@ acal [cmp_d rst_n_d clk_d]
 + [sense_en_d ready_d ss_byp_d ss_rel_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] rr_cal_logic
 abridge_out [sense_en_d ready_d ss_byp_d ss_rel_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
 + [sense_en ready_l ss_byp ss_rel cal trim5 trim4 trim3 trim2 trim1 trim0] rr_to_analog
-
-* REGULATOR
-xrail vin vss vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp sense_en rowan_rail
 
 * OUTPUT BUFFER
 xbready ready_l vss vss vin vin ready sky130_fd_sc_hd__buf_1

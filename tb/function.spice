@@ -109,5 +109,10 @@ echo "ota_level_v = $&ota_level_v"
 echo "code_diff_lsb = $&code_diff_lsb"
 echo "err_1ma_mv = $&err_1ma_mv"
 echo "t_ready_us = $&t_ready_us"
+
+* DRAW FINGERPRINT
+* Threshold shift of one input device, compared with the static benches' draw of the same seed.
+let pair_delvto = @m.xdut.xrail.xopen.xcore.xmp1.msky130_fd_pr__pfet_01v8[delvto]
+echo "pair_delvto_v = $&pair_delvto"
 .endc
 .end
