@@ -40,6 +40,14 @@ let pct_n = 100*in_check/in_final
 let ibias_pct = min(pct_p, pct_n)
 let unit_p_ua = 1e6*ip_final
 let unit_n_ua = 1e6*in_final
+
+* A bias still off at the end of the run would give a ratio of two leakages, so it counts as none.
+if unit_p_ua < 0.1
+  let ibias_pct = 0
+end
+if unit_n_ua < 0.1
+  let ibias_pct = 0
+end
 echo "unit_p_ua = $&unit_p_ua"
 echo "unit_n_ua = $&unit_n_ua"
 echo "ibias_pct = $&ibias_pct"
