@@ -5,9 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := rr_bias rr_core rr_replica rr_buffer rr_pass rr_divider rr_softstart
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim function test clean
+.PHONY: all netlists cosim layout layout_plot function test clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -32,6 +32,25 @@ build/cosim/rr_cal_cosim.so: $(COSIM_RTL)
 	cp rtl/rr_cal_cosim.sv build/cosim/rr_cal_cosim.v
 	cd build/cosim && ngspice vlnggen -- --top-module rr_cal_cosim rr_cal_cosim.v ../../rtl/rr_cal.sv </dev/null
 	test -f $@
+
+# CORE LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/rr_core.gds
+
+# Magic carries on after an error in its script, so the GDS is removed first and must exist at the end.
+build/layout/rr_core.gds: layout/rr_core.tcl build/xschem/rr_core.spice
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rr_core.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -f $@ || { tail -n 20 build/layout/magic.log; exit 1; }
+	@tail -n 1 build/layout/magic.log
+
+layout_plot: doc/rr_core_layout.png
+
+doc/rr_core_layout.png: build/layout/rr_core.gds layout/plot_layout.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # MAIN JOB AND TESTS
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
