@@ -162,3 +162,18 @@ the kit narrows res_high_po below W 0.69 um and its head resistance depends on w
 soft-start time constant by 0.3 us. Larger divider units were tried as well, but their
 capacitance at fb took the stability bench at tt, 20 mA, 1 ohm from 45.4 to 40.1 deg (W 2 um, L 180 um) and 43.7
 deg (W 1.4 um, L 126 um), so the divider stays at W 1 um, L 90 um in groups of four.
+
+## Core layout drawn at nf times the width
+The first core layout passed each device's total W to the PDK's Magic generator, which takes the width of one
+finger, so every multi-finger device came out nf times too wide. Magic's full DRC flagged N-diffusion more than
+15 um from a substrate tap (LU.2). The layout script now divides W by the units and the fingers.
+
+## Vias one grid short
+Vias placed at centres off the 5 nm grid were snapped edge by edge, and some came out one grid short, which Magic's
+DRC reported as a via1 under its width and metal3 short of its overlap of via2. The via procedures now snap the
+centre first.
+
+## Regulator deck without the leaf cells
+In the core's configuration of kind analog, signoff supplies rr_core and the kit cells only, and the regulator's
+load-step deck, which includes just the top level, stopped with an unknown subcircuit rr_bias. The core's
+configuration uses a copy of the deck that also includes the other leaf netlists.
