@@ -32,8 +32,8 @@ set dac_map {
 
 # ROWS, bottom to top
 # A name takes the next unit of that device or of NAME_*. ~NAME is a dummy of its size, tied to the bulk.
-set edge [lrepeat 10 ~MU0]
-set rows [list $edge]
+set dummy_row [lrepeat 10 ~MU0]
+set rows [list $dummy_row]
 foreach line $dac_map {
     set units {}
     foreach bit $line {
@@ -41,7 +41,7 @@ foreach line $dac_map {
     }
     lappend rows [list ~MU0 {*}$units ~MU0]
 }
-lappend rows $edge
+lappend rows $dummy_row
 lappend rows {MDD MDA5 MDC5 MDA4 MDC4 MDA3 MDC3 MDA2 MDC2 MDA1 MDC1 MDA0 MDC0 MDH}
 lappend rows {MS1A1 MS2A1 MS2A2 MS1A2 ~MN1 MN1 MN2 MN2 MN1 ~MN1 MS2B2 MS1B2 MS1B1 MS2B1}
 lappend rows {MAM ~MN3 MN3 MN4 MN4 MN3 MN3 MN4 MN4 MN3 MN3 MN4 MN4 MN3 ~MN3 MCM MCB}
@@ -59,7 +59,6 @@ set tap_width 0.41
 set track_pitch 0.7
 set trunk_pitch 0.9
 set row_gap 1.5
-
 
 proc on_grid {value} {
     return [format %.3f [expr {round($value * 200) / 200.0}]]
@@ -342,6 +341,7 @@ proc extend_trunk {net y} {
 }
 
 # CHANNEL TRACKS AND STUBS
+set named {}
 foreach channel $channels {
     lassign $channel bottom nets pins
     foreach net $nets {
@@ -361,6 +361,13 @@ foreach channel $channels {
         }
         set xs [lsort -real $xs]
         rect m4 [expr {[lindex $xs 0] - 0.165}] [expr {$track_y - 0.17}] [expr {[lindex $xs end] + 0.165}] [expr {$track_y + 0.17}]
+
+        # Inner nets are named once, on their first track, so that benches can probe them
+        if {$net ni $ports && $net ni $named} {
+            box values [on_grid [lindex $xs 0]]um [on_grid $track_y]um [on_grid [lindex $xs 0]]um [on_grid $track_y]um
+            label $net c m4
+            lappend named $net
+        }
     }
 }
 

@@ -68,7 +68,8 @@ row 2   5 4 5 3 5 4 5 3
 - Metal4 carries one channel track for each net of the row below.
 
 A net that appears in more than one channel or ring, and every port, has a trunk. Ports are labelled on metal3 at
-the top of their trunks, with the schematic's names and in the order of its `.subckt` line. acc_en and acc_enb
+the top of their trunks, with the schematic's names and in the order of its `.subckt` line. Every inner net has
+one plain label on its first track, so its extracted name is the schematic's. acc_en and acc_enb
 reach no device in the present schematic, so they are labelled pieces of metal3 only.
 
 ## Results
