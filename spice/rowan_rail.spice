@@ -37,7 +37,7 @@ xsoft vref vrefh ref vss rel relb byp bypb rr_softstart
 xcore vin vss vbp vbn ref fb vrefh cal_on cal_off byp bypb t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ota ota_core gate
 + rr_core
 xrep vin vss vbp vbn ota_core sen senb sense rr_replica
-xbuf vin vss vbp ota gate cal_off isense rr_buffer
+xbuf vin vss vbp ota gate cal_off isense bypb rr_buffer
 xpass vin gate vout isense vss rr_pass
 xdiv vout fbdiv vss rr_divider
 

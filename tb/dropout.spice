@@ -48,11 +48,13 @@ alter vt5 dc=1.8
 alter von dc=1.8
 op
 let vout_reg = v(vout)
+let ota_reg = v(xdut.xopen.ota)
 let err_pct = 100*abs($vout_low - vout_reg)/vout_reg
 echo "vout_low_v = $vout_low"
 echo "vout_reg_v = $&vout_reg"
 echo "gate_low_v = $gate_low"
 echo "ota_low_v = $ota_low"
+echo "ota_reg_v = $&ota_reg"
 echo "err_pct = $&err_pct"
 .endc
 .end

@@ -77,6 +77,8 @@ meas tran t_ready when v(ready)=0.9 rise=1
 meas tran t_release when v(xdut.cal)=0.9 fall=1
 meas tran v_1ma find v(vout) at=65u
 meas tran ota_level_v find v(xdut.xrail.xopen.ota_core) at=65u
+meas tran v_20ma find v(vout) at=80u
+meas tran ota_20ma_v find v(xdut.xrail.xopen.ota_core) at=80u
 let t_cal = t_release - 0.1e-6
 meas tran ota_cal_v find v(xdut.xrail.xopen.ota_core) at=$&t_cal
 let code = 0

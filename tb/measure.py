@@ -108,6 +108,84 @@ def phase_margin(frequency, loop_gain):
     return margins[worst], frequencies[worst], len(crossings)
 
 
+def value_at(frequency, values, target):
+    """values interpolated linearly in log frequency at target."""
+    if not frequency[0] <= target <= frequency[-1]:
+        raise MeasureError(f"{target:g} Hz lies outside the sweep ({frequency[0]:g} to {frequency[-1]:g} Hz)")
+    return np.interp(np.log10(target), np.log10(frequency), values)
+
+
+def log_crossing(frequency, values, level, start=0):
+    """The first frequency at or above index start where values pass level, interpolated in log frequency."""
+    side = values[start:] >= level
+    changes = np.flatnonzero(side[:-1] != side[1:])
+    if len(changes) == 0:
+        return None
+    index = start + changes[0]
+    fraction = (values[index] - level) / (values[index] - values[index + 1])
+    return 10 ** (np.log10(frequency[index]) + fraction * np.log10(frequency[index + 1] / frequency[index]))
+
+
+def gain_margin(frequency, loop_gain):
+    """The smallest gain margin over every -180 deg crossing of the unwrapped loop phase, and its frequency.
+
+    None if the phase stays above -180 deg over the whole sweep.
+    """
+    if np.any(loop_gain == 0):
+        raise MeasureError("the loop gain is exactly zero at some frequency")
+    gain_db = 20 * np.log10(np.abs(loop_gain))
+    phase_deg = np.degrees(np.unwrap(np.angle(loop_gain)))
+    below = phase_deg <= -180
+    crossings = np.flatnonzero(below[:-1] != below[1:])
+    if len(crossings) == 0:
+        return None
+
+    margins, frequencies = [], []
+    for index in crossings:
+        fraction = (phase_deg[index] + 180) / (phase_deg[index] - phase_deg[index + 1])
+        margins.append(-(gain_db[index] + fraction * (gain_db[index + 1] - gain_db[index])))
+        frequencies.append(10 ** (np.log10(frequency[index]) + fraction * np.log10(frequency[index + 1] / frequency[index])))
+    worst = int(np.argmin(margins))
+    return margins[worst], frequencies[worst]
+
+
+def ota_poles(frequency, ota):
+    """The OTA's gain at the lowest frequency in dB, its -3 dB frequency and the frequency of -135 deg."""
+    gain_db = 20 * np.log10(np.abs(ota))
+    phase_deg = np.degrees(np.unwrap(np.angle(ota)))
+    phase_deg -= phase_deg[0]
+    first = log_crossing(frequency, gain_db, gain_db[0] - 3)
+    second = log_crossing(frequency, phase_deg, -135)
+    if first is None or second is None:
+        raise MeasureError("the OTA response does not fall 3 dB and 135 deg inside the sweep")
+    return gain_db[0], first, second
+
+
+def buffer_step(frequency, buffer):
+    """The buffer's level-shift step and the gate pole above it.
+
+    The low gain is the gain at the lowest frequency. The high gain is taken where the buffer's lag is
+    smallest between the step and the gate pole, found by walking down in frequency from the largest lag of
+    the sweep while the lag keeps shrinking, so the gate pole must lag more than the step does. The step starts and ends where 10 % and 90 % of it in dB are
+    covered, and the gate pole is where the gain falls 3 dB below the high gain, above that point.
+    """
+    gain_db = 20 * np.log10(np.abs(buffer))
+    phase_deg = np.degrees(np.unwrap(np.angle(buffer)))
+    phase_deg -= phase_deg[0]
+    plateau = int(np.argmin(phase_deg))
+    while plateau > 0 and phase_deg[plateau - 1] > phase_deg[plateau]:
+        plateau -= 1
+    low_db, high_db = gain_db[0], gain_db[plateau]
+    if low_db - high_db < 0.5:
+        raise MeasureError(f"the buffer shows no gain step ({low_db:.4g} dB to {high_db:.4g} dB)")
+    start = log_crossing(frequency, gain_db, low_db - 0.1 * (low_db - high_db))
+    end = log_crossing(frequency, gain_db, low_db - 0.9 * (low_db - high_db))
+    pole = log_crossing(frequency, gain_db, high_db - 3, start=plateau)
+    if pole is None:
+        raise MeasureError("the gate pole lies above the sweep")
+    return 10 ** (low_db / 20), 10 ** (high_db / 20), start, end, pole
+
+
 def error_percent(time, vout, start=ERROR_WINDOW[0], stop=ERROR_WINDOW[1], target=VOUT_TARGET):
     """The larger of the high and low excursions of VOUT from target inside the window, in percent of target."""
     values = window(time, vout, start, stop)
@@ -132,8 +210,32 @@ def load_step(path):
 
 def loop(path):
     frequency, real, imaginary = read_waveform(path, ["frequency", "loopgain", "loopgain"])
-    margin, unity_hz, count = phase_margin(frequency, real + 1j * imaginary)
-    return {"ugf_hz": unity_hz, "crossings": count, "pm_deg": margin}
+    loop_gain = real + 1j * imaginary
+    margin, unity_hz, count = phase_margin(frequency, loop_gain)
+    figures = {"ugf_hz": unity_hz, "crossings": count, "pm_deg": margin,
+               "gain_10k_db": value_at(frequency, 20 * np.log10(np.abs(loop_gain)), 1e4)}
+
+    # No gain margin is printed when the phase never reaches -180 deg inside the sweep
+    margin_180 = gain_margin(frequency, loop_gain)
+    if margin_180 is not None:
+        figures["gm_db"], figures["gm_hz"] = margin_180
+    return figures
+
+
+def loop_blocks(path):
+    columns = read_waveform(path, ["frequency", "ota", "ota", "buffer", "buffer", "beta", "beta", "gm_pass"])
+    frequency, gm_pass = columns[0], columns[7]
+    ota, buffer, beta = (columns[index] + 1j * columns[index + 1] for index in (1, 3, 5))
+    if np.ptp(gm_pass) != 0 or gm_pass[0] <= 0:
+        raise MeasureError("the pass transconductance column is not one positive value")
+    ota_gain_db, ota_pole_hz, ota_second_hz = ota_poles(frequency, ota)
+    step_low, step_high, step_start_hz, step_end_hz, gate_pole_hz = buffer_step(frequency, buffer)
+    transconductance = np.abs(beta * ota * buffer) * gm_pass[0]
+    return {"ota_gain_db": ota_gain_db, "ota_pole_hz": ota_pole_hz, "ota_second_hz": ota_second_hz,
+            "step_low": step_low, "step_high": step_high, "step_start_hz": step_start_hz,
+            "step_end_hz": step_end_hz, "gate_pole_hz": gate_pole_hz, "gm_pass_s": gm_pass[0],
+            "g_10k_s": value_at(frequency, transconductance, 1e4),
+            "g_100k_s": value_at(frequency, transconductance, 1e5)}
 
 
 def function(path):
@@ -141,7 +243,8 @@ def function(path):
     return {"vout_err_pct": error_percent(time, vout)}
 
 
-BENCHES = {"startup": startup, "load_step": load_step, "loop": loop, "function": function}
+BENCHES = {"startup": startup, "load_step": load_step, "loop": loop, "loop_blocks": loop_blocks,
+           "function": function}
 
 
 def main(arguments):

@@ -21,7 +21,7 @@ rdrive drive in 10k
 vholdb holdb_source 0 {supply}
 rholdb holdb_source holdb 500
 
-xbuffer vin_buffer 0 vbp in gate holdb isense rr_buffer
+xbuffer vin_buffer 0 vbp in gate holdb isense 0 rr_buffer
 xpass vin gate vout isense 0 rr_pass
 xdivider vout fb 0 rr_divider
 

@@ -85,6 +85,8 @@ echo "raw_mv = $raw_mv"
 echo "code = $code"
 echo "trimmed_mv = $&trimmed_mv"
 echo "err_mv = $&err_mv"
+let vout_1ma = v(vout)
+set vout_1ma = "$&vout_1ma"
 
 * ACCELERATOR AFTER TRIM
 * Idle current at the trimmed operating point, then the VOUT deviation at which the gate of each device
@@ -108,5 +110,14 @@ let dis_on_mv = 4000*($fb_reg - fb_dis)
 let chg_on_mv = 4000*(fb_chg - $fb_reg)
 echo "dis_on_mv = $&dis_on_mv"
 echo "chg_on_mv = $&chg_on_mv"
+
+* LOAD REGULATION AFTER TRIM
+* The loop is closed again, and the load raised from 1 to 20 mA at the code found.
+alter rfbs = 1e12
+alter rclose = 1m
+alter rload = 60
+op
+let load_reg_mv = 1000*($vout_1ma - v(vout))
+echo "load_reg_mv = $&load_reg_mv"
 .endc
 .end

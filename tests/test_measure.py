@@ -1,6 +1,7 @@
 import pathlib
 import subprocess
 import sys
+import tempfile
 import unittest
 
 import numpy as np
@@ -208,6 +209,144 @@ class PhaseMargin(unittest.TestCase):
         done = run_script("loop", CASES / "loop_no_crossing.txt")
         self.assertNotEqual(done.returncode, 0)
         self.assertNotIn("pm_deg", done.stdout)
+
+
+# GAIN MARGIN AND LOOP GAIN AT 10 KHZ
+
+def bisect(function, low, high, steps=200):
+    """The root of a monotonic function between low and high, in log frequency."""
+    for _ in range(steps):
+        middle = np.sqrt(low * high)
+        if (function(middle) > 0) == (function(low) > 0):
+            low = middle
+        else:
+            high = middle
+    return np.sqrt(low * high)
+
+
+def write_columns(folder, name, header, columns):
+    path = pathlib.Path(folder) / name
+    rows = [" ".join(header)] + [" ".join(f"{value:.12e}" for value in row) for row in np.transpose(columns)]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+class GainMargin(unittest.TestCase):
+    frequency = np.logspace(1, 9, 321)
+
+    def test_two_poles(self):
+        # Integrator and two poles at 1e6: -180 deg at 1e6, where the gain is 1e5 / (2 * 1e6), so the margin is 26.02 dB
+        loop_gain = integrator_loop(self.frequency, 1e5, 1e6, 2)
+        margin, frequency = measure.gain_margin(self.frequency, loop_gain)
+        self.assertAlmostEqual(margin, 20 * np.log10(20 / np.abs(1 + 1j * 0.1) ** 2), delta=0.01)
+        self.assertAlmostEqual(frequency / 1e6, 1, delta=0.002)
+
+    def test_worst_of_three_crossings(self):
+        # The phase passes -180 deg at 10^(1 + 18/11), 10^4 and 10^6 Hz; the worst margin is first, then last
+        log_nodes = [1, 3, 5, 7, 9]
+        phases = [-90, -200, -160, -200, -200]
+        for gain_db, worst, log_worst in [([20, -10, -15, -25, -30], 30 * 9 / 11 - 20, 1 + 18 / 11),
+                                          ([20, -20, -15, -10, -30], 12.5, 6)]:
+            with self.subTest(gain_db=gain_db):
+                loop_gain = piecewise_loop(self.frequency, log_nodes, gain_db, phases)
+                margin, frequency = measure.gain_margin(self.frequency, loop_gain)
+                self.assertAlmostEqual(margin, worst, places=6)
+                self.assertAlmostEqual(np.log10(frequency), log_worst, places=6)
+
+    def test_phase_above_minus_180(self):
+        self.assertIsNone(measure.gain_margin(self.frequency, integrator_loop(self.frequency, 1e5, 1e6, 1)))
+        done = run_script("loop", CASES / "loop_gain.txt")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertNotIn("gm_db", printed(done.stdout))
+
+    def test_gain_at_10k(self):
+        loop_gain = integrator_loop(self.frequency, 1e5, 1e9, 1)
+        gain_db = measure.value_at(self.frequency, 20 * np.log10(np.abs(loop_gain)), 1e4)
+        self.assertAlmostEqual(gain_db, 20, delta=1e-4)
+        with self.assertRaises(measure.MeasureError):
+            measure.value_at(self.frequency, np.abs(loop_gain), 5)
+
+    def test_script(self):
+        loop_gain = integrator_loop(self.frequency, 1e5, 1e6, 2)
+        with tempfile.TemporaryDirectory() as folder:
+            path = write_columns(folder, "loop_gain.txt", ["frequency", "loopgain", "loopgain"],
+                                 [self.frequency, loop_gain.real, loop_gain.imag])
+            done = run_script("loop", path)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        figures = printed(done.stdout)
+        self.assertAlmostEqual(figures["gain_10k_db"], 20 * np.log10(10 / np.abs(1 + 0.01j) ** 2 * np.abs(1 + 0.1j) ** 2), delta=0.01)
+        self.assertAlmostEqual(figures["gm_db"], 20 * np.log10(20 / np.abs(1 + 1j * 0.1) ** 2), delta=0.01)
+        self.assertAlmostEqual(figures["gm_hz"] / 1e6, 1, delta=0.002)
+
+
+# BLOCKS INSIDE THE LOOP
+
+def synthetic_blocks(frequency, low=2.5, step_pole=1e4, step_zero=4e4, gate_pole=3e7):
+    s = 1j * frequency
+    ota = 100 / ((1 + s / 2e5) * (1 + s / 2e7))
+    buffer = low * (1 + s / step_zero) / ((1 + s / step_pole) * (1 + s / gate_pole))
+    beta = np.full(len(frequency), 0.25 + 0j)
+    return ota, buffer, beta
+
+
+class LoopBlocks(unittest.TestCase):
+    frequency = np.logspace(1, 9, 641)
+
+    def test_ota_poles(self):
+        ota, _, _ = synthetic_blocks(self.frequency)
+        gain_db, first, second = measure.ota_poles(self.frequency, ota)
+        self.assertAlmostEqual(gain_db, 40, delta=1e-3)
+        expected_first = bisect(lambda f: np.abs(100 / ((1 + 1j * f / 2e5) * (1 + 1j * f / 2e7))) - 100 / np.sqrt(2), 1e4, 1e7)
+        expected_second = bisect(lambda f: np.degrees(np.arctan(f / 2e5) + np.arctan(f / 2e7)) - 135, 1e5, 1e9)
+        self.assertAlmostEqual(first / expected_first, 1, delta=0.005)
+        self.assertAlmostEqual(second / expected_second, 1, delta=0.002)
+
+    def test_step_and_gate_pole(self):
+        _, buffer, _ = synthetic_blocks(self.frequency)
+        low, high, start, end, pole = measure.buffer_step(self.frequency, buffer)
+        self.assertAlmostEqual(low, 2.5, delta=1e-4)
+        self.assertAlmostEqual(high / 0.625, 1, delta=0.002)
+        step_db = 20 * np.log10(4)
+        step = lambda f: 20 * np.log10(np.abs((1 + 1j * f / 4e4) / (1 + 1j * f / 1e4)))
+        self.assertAlmostEqual(start / bisect(lambda f: step(f) + 0.1 * step_db, 1e2, 1e6), 1, delta=0.003)
+        self.assertAlmostEqual(end / bisect(lambda f: step(f) + 0.9 * step_db, 1e2, 1e6), 1, delta=0.003)
+        self.assertLess(start, end)
+        self.assertAlmostEqual(pole / 3e7, 1, delta=0.01)
+
+    def test_gate_pole_below_step_order(self):
+        # A lower gate pole must be found lower, and a step higher up must be found higher up
+        _, slow_gate, _ = synthetic_blocks(self.frequency, gate_pole=3e6)
+        _, high_step, _ = synthetic_blocks(self.frequency, step_pole=4e4, step_zero=1.6e5)
+        self.assertAlmostEqual(measure.buffer_step(self.frequency, slow_gate)[4] / 3e6, 1, delta=0.01)
+        self.assertAlmostEqual(measure.buffer_step(self.frequency, high_step)[2]
+                               / measure.buffer_step(self.frequency, synthetic_blocks(self.frequency)[1])[2], 4, delta=0.02)
+
+    def test_rising_step_fails(self):
+        _, buffer, _ = synthetic_blocks(self.frequency, step_pole=4e4, step_zero=1e4, low=0.625)
+        with self.assertRaises(measure.MeasureError):
+            measure.buffer_step(self.frequency, buffer)
+
+    def test_script(self):
+        ota, buffer, beta = synthetic_blocks(self.frequency)
+        columns = [self.frequency, ota.real, ota.imag, buffer.real, buffer.imag, beta.real, beta.imag,
+                   np.full(len(self.frequency), 0.2)]
+        header = ["frequency", "ota", "ota", "buffer", "buffer", "beta", "beta", "gm_pass"]
+        with tempfile.TemporaryDirectory() as folder:
+            done = run_script("loop_blocks", write_columns(folder, "blocks.txt", header, columns))
+            columns[7] = np.linspace(0.2, 0.3, len(self.frequency))
+            varying = run_script("loop_blocks", write_columns(folder, "varying.txt", header, columns))
+            missing = run_script("loop_blocks", write_columns(folder, "missing.txt", header[:7], columns[:7]))
+        self.assertEqual(done.returncode, 0, done.stderr)
+        figures = printed(done.stdout)
+        for name, frequency in [("g_10k_s", 1e4), ("g_100k_s", 1e5)]:
+            s = 1j * frequency
+            expected = 0.25 * 0.2 * np.abs(100 / ((1 + s / 2e5) * (1 + s / 2e7))
+                                           * 2.5 * (1 + s / 4e4) / ((1 + s / 1e4) * (1 + s / 3e7)))
+            self.assertAlmostEqual(figures[name] / expected, 1, delta=0.002)
+        self.assertAlmostEqual(figures["gm_pass_s"], 0.2)
+        for run in (varying, missing):
+            self.assertNotEqual(run.returncode, 0)
+            self.assertEqual(run.stdout, "")
 
 
 # REGULATION ERROR

@@ -27,8 +27,8 @@ PIN_OFFSETS = {  # drain, gate, source, bulk; plus, minus, body for the resistor
 # SIZES
 PAIR = dict(W=40, L=0.5, nf=8)
 DIODE = dict(W=4, L=2, nf=1)
-MIRROR_N = dict(W=24, L=4, nf=3)
-MIRROR_P = dict(W=6, L=2, nf=1)
+MIRROR_N = dict(W=4, L=2, nf=1)
+MIRROR_P = dict(W=4.2, L=0.7, nf=1)
 DAC_UNIT = dict(W=1, L=16, nf=1)
 SWITCH = dict(W=0.42, L=0.15, nf=1)
 
@@ -66,10 +66,10 @@ def build():
                 "split leg, unit size tracks vbn")
 
     # OUTPUT MIRRORS
-    mos("MN3", "n", "mid", "d1", "vss", "vss", MIRROR_N, "B = 3 to the output, L 4")
-    mos("MN4", "n", "ota", "d2", "vss", "vss", MIRROR_N, "L 4 holds the gain at 52 to 55 dB")
+    mos("MN3", "n", "mid", "d1", "vss", "vss", MIRROR_N, "B = 1, small gate on d1")
+    mos("MN4", "n", "ota", "d2", "vss", "vss", MIRROR_N, "small gate on d2")
     mos("MP3", "p", "mid", "mid", "vin", "vin", MIRROR_P, "PMOS mirror diode")
-    mos("MP4", "p", "ota", "mid", "vin", "vin", MIRROR_P, "PMOS mirror, 1:1")
+    mos("MP4", "p", "ota", "mid", "vin", "vin", MIRROR_P, "L 0.7 sets the gain")
 
     # TRIM DAC
     # The unit gates hold about 9 pF. A diode of units at 6 nA each would take over 30 us to

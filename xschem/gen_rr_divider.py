@@ -16,4 +16,7 @@ for index, name in enumerate(names):
         sheet.resistor_quad(name, index * 160, 0, chain[index + 1], chain[index + 2], width, length,
                             "30k from 2x2 units, 10 uA at 1.2 V; the area keeps\nits mismatch under 1 mV at VOUT")
 
+# FEED-FORWARD
+sheet.capacitor("CFF", 1000, 0, "vout", "fb", 38, 40, 1, "3.1 pF")
+
 sheet.write(__file__)

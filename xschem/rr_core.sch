@@ -124,30 +124,30 @@ C {devices/lab_pin.sym} 2230 200 0 0 {name=l78 lab=vbn}
 C {devices/lab_pin.sym} 2270 230 0 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 2270 200 0 0 {name=l80 lab=vss}
 T {split leg, unit size tracks vbn} 2210 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MN3 W=24 L=4 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MN3 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l81 lab=mid}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l82 lab=d1}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l84 lab=vss}
-T {B = 3 to the output, L 4} -40 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 400 0 0 {name=MN4 W=24 L=4 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+T {B = 1, small gate on d1} -40 445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 400 0 0 {name=MN4 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 270 370 0 0 {name=l85 lab=ota}
 C {devices/lab_pin.sym} 230 400 0 0 {name=l86 lab=d2}
 C {devices/lab_pin.sym} 270 430 0 0 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 270 400 0 0 {name=l88 lab=vss}
-T {L 4 holds the gain at 52 to 55 dB} 210 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 400 0 0 {name=MP3 W=6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {small gate on d2} 210 445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 400 0 0 {name=MP3 W=4.2 L=0.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 430 0 0 {name=l89 lab=mid}
 C {devices/lab_pin.sym} 480 400 0 0 {name=l90 lab=mid}
 C {devices/lab_pin.sym} 520 370 0 0 {name=l91 lab=vin}
 C {devices/lab_pin.sym} 520 400 0 0 {name=l92 lab=vin}
 T {PMOS mirror diode} 460 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 750 400 0 0 {name=MP4 W=6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 750 400 0 0 {name=MP4 W=4.2 L=0.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 770 430 0 0 {name=l93 lab=ota}
 C {devices/lab_pin.sym} 730 400 0 0 {name=l94 lab=mid}
 C {devices/lab_pin.sym} 770 370 0 0 {name=l95 lab=vin}
 C {devices/lab_pin.sym} 770 400 0 0 {name=l96 lab=vin}
-T {PMOS mirror, 1:1} 710 445 0 0 0.15 0.15 {}
+T {L 0.7 sets the gain} 710 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MDB W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 430 0 0 {name=l97 lab=vdac}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l98 lab=vbp}

@@ -124,7 +124,7 @@ The search keeps the last code whose decision is high, and the DAC's half-LSB of
 regulation alike, so the code found was truncated and the trimmed error carried up to one LSB (1.5 mV) of bias. One
 more DAC unit now sinks from d2 in calibration only, so the search rounds.
 
-## Loop phase margin at 0.1 ohm ESR (open, first recorded attempt)
+## Loop phase margin at 0.1 ohm ESR (first recorded attempt, since closed)
 The stability bench gave 10 to 42 deg at 1 and 20 mA with 0.1 ohm at every corner, while the 1 ohm points met
 45 deg. Block responses taken inside the loop bench at tt show why. The OTA output pole sits at 45 kHz at 20 mA and
 112 kHz at 1 mA, far below the planned 0.6 MHz, because the level shift and the load-proportional pull-up hold the
@@ -138,7 +138,7 @@ parallel steering device driven by the unfiltered output carried the shift in st
 3.5 pF loaded the OTA output above 15 kHz, and the follower grew to 1400 um. The worst margin became 48.3 deg, but
 the series RC is a compensation network on the OTA output, which the specification excludes, the load step at ff_hot
 rose from 18 to 39 mV, PSR at ss_cold fell to 40.6 dB, and start-up at ff_hot with 20 mA missed 60 us. The trial was
-not taken into the design, and the row stays open.
+not taken into the design. The row was closed later by the loop revision recorded in the entries below.
 
 ## Decks copied out of signoff
 A run.sp copied out of a bench folder and run by hand gave a different operating point (PM 35 deg against 22 deg at
@@ -162,3 +162,54 @@ the kit narrows res_high_po below W 0.69 um and its head resistance depends on w
 soft-start time constant by 0.3 us. Larger divider units were tried as well, but their
 capacitance at fb took the stability bench at tt, 20 mA, 1 ohm from 45.4 to 40.1 deg (W 2 um, L 180 um) and 43.7
 deg (W 1.4 um, L 126 um), so the divider stays at W 1 um, L 90 um in groups of four.
+
+## Follower gate charge on the OTA output
+With the load-proportional pull-up and the shift steering filtered in a trial copy of rr_buffer (ideal filters,
+trial only), the 1000 um follower was bootstrapped and the OTA pole inside the loop rose to 266 kHz, but the
+stability bench at tt, 20 mA, 1 ohm fell to -11 deg. The follower's gate charge, with the pass gate loading its
+source, gives the OTA output a conductance of -3.7 uS at 3 MHz at 20 mA (and -1.2 uS at 1 MHz at 1 mA), as large
+as the output capacitance's own susceptance there, so the OTA's response had a second pole pair near 3 MHz. The
+follower is now 250 um at three times the load-proportional current. In a trial with output mirrors of B = 5,
+that moved the OTA's -135 deg point inside the loop from 2.7 to 5.0 MHz and the margin at tt, 20 mA, 0.1 ohm from
+34.7 to 70.4 deg.
+
+## OTA bandwidth against the 1 ohm crossover
+Above the 160 kHz ESR zero at 1 ohm the loop gain stays flat at G times the ESR, so the crossover there sits near
+G times the OTA pole. With output mirrors of B = 5 and the follower freed, that was 5.5 to 6.8 MHz at 20 mA, where
+the OTA's mirror pole and the follower's own response took the phase: -1 deg at tt, 20 mA, 1 ohm in the loop bench
+on a trial copy. The output mirrors are now 1:1 (W 4 um, L 2 um against W 24 um, L 4 um), which cuts the OTA's
+gain-bandwidth and the gate area on d1 and d2, and a 3.1 pF feed-forward capacitor across the divider's top
+90 kohm adds a zero near 570 kHz, which restores the phase at 0.1 ohm where the OTA pole now sits below the
+crossover. The 1 ohm crossover at 20 mA is 4.1 MHz at ss_cold with 71 deg.
+
+## Level-shift step filtered at 20 kHz
+A first-order filter at 20 kHz on the shift current, ahead of RSHIFT and CBYPASS (whose own pole is near 50 kHz),
+made the buffer's gain step second order. At light load the step is largest (a low-frequency gain of 4.5 at
+ss_cold, 0.1 mA) and the light-load crossover falls inside it, so the buffer lagged 63 deg at 50 kHz and the
+margin at ss_cold, 0.1 mA, 0.1 ohm was 35 deg (trial copy of the loop bench). The filter is now at 4 kHz
+(2.5 Mohm of res_high_po and 16 pF of MIM), and 7 kohm in the steering device's source holds the step near 2 to 3
+at every load. Margin at ss_cold, 0.1 mA, 0.1 ohm: 65 deg.
+
+## Level-shift limit at ss_cold
+With a 30 uA limit the steering saturated at ss_cold and 20 mA, the buffer's gain below the step fell to 1.08, the
+loop gain at 10 kHz to 41.9 dB, and the psr bench read 38.6 dB at ss_cold (trial copy). The limit is now 45 bias
+units, so the shift stays steered there: 46.5 dB.
+
+## Load step at ss_cold with the whole shift filtered
+With all of the shift current behind the 4 kHz filter, the load_step bench at ss_cold, 0.1 ohm read 79.6 mV. At
+the step the OTA output went to 0.02 V and the pass gate only reached 0.57 V, above the 0.537 V that 20 mA needs,
+until the filter caught up about 10 us later. One finger of the five in the gate sink and in the return mirror now
+takes its gate straight from the steering diode, so a fifth of the shift follows at once: 28.0 mV.
+
+## Start-up with the filter node at zero
+During calibration the steering carries no current, so the filter node starts at 0 V and needed about 40 us after
+release. The startup bench at ss_cold with 20 mA still read VOUT 1.187 V at 80 us, with the OTA output at its
+lower rail. MFAST now shorts the filter resistor until ss_byp goes high at the end of the soft-start: 54.7 us.
+
+## Load-proportional pull-up filtered
+Filtering the pull-up's mirror gate (1 Mohm and 5 pF in a trial copy) bootstraps the follower at every load, but it
+also raises the buffer's gain above 100 kHz at 20 mA from 0.53 to 0.81, and with it the 1 ohm crossover. The
+stability bench gave 29 deg at ss_cold, 20 mA, 1 ohm against 105 deg without the filter (both with a 1.2 pF
+feed-forward capacitor), so the pull-up stays
+unfiltered and its local loop through the pass device sets the buffer's high-frequency gain at heavy load.
+
