@@ -144,7 +144,8 @@ def gain_margin(frequency, loop_gain):
     for index in crossings:
         fraction = (phase_deg[index] + 180) / (phase_deg[index] - phase_deg[index + 1])
         margins.append(-(gain_db[index] + fraction * (gain_db[index + 1] - gain_db[index])))
-        frequencies.append(10 ** (np.log10(frequency[index]) + fraction * np.log10(frequency[index + 1] / frequency[index])))
+        log_frequency = np.log10(frequency[index]) + fraction * np.log10(frequency[index + 1] / frequency[index])
+        frequencies.append(10 ** log_frequency)
     worst = int(np.argmin(margins))
     return margins[worst], frequencies[worst]
 
@@ -166,8 +167,9 @@ def buffer_step(frequency, buffer):
 
     The low gain is the gain at the lowest frequency. The high gain is taken where the buffer's lag is
     smallest between the step and the gate pole, found by walking down in frequency from the largest lag of
-    the sweep while the lag keeps shrinking, so the gate pole must lag more than the step does. The step starts and ends where 10 % and 90 % of it in dB are
-    covered, and the gate pole is where the gain falls 3 dB below the high gain, above that point.
+    the sweep while the lag keeps shrinking, so the gate pole must lag more than the step does. The step
+    starts and ends where 10 % and 90 % of it in dB are covered, and the gate pole is where the gain falls
+    3 dB below the high gain, above that point.
     """
     gain_db = 20 * np.log10(np.abs(buffer))
     phase_deg = np.degrees(np.unwrap(np.angle(buffer)))
@@ -181,8 +183,8 @@ def buffer_step(frequency, buffer):
     start = log_crossing(frequency, gain_db, low_db - 0.1 * (low_db - high_db))
     end = log_crossing(frequency, gain_db, low_db - 0.9 * (low_db - high_db))
     pole = log_crossing(frequency, gain_db, high_db - 3, start=plateau)
-    if pole is None:
-        raise MeasureError("the gate pole lies above the sweep")
+    if start is None or end is None or pole is None:
+        raise MeasureError("the buffer step or the gate pole lies outside the sweep")
     return 10 ** (low_db / 20), 10 ** (high_db / 20), start, end, pole
 
 

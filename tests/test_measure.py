@@ -274,7 +274,8 @@ class GainMargin(unittest.TestCase):
             done = run_script("loop", path)
         self.assertEqual(done.returncode, 0, done.stderr)
         figures = printed(done.stdout)
-        self.assertAlmostEqual(figures["gain_10k_db"], 20 * np.log10(10 / np.abs(1 + 0.01j) ** 2 * np.abs(1 + 0.1j) ** 2), delta=0.01)
+        expected_10k = 20 * np.log10(10 * np.abs(1 + 0.1j) ** 2 / np.abs(1 + 0.01j) ** 2)
+        self.assertAlmostEqual(figures["gain_10k_db"], expected_10k, delta=0.01)
         self.assertAlmostEqual(figures["gm_db"], 20 * np.log10(20 / np.abs(1 + 1j * 0.1) ** 2), delta=0.01)
         self.assertAlmostEqual(figures["gm_hz"] / 1e6, 1, delta=0.002)
 
@@ -296,7 +297,8 @@ class LoopBlocks(unittest.TestCase):
         ota, _, _ = synthetic_blocks(self.frequency)
         gain_db, first, second = measure.ota_poles(self.frequency, ota)
         self.assertAlmostEqual(gain_db, 40, delta=1e-3)
-        expected_first = bisect(lambda f: np.abs(100 / ((1 + 1j * f / 2e5) * (1 + 1j * f / 2e7))) - 100 / np.sqrt(2), 1e4, 1e7)
+        gain = lambda f: np.abs(100 / ((1 + 1j * f / 2e5) * (1 + 1j * f / 2e7)))
+        expected_first = bisect(lambda f: gain(f) - 100 / np.sqrt(2), 1e4, 1e7)
         expected_second = bisect(lambda f: np.degrees(np.arctan(f / 2e5) + np.arctan(f / 2e7)) - 135, 1e5, 1e9)
         self.assertAlmostEqual(first / expected_first, 1, delta=0.005)
         self.assertAlmostEqual(second / expected_second, 1, delta=0.002)
@@ -318,8 +320,9 @@ class LoopBlocks(unittest.TestCase):
         _, slow_gate, _ = synthetic_blocks(self.frequency, gate_pole=3e6)
         _, high_step, _ = synthetic_blocks(self.frequency, step_pole=4e4, step_zero=1.6e5)
         self.assertAlmostEqual(measure.buffer_step(self.frequency, slow_gate)[4] / 3e6, 1, delta=0.01)
-        self.assertAlmostEqual(measure.buffer_step(self.frequency, high_step)[2]
-                               / measure.buffer_step(self.frequency, synthetic_blocks(self.frequency)[1])[2], 4, delta=0.02)
+        _, normal_step, _ = synthetic_blocks(self.frequency)
+        ratio = measure.buffer_step(self.frequency, high_step)[2] / measure.buffer_step(self.frequency, normal_step)[2]
+        self.assertAlmostEqual(ratio, 4, delta=0.02)
 
     def test_rising_step_fails(self):
         _, buffer, _ = synthetic_blocks(self.frequency, step_pole=4e4, step_zero=1e4, low=0.625)
