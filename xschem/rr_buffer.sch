@@ -43,7 +43,7 @@ C {lab_pin.sym} 380 -90 0 1 {name=l7 sig_type=std_logic lab=vss}
 T {250 um, own n-well on its source. Its gate charge,
 bootstrapped by the pass gate on its source, would give
 the OTA output a negative conductance at 1 to 5 MHz if
-the device were larger (1000 um gave 26 deg at 1 ohm).
+the device were larger (at 1000 um it did, near 3 MHz).
 L 0.18, because at 0.15 it leaks more than its
 bias at ff_hot} 0 -60 0 0 0.2 0.2 {}
 N 380 -250 540 -250 {lab=source}
@@ -56,7 +56,7 @@ N 540 -170 540 -130 {lab=gate}
 N 520 -200 500 -200 {lab=vss}
 C {lab_pin.sym} 500 -200 0 0 {name=l9 sig_type=std_logic lab=vss}
 T {40k, so the shift reaches
-0.75 V at ss_cold, 20 mA} 430 -330 0 0 0.2 0.2 {}
+0.74 V at ss_cold, 20 mA} 430 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -200 0 0 {name=CBYPASS model=cap_mim_m3_1 W=50 L=50 MF=14 spiceprefix=X}
 N 640 -250 640 -230 {lab=source}
 N 640 -170 640 -130 {lab=gate}
@@ -177,7 +177,7 @@ C {lab_pin.sym} 1560 -340 0 1 {name=l63 sig_type=std_logic lab=limit}
 N 1540 -300 1520 -300 {lab=vss}
 C {lab_pin.sym} 1520 -300 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {7k, holds the steering gain,
-and so the step, near 2 at light load} 1610 -320 0 0 0.2 0.2 {}
+and so the step, at 1.5 to 3.2 at 0.1 mA} 1610 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1540 -220 0 0 {name=MSTEER L=0.18 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1560 -270 1560 -250 {lab=steer}
 C {lab_pin.sym} 1560 -260 0 1 {name=l64 sig_type=std_logic lab=steer}
