@@ -1,16 +1,12 @@
-rr_buffer testbench with rr_pass and rr_divider, run from tb/
-
-* Other corners: ss, -40 and 1.6, or ff, 125 and 1.98, in the .lib, .temp, supply and vdd lines.
-
+rr_buffer block bench with rr_pass and rr_divider
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/xschem/rr_buffer.spice
-.include ../build/xschem/rr_pass.spice
-.include ../build/xschem/rr_divider.spice
-.temp 27
-.param supply=1.8
+.include build/xschem/rr_buffer.spice
+.include build/xschem/rr_pass.spice
+.include build/xschem/rr_divider.spice
+.param vdd=1.8
 
 * SUPPLY AND BIAS
-vsupply vin 0 {supply}
+vsupply vin 0 {vdd}
 vmeter vin vin_buffer 0
 xbias_diode vbp vbp vin vin sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ibias vbp 0 1u
@@ -18,7 +14,7 @@ ibias vbp 0 1u
 * OTA OUTPUT THROUGH 10K, HOLD FROM A KIT-CELL LEVEL
 vdrive drive 0 dc 0.5 ac 1 pwl(0 0.5)
 rdrive drive in 10k
-vholdb holdb_source 0 {supply}
+vholdb holdb_source 0 {vdd}
 rholdb holdb_source holdb 500
 
 xbuffer vin_buffer 0 vbp in gate holdb isense 0 rr_buffer
@@ -35,7 +31,8 @@ rforce force vout 1m
 
 .control
 set num_threads=1
-set vdd = 1.8
+let supply = @vsupply[dc]
+set vdd = "$&supply"
 
 * GATE RANGE
 save all @m.xbuffer.xmfollow.msky130_fd_pr__pfet_01v8[id]
@@ -74,14 +71,16 @@ meas ac gate_pole_20ma_hz when phase=-45 fall=1
 print gate_pole_20ma_hz
 
 * LEVEL-SHIFT SPEED
+* Four fifths of the shift pass a filter near 4 kHz, so the run lasts long enough for it to settle.
 alter vdrive dc=$in0
 alter @vdrive[pwl] = [ 0 $in0 1u $in0 1.01u $in20 ]
-tran 5n 21u
+tran 20n 151u
 meas tran gate_90_time when v(gate)=$settle_band fall=last
 let shift_settle_us = (gate_90_time - 1u)*1e6
 meas tran gate_after_1us find v(gate) at=2u
 meas tran gate_after_20us find v(gate) at=21u
-print shift_settle_us gate_after_1us gate_after_20us
+meas tran gate_after_150us find v(gate) at=151u
+print shift_settle_us gate_after_1us gate_after_20us gate_after_150us
 
 * LOWEST GATE AT VIN 1.55 V
 alter vsupply dc=1.55
