@@ -33,7 +33,7 @@ xisen sense_en vss vss vin vin senb sky130_fd_sc_hd__inv_1
 
 * ANALOG CELLS
 xbias vin vss vbp vbn rr_bias
-xsoft vref vrefh ref vss rel relb byp bypb rr_softstart
+xsoft vref vrefh ref vss rel relb byp bypb vin vbp rr_softstart
 xcore vin vss vbp vbn ref fb vrefh cal_on cal_off byp bypb t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ota ota_core gate
 + rr_core
 xrep vin vss vbp vbn ota_core sen senb sense rr_replica

@@ -31,11 +31,11 @@ meas tran vout_cal_max_v max v(vout) from=0 to=t_release
 meas tran vout_max max v(vout)
 let overshoot_mv = 1000*(vout_max - 1.2)
 meas tran iin_min min i(vvin) from=$&t_release to=80u
-let peak_pass_ma = -1000*iin_min
+let peak_vin_ma = -1000*iin_min
 let t_release_us = 1e6*t_release
 echo "t_release_us = $&t_release_us"
 echo "vout_cal_max_v = $&vout_cal_max_v"
-echo "peak_pass_ma = $&peak_pass_ma"
+echo "peak_vin_ma = $&peak_vin_ma"
 echo "overshoot_mv = $&overshoot_mv"
 
 * WAVEFORM FOR THE SETTLING TIME
