@@ -35,11 +35,14 @@ iload vout 0 pwl(0 0 20u 0 20.1u 20m 45u 20m 45.1u 0)
 .control
 set num_threads=1
 save v(vout) v(xdut.xopen.gate)
+save @m.xdut.xopen.xcore.xmdis.msky130_fd_pr__nfet_01v8[id] @m.xdut.xopen.xcore.xmchg.msky130_fd_pr__pfet_01v8[id]
 tran 2n 75u
 
-* WAVEFORM FOR THE DEVIATION
+* WAVEFORMS FOR THE DEVIATION AND THE ACCELERATOR
+let idis = @m.xdut.xopen.xcore.xmdis.msky130_fd_pr__nfet_01v8[id]
+let ichg = @m.xdut.xopen.xcore.xmchg.msky130_fd_pr__pfet_01v8[id]
 set wr_singlescale
 set wr_vecnames
-wrdata load_step_vout.txt v(vout)
+wrdata load_step_vout.txt v(vout) idis ichg
 .endc
 .end

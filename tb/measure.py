@@ -84,6 +84,19 @@ def step_deviation(time, vout, start=STEP_START, down=STEP_DOWN, up=STEP_UP):
     return vout_start, undershoot, overshoot
 
 
+def return_time(time, vout, edge, stop, reference, band=SETTLE_BAND):
+    """Time from edge to the last instant before stop at which |VOUT - reference| exceeds band."""
+    values = window(time, vout, edge, stop)
+    inside = (time > edge) & (time < stop)
+    times = np.concatenate(([edge], time[inside], [stop]))
+    return settle_time(times, values, reference, band) - edge
+
+
+def peak_current(time, current, start, stop):
+    """The largest magnitude of a device current between start and stop."""
+    return np.abs(window(time, current, start, stop)).max()
+
+
 def phase_margin(frequency, loop_gain):
     """The smallest phase margin over every 0 dB crossing of the loop gain, and the frequency where it occurs.
 
@@ -124,10 +137,21 @@ def startup(path):
 
 
 def load_step(path):
-    time, vout = read_waveform(path, ["time", "v(vout)"])
+    time, vout, discharge, charge = read_waveform(path, ["time", "v(vout)", "idis", "ichg"])
     vout_start, undershoot, overshoot = step_deviation(time, vout)
-    return {"vout_start_v": vout_start, "dev_down_mv": 1e3 * undershoot, "dev_up_mv": 1e3 * overshoot,
-            "dev_mv": 1e3 * max(undershoot, overshoot)}
+    figures = {"vout_start_v": vout_start, "dev_down_mv": 1e3 * undershoot, "dev_up_mv": 1e3 * overshoot,
+               "dev_mv": 1e3 * max(undershoot, overshoot)}
+
+    # Return to 1 % and the offset left at the end of each edge's window
+    for name, (edge, stop) in [("down", STEP_DOWN), ("up", STEP_UP)]:
+        figures[f"return_{name}_us"] = 1e6 * return_time(time, vout, edge, stop, vout_start)
+        figures[f"tail_{name}_mv"] = 1e3 * (np.interp(stop, time, vout) - vout_start)
+
+    # Accelerator peaks on each edge, the device that should act and the one that should not
+    for name, (edge, stop) in [("down", STEP_DOWN), ("up", STEP_UP)]:
+        figures[f"dis_peak_{name}_ua"] = 1e6 * peak_current(time, discharge, edge, stop)
+        figures[f"chg_peak_{name}_ua"] = 1e6 * peak_current(time, charge, edge, stop)
+    return figures
 
 
 def loop(path):

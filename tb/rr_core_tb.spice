@@ -16,7 +16,7 @@ xbias vin 0 vbp vbn rr_bias
 * REFERENCE AND FEEDBACK
 * The feedback source closes the loop at DC only, with a gain of -0.1 from out,
 * because out rises with fb.
-vref refs 0 0.3 ac 1
+vref refs 0 dc 0.3 pwl(0 0.3) ac 1
 rref refs ref 1k
 vrefh vrefhs 0 0.3
 rrefh vrefhs vrefh 1k
@@ -163,21 +163,30 @@ echo "sar_code = $&sar_code"
 echo "ota_at_sar_code = $&v(ota)"
 
 * ACCELERATOR THRESHOLDS
+* The detector cancels any slow imbalance, so a DC sweep shows no threshold. ref is ramped instead at 2.5 mV/us,
+* fast against the detector's average, and a rising ref reads as a falling VOUT.
 alterparam calmode=0
 alterparam tied=0
 alterparam code=32
 reset
-dc vref 0.2 0.4 0.0005
+alter @vref[pwl] = [ 0 0.3 1u 0.3 5u 0.31 ]
+tran 5n 5u
 let igate = i(vgate)
-let step_mv = 1e3*(0.3 - v(refs))
-meas dc dis_on_mv find step_mv when igate=-10u
-meas dc chg_on_mv find step_mv when igate=10u
-meas dc igate_charge find igate at=0.2
-meas dc igate_discharge find igate at=0.4
-let charge_full_ma = 1e3*igate_charge
-let discharge_full_ma = -1e3*igate_discharge
-let charge_20p_500mv_ns = 1e9*20p*0.5/(1e-3*charge_full_ma)
-print charge_full_ma discharge_full_ma charge_20p_500mv_ns
+let step_mv = 4e3*(v(refs) - 0.3)
+meas tran dis_on_mv find step_mv when igate=-1u fall=1
+meas tran igate_discharge min igate
+let discharge_full_ua = -1e6*igate_discharge
+set discharge_full_ua = "$&discharge_full_ua"
+alter @vref[pwl] = [ 0 0.3 1u 0.3 5u 0.29 ]
+tran 5n 5u
+let igate = i(vgate)
+let step_mv = 4e3*(0.3 - v(refs))
+meas tran chg_on_mv find step_mv when igate=1u rise=1
+meas tran igate_charge max igate
+let charge_full_ua = 1e6*igate_charge
+echo "charge_full_ua = $&charge_full_ua"
+echo "discharge_full_ua = $discharge_full_ua"
+alter @vref[pwl] = [ 0 0.3 ]
 
 * TAIL HEADROOM AT LOW SUPPLY
 alterparam loop=1

@@ -1,4 +1,4 @@
-ROWAN-RAIL trim, raw error at mid code, SAR from operating points, trimmed error
+ROWAN-RAIL trim, raw error at mid code, SAR from operating points, trimmed error, accelerator after trim
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/rowan_rail.spice
 .param vdd=1.8
@@ -37,7 +37,16 @@ xdut vin 0 vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp s
 * The loop is closed through rclose for the search and the trimmed error, and opened for the accelerator.
 rclose fbdiv fb 1m
 vfbs fbs 0 0.3
-rfbs fbs fb 1e12
+vramp fbr fbs pwl(0 0 1u 0)
+rfbs fbr fb 1e12
+
+* HOLDS
+* With the loop open, the OTA output and the pass gate are held at their regulating values, so that the ramp on fb
+* reaches only the first stage and both accelerator devices see their working drain voltage.
+vhota hota 0 0.9
+rhota hota xdut.ota_core 1e12
+vhgate hgate 0 1.2
+rhgate hgate xdut.gate 1e12
 
 * LOAD
 * 1 mA as a resistor, so VOUT stays at zero while calibration holds the pass device off.
@@ -46,8 +55,7 @@ cout vout 0 1u
 
 .control
 set num_threads=1
-save v(vout) v(cmp) v(fb)
-save v(xdut.xcore.dis) v(xdut.xcore.chg)
+save v(vout) v(cmp) v(fb) v(xdut.ota_core) v(xdut.gate)
 save @m.xdut.xcore.xmdis.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmchg.msky130_fd_pr__pfet_01v8[id]
 let vd = @vvin[dc]
 set vd = "$&vd"
@@ -86,27 +94,93 @@ echo "code = $code"
 echo "trimmed_mv = $&trimmed_mv"
 echo "err_mv = $&err_mv"
 
+* LOAD REGULATION AFTER TRIM
+let vout_1ma = v(vout)
+set vout_1ma = "$&vout_1ma"
+alter rload = 60
+op
+let vout_20ma = v(vout)
+let move_mv = 1000*abs(vout_20ma - $vout_1ma)
+echo "vout_1ma_v = $vout_1ma"
+echo "vout_20ma_v = $&vout_20ma"
+echo "vout_move_mv = $&move_mv"
+
 * ACCELERATOR AFTER TRIM
-* Idle current at the trimmed operating point, then the VOUT deviation at which the gate of each device
-* crosses half of VIN, with the loop opened at fb and fb swept about its regulating value. The pass gate is not
-* held, so the devices' own currents would read the follower's state instead of the thresholds.
-let idle = 1e9*(abs(@m.xdut.xcore.xmdis.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xcore.xmchg.msky130_fd_pr__pfet_01v8[id]))
-echo "accel_idle_na = $&idle"
-let fb_reg = v(fb)
-let fb_low = fb_reg - 0.08
-let fb_high = fb_reg + 0.08
-set fb_reg = "$&fb_reg"
-set fb_low = "$&fb_low"
-set fb_high = "$&fb_high"
-alter vfbs dc = $fb_reg
-alter rfbs = 1m
-alter rclose = 1e12
-dc vfbs $fb_low $fb_high 0.25m
-meas dc fb_dis find v(fb) when v(xdut.xcore.dis)=$vd/2 fall=last
-meas dc fb_chg find v(fb) when v(xdut.xcore.chg)=$vd/2 fall=last
-let dis_on_mv = 4000*($fb_reg - fb_dis)
-let chg_on_mv = 4000*(fb_chg - $fb_reg)
-echo "dis_on_mv = $&dis_on_mv"
-echo "chg_on_mv = $&chg_on_mv"
+* At each load the loop is closed for the operating point, then opened at fb, and fb is ramped away from its
+* regulating value at 2.5 mV/us (10 mV/us at VOUT), fast against the detector's average. The turn-on point is the
+* VOUT deviation at which the device's current crosses 1 uA. The idle current is averaged over the first
+* microsecond, before the ramp starts.
+set on_min = 1000
+set on_max = 0
+set idle_max = 0
+foreach load 0ma 1ma 20ma
+  alter rload = 1e9
+  if $load eq 1ma
+    alter rload = 1.2k
+  end
+  if $load eq 20ma
+    alter rload = 60
+  end
+  alter rclose = 1m
+  alter rfbs = 1e12
+  alter rhota = 1e12
+  alter rhgate = 1e12
+  op
+  let fb_reg = v(fb)
+  let ota_reg = v(xdut.ota_core)
+  let gate_reg = v(xdut.gate)
+  set fb_reg = "$&fb_reg"
+  alter vfbs dc = $fb_reg
+  alter vhota dc = $&ota_reg
+  alter vhgate dc = $&gate_reg
+  alter rfbs = 1m
+  alter rclose = 1e12
+  alter rhota = 1m
+  alter rhgate = 1m
+
+  alter @vramp[pwl] = [ 0 0 1u 0 4u -7.5m ]
+  tran 5n 4u
+  let idis = @m.xdut.xcore.xmdis.msky130_fd_pr__nfet_01v8[id]
+  let ichg = @m.xdut.xcore.xmchg.msky130_fd_pr__pfet_01v8[id]
+  meas tran idle_dis avg idis from=0 to=1u
+  meas tran idle_chg avg ichg from=0 to=1u
+  meas tran fb_dis find v(fb) when idis=1u rise=1
+  let dis_on = 4000*($fb_reg - fb_dis)
+  let idle = 1e9*(abs(idle_dis) + abs(idle_chg))
+  set dis_on = "$&dis_on"
+  set idle = "$&idle"
+
+  alter @vramp[pwl] = [ 0 0 1u 0 4u 7.5m ]
+  tran 5n 4u
+  let ichg = @m.xdut.xcore.xmchg.msky130_fd_pr__pfet_01v8[id]
+  meas tran fb_chg find v(fb) when ichg=1u rise=1
+  let chg_on = 4000*(fb_chg - $fb_reg)
+  echo "dis_on_mv_$load = $dis_on"
+  echo "chg_on_mv_$load = $&chg_on"
+  echo "accel_idle_na_$load = $idle"
+
+  let on_min = $on_min
+  let on_max = $on_max
+  if $dis_on < on_min
+    let on_min = $dis_on
+  end
+  if chg_on < on_min
+    let on_min = chg_on
+  end
+  if $dis_on > on_max
+    let on_max = $dis_on
+  end
+  if chg_on > on_max
+    let on_max = chg_on
+  end
+  set on_min = "$&on_min"
+  set on_max = "$&on_max"
+  if $idle > $idle_max
+    set idle_max = "$idle"
+  end
+end
+echo "accel_on_min_mv = $on_min"
+echo "accel_on_max_mv = $on_max"
+echo "accel_idle_na = $idle_max"
 .endc
 .end

@@ -29,6 +29,10 @@ def read_vout(name):
     return measure.read_waveform(CASES / name, ["time", "v(vout)"])
 
 
+def read_step(name):
+    return measure.read_waveform(CASES / name, ["time", "v(vout)", "idis", "ichg"])
+
+
 def read_loop(name):
     frequency, real, imaginary = measure.read_waveform(CASES / name, ["frequency", "loopgain", "loopgain"])
     return frequency, real + 1j * imaginary
@@ -122,14 +126,14 @@ class SettleTime(unittest.TestCase):
 
 class StepDeviation(unittest.TestCase):
     def test_undershoot_worst(self):
-        time, vout = read_vout("load_step_undershoot.txt")
+        time, vout, _, _ = read_step("load_step_undershoot.txt")
         start, undershoot, overshoot = measure.step_deviation(time, vout)
         self.assertAlmostEqual(start, 1.204, places=12)
         self.assertAlmostEqual(1e3 * undershoot, 14, places=9)
         self.assertAlmostEqual(1e3 * overshoot, 6, places=9)
 
     def test_overshoot_worst(self):
-        time, vout = read_vout("load_step_overshoot.txt")
+        time, vout, _, _ = read_step("load_step_overshoot.txt")
         start, undershoot, overshoot = measure.step_deviation(time, vout)
         self.assertAlmostEqual(1e3 * undershoot, 5, places=9)
         self.assertAlmostEqual(1e3 * overshoot, 16, places=9)
@@ -145,6 +149,63 @@ class StepDeviation(unittest.TestCase):
         time, vout = read_vout("startup_vout.txt")
         with self.assertRaises(measure.MeasureError):
             measure.step_deviation(time[:4], vout[:4])
+
+    def test_two_column_file_fails(self):
+        done = run_script("load_step", CASES / "startup_vout.txt")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertEqual(done.stdout, "")
+
+
+class ReturnTime(unittest.TestCase):
+    def test_interpolated_lower_edge(self):
+        # 1.19 V at 25 us rising to 1.204 V at 30 us meets 1.192 V at 25 + 5 * 2/14 us
+        time, vout, _, _ = read_step("load_step_undershoot.txt")
+        back = measure.return_time(time, vout, 20e-6, 45e-6, 1.204)
+        self.assertAlmostEqual(1e6 * back, 5 + 5 * 2 / 14, places=9)
+
+    def test_interpolated_upper_edge(self):
+        # 1.22 V at 50 us falling to 1.204 V at 60 us meets 1.216 V at 52.5 us, 7.5 us after the edge
+        time, vout, _, _ = read_step("load_step_overshoot.txt")
+        self.assertAlmostEqual(1e6 * measure.return_time(time, vout, 45e-6, 75e-6, 1.204), 7.5, places=9)
+
+    def test_never_leaves(self):
+        time, vout, _, _ = read_step("load_step_overshoot.txt")
+        self.assertEqual(measure.return_time(time, vout, 20e-6, 45e-6, 1.204), 0)
+
+    def test_never_returns(self):
+        time = np.linspace(0, 80e-6, 81)
+        vout = np.where(time > 30e-6, 1.1, 1.2)
+        self.assertAlmostEqual(1e6 * measure.return_time(time, vout, 20e-6, 70e-6, 1.2), 50, places=9)
+
+
+class PeakCurrent(unittest.TestCase):
+    def test_largest_inside_window(self):
+        # 99 uA at 10 us lies before the window; 20 uA comes first in one file and last in the other
+        for name in ["load_step_undershoot.txt", "load_step_overshoot.txt"]:
+            with self.subTest(name):
+                time, _, discharge, _ = read_step(name)
+                self.assertAlmostEqual(1e6 * measure.peak_current(time, discharge, 20e-6, 45e-6), 20, places=9)
+
+    def test_magnitude_of_either_sign(self):
+        time = np.array([0.0, 1.0, 2.0, 3.0])
+        self.assertAlmostEqual(measure.peak_current(time, np.array([0.0, -5.0, 3.0, 0.0]), 0, 3), 5)
+        self.assertAlmostEqual(measure.peak_current(time, np.array([0.0, 3.0, -5.0, 0.0]), 0, 3), 5)
+
+    def test_script(self):
+        done = run_script("load_step", CASES / "load_step_overshoot.txt")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        figures = printed(done.stdout)
+        self.assertAlmostEqual(figures["return_up_us"], 7.5, places=4)
+        self.assertAlmostEqual(figures["return_down_us"], 0, places=6)
+        self.assertAlmostEqual(figures["tail_up_mv"], 2.5, places=4)
+        self.assertAlmostEqual(figures["dis_peak_down_ua"], 20, places=4)
+        self.assertAlmostEqual(figures["chg_peak_up_ua"], 40, places=4)
+        self.assertAlmostEqual(figures["chg_peak_down_ua"], 0, places=6)
+        done = run_script("load_step", CASES / "load_step_undershoot.txt")
+        figures = printed(done.stdout)
+        self.assertAlmostEqual(figures["tail_down_mv"], -3, places=4)
+        self.assertAlmostEqual(figures["chg_peak_down_ua"], 5, places=4)
+        self.assertAlmostEqual(figures["chg_peak_up_ua"], 30, places=4)
 
 
 # PHASE MARGIN

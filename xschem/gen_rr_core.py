@@ -16,12 +16,14 @@ SYMBOLS = {
     "n": "sky130_fd_pr/nfet_01v8.sym",
     "p": "sky130_fd_pr/pfet_01v8.sym",
     "r": "sky130_fd_pr/res_high_po.sym",
+    "c": "sky130_fd_pr/cap_mim_m3_1.sym",
 }
-MODELS = {"n": "nfet_01v8", "p": "pfet_01v8", "r": "res_high_po"}
+MODELS = {"n": "nfet_01v8", "p": "pfet_01v8", "r": "res_high_po", "c": "cap_mim_m3_1"}
 PIN_OFFSETS = {  # drain, gate, source, bulk; plus, minus, body for the resistor
     "n": ((20, -30), (-20, 0), (20, 30), (20, 0)),
     "p": ((20, 30), (-20, 0), (20, -30), (20, 0)),
     "r": ((0, -30), (0, 30), (-20, 0)),
+    "c": ((0, -30), (0, 30)),
 }
 
 # SIZES
@@ -31,6 +33,13 @@ MIRROR_N = dict(W=24, L=4, nf=3)
 MIRROR_P = dict(W=6, L=2, nf=1)
 DAC_UNIT = dict(W=1, L=16, nf=1)
 SWITCH = dict(W=0.42, L=0.15, nf=1)
+ACC_MIRROR = dict(W=8, L=2, nf=2)
+ACC_COPY = dict(W=8, L=2, nf=2)
+ACC_PAIR = dict(W=2, L=2, nf=1)
+ACC_LOAD = dict(W=4, L=4, nf=1)
+ACC_COMP = dict(W=4, L=0.5, nf=1)
+LOGIC_N = dict(W=0.42, L=0.15, nf=1)
+LOGIC_P = dict(W=0.84, L=0.15, nf=1)
 
 
 def build():
@@ -41,6 +50,9 @@ def build():
 
     def res(name, plus, minus, size, note=""):
         devices.append((name, "r", (plus, minus, "vss"), dict(size, mult=1), note))
+
+    def cap(name, top, bottom, size, note=""):
+        devices.append((name, "c", (top, bottom), dict(size, MF=1), note))
 
     # INPUT SELECTION
     mos("MSWR", "n", "ref", "calb", "inp", "vss", dict(W=1, L=0.15, nf=1), "input switch, off in cal")
@@ -92,19 +104,71 @@ def build():
     mos("MIN", "n", "ota", "calb", "out", "vss", dict(W=1, L=0.15, nf=1), "isolation gate, open in cal")
     mos("MIP", "p", "out", "cal", "ota", "vin", dict(W=2, L=0.15, nf=1), "isolation gate, open in cal")
 
+    # ACCELERATOR DETECTOR
+    # Copies of both diode loads meet at z, so the first stage's differential current flows through RF. They load
+    # d1 and d2 as the first accelerator did, twice the d1 load and once the d2 load: more gate on d2 cost the loop
+    # 1.5 deg at tt, 20 mA, 0.1 ohm, and more on d1 0.9 deg at 1 ohm.
+    mos("MAD1", "n", "acopy", "d1", "vss", "vss", ACC_COPY, "twice the d1 load")
+    mos("MAD2", "n", "z", "d2", "vss", "vss", DIODE, "copy of the d2 load")
+    mos("MAP1", "p", "acopy", "acopy", "vin", "vin", ACC_MIRROR, "")
+    mos("MAP2", "p", "z", "acopy", "vin", "vin", dict(W=4, L=2, nf=1), "2:1, z falls as VOUT falls")
+    for index in range(4):
+        res(f"RF{index + 1}", "z" if index == 0 else f"rf{index}", "w" if index == 3 else f"rf{index + 1}",
+            dict(W=0.35, L=500), "2 Mohm in all" if index == 0 else "")
+
+    # ACCELERATOR AVERAGE
+    # A two-stage integrator drives the far end of RF until z sits on aref, so the steady imbalance, the trim and
+    # the load all end up across RF and only a fast change moves z. The 7 nA tail and CI set the time constant.
+    mos("MISRC", "p", "idiv", "vbp", "vin", "vin", dict(W=2, L=4, nf=1), "0.18 uA, small gate on vbp")
+    mos("MIDIV", "n", "idiv", "idiv", "vss", "vss", dict(W=4.5, L=2, nf=1), "36:1 divider")
+    mos("MIT", "n", "itail", "idiv", "vss", "vss", dict(W=1, L=16, nf=1), "tail, about 7 nA")
+    # Until ready the integrator runs on a 0.2 uA tail as well, so the average has caught up with the start-up
+    # by the time the devices are enabled.
+    mos("MITF", "n", "ifast", "vbn", "vss", "vss", dict(W=1, L=4, nf=1), "0.2 uA until ready")
+    mos("MITS", "n", "itail", "acc_enb", "ifast", "vss", SWITCH, "")
+    mos("MI1", "n", "imir", "z", "itail", "vss", ACC_PAIR, "integrator pair")
+    mos("MI2", "n", "avg", "aref", "itail", "vss", ACC_PAIR, "")
+    mos("MIL1", "p", "imir", "imir", "vin", "vin", dict(W=4, L=8, nf=1), "")
+    mos("MIL2", "p", "avg", "imir", "vin", "vin", dict(W=4, L=8, nf=1), "")
+    mos("MW", "p", "w", "avg", "vin", "vin", dict(W=16, L=0.5, nf=2), "second stage, drives the far end of RF")
+    mos("MWB", "n", "w", "vbn", "vss", "vss", dict(W=1, L=2, nf=1), "0.5 uA")
+    cap("CI", "avg", "w", dict(W=30, L=30), "Miller capacitor, 1.8 pF")
+
+    # ACCELERATOR THRESHOLDS
+    # The ladder current times RT sets both thresholds, so they track RF and the bias.
+    mos("MRS", "p", "aref_hi", "vbp", "vin", "vin", dict(W=2, L=2, nf=1), "")
+    res("RT1", "aref_hi", "aref", dict(W=0.35, L=330), "130 mV each at tt")
+    res("RT2", "aref", "aref_lo", dict(W=0.35, L=330), "")
+    mos("MR1", "n", "aref_lo", "aref_lo", "rstack", "vss", dict(W=1, L=16, nf=1), "stacked diode, keeps the ladder")
+    mos("MR2", "n", "rstack", "aref_lo", "vss", "vss", dict(W=1, L=16, nf=1), "above the comparator VGS at ss_cold")
+    mos("MKDT", "n", "kdt", "vbn", "vss", "vss", dict(W=1, L=2, nf=1), "comparator tails, 0.5 uA")
+    mos("MKD1", "n", "kdm", "z", "kdt", "vss", ACC_COMP, "discharge below aref_lo")
+    mos("MKD2", "n", "kd", "aref_lo", "kdt", "vss", ACC_COMP, "")
+    mos("MKDL1", "p", "kdm", "kdm", "vin", "vin", ACC_LOAD, "")
+    mos("MKDL2", "p", "kd", "kdm", "vin", "vin", ACC_LOAD, "kd idles high, away from the pair's triode edge")
+    mos("MKCT", "n", "kct", "vbn", "vss", "vss", dict(W=1, L=2, nf=1), "")
+    mos("MKC1", "n", "kc", "z", "kct", "vss", ACC_COMP, "charge above aref_hi")
+    mos("MKC2", "n", "kcm", "aref_hi", "kct", "vss", ACC_COMP, "")
+    mos("MKCL1", "p", "kcm", "kcm", "vin", "vin", ACC_LOAD, "")
+    mos("MKCL2", "p", "kc", "kcm", "vin", "vin", ACC_LOAD, "kc idles high")
+
     # ACCELERATOR DISCHARGE
-    mos("MAB", "p", "dis", "vbp", "vin", "vin", dict(W=2, L=4, nf=1), "0.18 uA, trips at I(d1) 0.09 uA")
-    mos("MAM", "n", "dis", "d1", "vss", "vss", dict(W=8, L=2, nf=2), "2x the d1 load")
-    mos("MAC", "n", "dis", "cal", "vss", "vss", SWITCH, "off in cal")
-    mos("MDIS", "n", "gate", "dis", "vss", "vss", dict(W=20, L=0.15, nf=4), "several mA on the pass gate")
+    # MDIS is kept weak. At 50 uA it formed a relaxation oscillator with the 1 ohm ESR through the detector's
+    # 0.15 us delay, and VOUT rang for a microsecond after the load step.
+    mos("MDN1", "p", "dnor", "kd", "vin", "vin", LOGIC_P, "NOR with acc_enb")
+    mos("MDN2", "p", "dis", "acc_enb", "dnor", "vin", LOGIC_P, "")
+    mos("MDN3", "n", "dis", "kd", "vss", "vss", LOGIC_N, "")
+    mos("MDN4", "n", "dis", "acc_enb", "vss", "vss", LOGIC_N, "")
+    mos("MDIS", "n", "gate", "dis", "vss", "vss", dict(W=0.42, L=3, nf=1), "about 20 uA")
 
     # ACCELERATOR CHARGE
-    mos("MCM", "n", "cmir", "d2", "vss", "vss", DIODE, "copy of the d2 load")
-    mos("MCD", "p", "cmir", "cmir", "vin", "vin", dict(W=2, L=1, nf=1), "unit size, copies I(d2)")
-    mos("MCO", "p", "chg", "cmir", "vin", "vin", dict(W=2, L=1, nf=1), "1:1 against MCB")
-    mos("MCB", "n", "chg", "vbn", "vss", "vss", dict(W=1, L=8, nf=1), "about 0.1 uA, sets the trip on d2")
-    mos("MCC", "p", "chg", "calb", "vin", "vin", SWITCH, "off in cal")
-    mos("MCHG", "p", "gate", "chg", "vin", "vin", dict(W=40, L=0.25, nf=8), "L 0.25 to limit leakage at 125 C")
+    mos("MCI1", "p", "kcb", "kc", "vin", "vin", LOGIC_P, "")
+    mos("MCI2", "n", "kcb", "kc", "vss", "vss", LOGIC_N, "")
+    mos("MCN1", "p", "chg", "kcb", "vin", "vin", LOGIC_P, "NAND with acc_en")
+    mos("MCN2", "p", "chg", "acc_en", "vin", "vin", LOGIC_P, "")
+    mos("MCN3", "n", "chg", "kcb", "cnand", "vss", LOGIC_N, "")
+    mos("MCN4", "n", "cnand", "acc_en", "vss", "vss", LOGIC_N, "")
+    mos("MCHG", "p", "gate", "chg", "vin", "vin", dict(W=1.5, L=0.5, nf=1), "about 60 uA, L 0.5 for leakage")
     return devices
 
 

@@ -162,3 +162,62 @@ the kit narrows res_high_po below W 0.69 um and its head resistance depends on w
 soft-start time constant by 0.3 us. Larger divider units were tried as well, but their
 capacitance at fb took the stability bench at tt, 20 mA, 1 ohm from 45.4 to 40.1 deg (W 2 um, L 180 um) and 43.7
 deg (W 1.4 um, L 126 um), so the divider stays at W 1 um, L 90 um in groups of four.
+
+## Operating point lost at ss with a narrow long NMOS
+The detector's integrator tail was first a W 0.42 um, L 20 um NMOS. At the ss process every operating point of
+the regulator failed with NaN node voltages, at 27 C as well as at -40 C, and removing that one device cured it.
+The tail is now a W 1 um, L 16 um device, the DAC unit's size, fed from a 36:1 NMOS divider.
+
+## Detector's far end out of headroom at ss_cold
+The integrator first drove the far end of the detector resistor through an NMOS follower. At ss_cold and VIN 1.6 V
+the follower needed its gate 0.7 V above the resistor, and the integrator output reached its upper limit with z
+still 9 mV off its reference (tb/trim.spice conditions, code 32). The integrator now has a PMOS second stage with
+a Miller capacitor, which swings to within 0.15 V of either rail, and its offset fell from 5 mV to under 0.3 mV.
+
+## Comparator output idling near the pair's tail
+The charge comparator's output first idled low, at the pair's common source. At ff_hot that node sat at 0.62 V,
+0.3 V under the NAND's threshold, and the output crossed it along the pair's triode edge, so one trim sample
+turned on at 19.3 mV against 13 to 15 mV for the others (trim bench, ff_hot, 5 samples). Both comparator outputs
+now idle high at VIN and fall on a trip.
+
+## Discharge device ringing with the ESR
+With MDIS at 50 uA the load step at tt and 1 ohm rang for about 1 us after the 0 to 20 mA edge: the accelerator
+turned on 0.15 us after VOUT fell, the pass current and the ESR lifted VOUT past the threshold, MDIS turned off
+0.15 us later, and the cycle repeated (load_step bench, tt, 1 ohm; return to 1 % in 0.85 us against 0.34 us without
+the accelerator). MDIS now carries about 20 uA, and the same step returns in 0.31 us with one pulse.
+
+## Detector bias line load delaying the calibration
+The divider feeding the integrator tail was first a W 2 um, L 20 um PMOS on vbp. With the soft-start's new
+devices also on vbp, vbp settled about 1.5 us later at ss_cold, the DAC reference was still below 0.45 V of its
+0.57 V when the MSB was decided, and the co-simulated search found code 15 where the deck found 31 (function bench, ss_cold). The
+divider source is now W 2 um, L 4 um, and both searches find 31.
+
+## Inrush at the soft-start release
+The RC soft-start was steepest at its start, and the peak VIN current after release reached 298 mA at tt (startup
+bench, first build). A linear ramp that starts at release still drew 156 mA at tt and 252 mA at ff_hot, because
+the OTA output was still on its way down from VIN when ref began to move. The ramp is now parked by a diode just
+below the follower's conduction and pulled about 70 mV lower by a capacitor at release, so ref waits about 3 us
+while the loop closes at VOUT = 0.
+
+## Ramp speed from the bias current
+A ramp charged from the bias line ran 2.3 times faster at ff_hot than at ss_cold, so no size met both the 150 mA
+peak at ff_hot and the 60 us start-up at ss_cold (ss_cold reached ready with ref at 0.247 V, and the bypass step
+drew 147 mA). The ramp current is now copied from vrefh over a 1 Mohm res_high_po resistor, whose current is 0.28
+to 0.31 uA from ss_cold to ff_hot (operating point with the converter on, schematic).
+
+## Ramp coupling into the halved reference
+A W 1 um, L 20 um follower kept rising with the ramp after ref had arrived, and its gate-drain capacitance pushed
+about 3 nA into vrefh, 0.66 mV high in the soft-start block bench at tt. The follower is now W 1 um, L 4 um and two
+stacked diodes stop the ramp once ref is done. The same bench now reads -20 uV at tt.
+
+## Switch leakage speeding the ramp at ff_hot
+The precharge switch at L 0.15 um leaked enough at 125 C to raise the ramp current by about half (startup bench,
+ff_hot, 130 mA peak at 20 mA). Both ramp switches are now L 0.5 um, and the peak is 109 mA.
+
+## Detector and soft-start costing loop margin
+The first detector copied each diode load twice. The stability bench at tt, 20 mA, 1 ohm fell from 46.1 deg to
+44.4 deg, under the 45 deg row. Replacing parts of the circuit in copies of that run showed 2.8 deg from the copies'
+gate capacitance on d1 and d2 and 1.3 deg from ref, which the new soft-start had left on 2.5 pF where the old one
+had 10.8 pF. The copies now load d1 twice and d2 once, as the first accelerator did, with the detector resistor
+doubled to 2 Mohm to keep the gain, and a 6 pF capacitor on vrefh holds ref once the bypass closes. The same point
+reads 46.4 deg, and 9.7 deg against 10.0 deg at 0.1 ohm.
