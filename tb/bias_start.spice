@@ -13,7 +13,7 @@ xbias vin 0 vbp vbn rr_bias
 
 * MIRROR LOADS
 * The gates of the regulator's own current sources, about 30 units on each line.
-xpl vin vbp vin vin sky130_fd_pr__pfet_01v8 w=60 l=1 ad=16.2 as=16.2 pd=62 ps=62 nf=1
+xpl vin vbp vin vin sky130_fd_pr__pfet_01v8 w=62 l=1 ad=16.8 as=16.8 pd=64 ps=64 nf=1
 xnl vss_l vbn 0 0 sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.1 as=8.1 pd=31 ps=31 nf=1
 rnl vin vss_l 10k
 

@@ -162,13 +162,50 @@ T {returns the shift current to the
 follower source, 1:1 with the sink} 3360 -470 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1150 -250 0 0 {name=l62 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 3320 -300 0 0 {name=l65 sig_type=std_logic lab=return}
+T {LIMIT BIAS} 1500 -960 0 0 0.5 0.5 {}
+T {The limit's 90 um2 of gate hangs on a local diode fed by one
+bias unit, because on vbp it slowed the bias start at ss_cold
+past the first decisions of the calibration search.} 1820 -900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1540 -820 0 0 {name=MLIMITB L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1560 -850 0 1 {name=l101 sig_type=std_logic lab=vin}
+N 1560 -820 1590 -820 {lab=vin}
+C {lab_pin.sym} 1590 -820 0 1 {name=l102 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1520 -820 0 0 {name=l103 sig_type=std_logic lab=vbp}
+T {one unit, 1 uA} 1440 -870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 -680 0 0 {name=MLIMITN L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1560 -790 1560 -710 {lab=lbias}
+C {lab_pin.sym} 1560 -760 0 1 {name=l111 sig_type=std_logic lab=lbias}
+N 1560 -740 1500 -740 {lab=lbias}
+N 1500 -740 1500 -680 {lab=lbias}
+N 1500 -680 1520 -680 {lab=lbias}
+C {lab_pin.sym} 1560 -650 0 1 {name=l104 sig_type=std_logic lab=vss}
+N 1560 -680 1590 -680 {lab=vss}
+C {lab_pin.sym} 1590 -680 0 1 {name=l105 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -680 0 0 {name=MLIMITM L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1500 -740 1660 -740 {lab=lbias}
+N 1660 -740 1660 -680 {lab=lbias}
+N 1660 -680 1680 -680 {lab=lbias}
+C {lab_pin.sym} 1720 -650 0 1 {name=l106 sig_type=std_logic lab=vss}
+N 1720 -680 1750 -680 {lab=vss}
+C {lab_pin.sym} 1750 -680 0 1 {name=l107 sig_type=std_logic lab=vss}
+T {1:1, L 2} 1740 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -820 0 0 {name=MLIMITD L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 -850 0 1 {name=l108 sig_type=std_logic lab=vin}
+N 1720 -820 1750 -820 {lab=vin}
+C {lab_pin.sym} 1750 -820 0 1 {name=l109 sig_type=std_logic lab=vin}
+N 1720 -790 1720 -710 {lab=lvbp}
+N 1720 -770 1660 -770 {lab=lvbp}
+N 1660 -770 1660 -820 {lab=lvbp}
+N 1660 -820 1680 -820 {lab=lvbp}
+C {lab_pin.sym} 1720 -760 0 1 {name=l110 sig_type=std_logic lab=lvbp}
+T {local unit diode, a copy of vbp} 1760 -790 0 0 0.2 0.2 {}
 T {LEVEL SHIFT STEERING} 1500 -540 0 0 0.5 0.5 {}
 C {ipin.sym} 2050 -250 0 0 {name=p8 lab=ss_bypb}
 C {sky130_fd_pr/pfet_01v8.sym} 1540 -380 0 0 {name=MLIMIT L=1 W=90 nf=45 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1560 -410 0 1 {name=l19 sig_type=std_logic lab=vin}
 N 1560 -380 1590 -380 {lab=vin}
 C {lab_pin.sym} 1590 -380 0 1 {name=l20 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 1520 -380 0 0 {name=l21 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1520 -380 0 0 {name=l21 sig_type=std_logic lab=lvbp}
 T {45 units, so at ss_cold and 20 mA the
 shift is still steered, not at its limit} 1610 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1560 -300 0 0 {name=RDEGEN W=1 L=21 model=res_high_po spiceprefix=X mult=1}
