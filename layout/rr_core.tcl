@@ -9,12 +9,10 @@ set split {
     MP2 {4 2}
     MN1 {2 1}
     MN2 {2 1}
-    MN3 {6 1}
-    MN4 {6 1}
+    MN3 {2 1}
+    MN4 {2 1}
     MP3 {2 1}
     MP4 {2 1}
-    MDIS {4 1}
-    MCHG {8 1}
 }
 
 # DAC MAP
@@ -30,26 +28,29 @@ set dac_map {
     {3 5 4 5 3 5 4 5}
 }
 
-# ROWS, bottom to top
-# A name takes the next unit of that device or of NAME_*. ~NAME is a dummy of its size, tied to the bulk.
+# SHELVES, bottom to top
+# A shelf is a list of rows placed side by side under one routing channel. A name takes the next unit of
+# that device or of NAME[*]. ~NAME is a dummy of its size, tied to the bulk, and ~R is a two-finger
+# dummy of a resistor's snake.
 set dummy_row [lrepeat 10 ~MU0]
-set rows [list $dummy_row]
+set shelves [list [list $dummy_row]]
 foreach line $dac_map {
     set units {}
     foreach bit $line {
         lappend units [expr {$bit eq "h" ? "MUH" : "MU$bit"}]
     }
-    lappend rows [list ~MU0 {*}$units ~MU0]
+    lappend shelves [list [list ~MU0 {*}$units ~MU0]]
 }
-lappend rows $dummy_row
-lappend rows {MDD MDA5 MDC5 MDA4 MDC4 MDA3 MDC3 MDA2 MDC2 MDA1 MDC1 MDA0 MDC0 MDH}
-lappend rows {MS1A1 MS2A1 MS2A2 MS1A2 ~MN1 MN1 MN2 MN2 MN1 ~MN1 MS2B2 MS1B2 MS1B1 MS2B1}
-lappend rows {MAM ~MN3 MN3 MN4 MN4 MN3 MN3 MN4 MN4 MN3 MN3 MN4 MN4 MN3 ~MN3 MCM MCB}
-lappend rows {MSWR MSCP MSCN MSWF MIN MAC MDIS MDIS MDIS MDIS}
-lappend rows {MT0 MT1 MDB MT2 MT3 MAB MCD MCO MCC ~MP3 MP3 MP4 MP4 MP3 ~MP3 MIP
-    MCHG MCHG MCHG MCHG MCHG MCHG MCHG MCHG}
-lappend rows {~MP1 MP1 MP2 MP2 MP1 ~MP1}
-lappend rows {~MP1 MP2 MP1 MP1 MP2 ~MP1}
+lappend shelves [list $dummy_row]
+lappend shelves {{MDD MDA5 MDC5 MDA4 MDC4 MDA3 MDC3 MDA2 MDC2 MDA1 MDC1 MDA0 MDC0 MDH
+    MIDIV MIT MITF MITS MR1 MR2 MDN3 MDN4 MDIS MCI2 MCN3 MCN4}}
+lappend shelves {{MS1A1 MS2A1 MS2A2 MS1A2 ~MN1 MN1 MN2 MN2 MN1 ~MN1 MS2B2 MS1B2 MS1B1 MS2B1
+    MAD1 MAD2 ~MN3 MN3 MN4 MN4 MN3 ~MN3 MSWR MSCP MSCN MSWF MIN
+    MI1 MI2 MWB MKDT MKD1 MKD2 MKCT MKC2 MKC1}}
+lappend shelves {{~MP1 MP1 MP2 MP2 MP1 ~MP1}
+    {MT0 MT1 MDB MT2 MT3 ~MP3 MP3 MP4 MP4 MP3 ~MP3 MIP MCHG
+    MAP1 MAP2 MISRC MIL1 MIL2 MW MRS MKDL1 MKDL2 MKCL2 MKCL1 MDN1 MDN2 MCI1 MCN1 MCN2}}
+lappend shelves {{~MP1 MP2 MP1 MP1 MP2 ~MP1} {~RF1 RF1 RF2 RF3 RF4 RT1 RT2 ~RT1} CI}
 
 # SPACING, um
 set pin_offset 0.8      ;# drain and source pins from the gate pin
@@ -57,8 +58,10 @@ set device_gap 0.6
 set ring_clear 0.6
 set tap_width 0.41
 set track_pitch 0.7
-set trunk_pitch 0.9
+set trunk_pitch 0.7
 set row_gap 1.5
+set shelf_gap 2.0       ;# between rings, wide enough for wells on different nets
+set cap_clear 2.5       ;# the top plate's via sits 2 um clear of both plates
 
 proc on_grid {value} {
     return [format %.3f [expr {round($value * 200) / 200.0}]]
@@ -104,17 +107,32 @@ proc read_netlist {path} {
     foreach line [split $text \n] {
         regexp {^\.subckt\s+rr_core\s+(.*)$} $line -> ports
         if {![string match {[Xx]*} $line]} continue
-        if {![regexp {^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__([np])fet_01v8\s} \
-                  $line -> name drain gate source bulk type]} {
-            error "no drawing for: [lrange $line 0 5]"
-        }
         regexp {\sW=(\S+)} $line -> width
         regexp {\sL=(\S+)} $line -> length
-        regexp {\snf=(\S+)} $line -> fingers
-        set devices($name) [dict create type $type d $drain g $gate s $source b $bulk \
-                                w $width l $length nf $fingers]
+        if {[regexp {^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__([np])fet_01v8\s} \
+                 $line -> name drain gate source bulk type]} {
+            regexp {\snf=(\S+)} $line -> fingers
+            set devices($name) [dict create type $type d $drain g $gate s $source b $bulk \
+                                    w $width l $length nf $fingers]
+        } elseif {[regexp {^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__res_high_po\s} \
+                       $line -> name minus plus body]} {
+            set devices($name) [dict create type r d $plus g "" s $minus b $body w $width l $length nf 1]
+        } elseif {[regexp {^X(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s} \
+                       $line -> name top bottom]} {
+            set devices($name) [dict create type c d $top g "" s $bottom b "" w $width l $length nf 1]
+        } else {
+            error "no drawing for: [lrange $line 0 5]"
+        }
     }
     set ports [string trim $ports]
+}
+
+# Magic extracts a snake of n fingers of length l as a resistor of n (l + 0.13) - 4.29 um, so the finger
+# length is solved for the schematic's L. It is kept on a 10 nm grid, because a length on the odd 5 nm
+# step came out 0.09 um longer a finger. An even count of about 25 um fingers puts both ends at the bottom.
+proc snake {length} {
+    set fingers [expr {2 * max(1, round($length / 50.0))}]
+    return [list $fingers [format %.2f [expr {($length + 4.29) / $fingers - 0.13}]]]
 }
 
 proc take_unit {token} {
@@ -122,7 +140,7 @@ proc take_unit {token} {
     set dummy [string match ~* $token]
     set name [string trimleft $token ~]
     if {![info exists devices($name)]} {
-        set members [lsort -dictionary [array names devices ${name}_*]]
+        set members [lsort -dictionary [lsearch -all -inline -glob [array names devices] "$name\\\[*"]]
         if {$members eq ""} { error "no device $name" }
         if {!$dummy} {
             foreach member $members {
@@ -134,15 +152,22 @@ proc take_unit {token} {
         }
     }
     set device $devices($name)
+    set type [dict get $device type]
     set units 1
     set fingers [dict get $device nf]
     if {[dict exists $split $name]} {
         lassign [dict get $split $name] units fingers
     }
-    # The generator takes the width of one finger, not the total.
-    set width [expr {[dict get $device w] / double($units * $fingers)}]
-    set unit [dict create type [dict get $device type] w [format %g $width] \
-                  l [dict get $device l] nf $fingers b [dict get $device b]]
+    if {$type eq "r"} {
+        lassign [snake [dict get $device l]] fingers length
+        if {$dummy} { set fingers 2 }
+        set unit [dict create type r w [dict get $device w] l $length nf $fingers b [dict get $device b]]
+    } else {
+        # The generator takes the width of one finger, not the total.
+        set width [expr {[dict get $device w] / double($units * $fingers)}]
+        set unit [dict create type $type w [format %g $width] \
+                      l [dict get $device l] nf $fingers b [dict get $device b]]
+    }
     if {$dummy} {
         set bulk [dict get $device b]
         return [dict merge $unit [dict create d $bulk g $bulk s $bulk]]
@@ -154,24 +179,62 @@ proc take_unit {token} {
 }
 
 # DEVICE CELLS
+# Each entry holds the cell, the extent of its body (diffusion, resistor poly or bottom plate) and one
+# figure: the gate contact's height above the diffusion, the height of a resistor's end contacts, or the
+# top plate's left edge from the bottom plate's.
 proc device_cell {type w l nf} {
     global cells
     set key [list $type $w $l $nf]
     if {![info exists cells($key)]} {
-        if {$nf > 1 && $l < 0.26} { error "split $type W $w L $l into single fingers" }
-        set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type}fet_01v8 \
-                      w $w l $l nf $nf guard 0 botc 0]
+        switch $type {
+            r {
+                set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+                              w $w l $l nx $nf snake 1 guard 0]
+                set body ppolyres,xpc
+            }
+            c {
+                set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l guard 0]
+                set body m3
+            }
+            default {
+                if {$nf > 1 && $l < 0.26} { error "split $type W $w L $l into single fingers" }
+                set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type}fet_01v8 \
+                              w $w l $l nf $nf guard 0 botc 0]
+                set body ${type}diff
+            }
+        }
         load $cell
         box values -200um -200um 200um 200um
-        select area ${type}diff
+        select area $body
         lassign [lmap v [select bbox] {expr {$v / 200.0}}] x1 y1 x2 y2
-        select area pc
-        lassign [lmap v [select bbox] {expr {$v / 200.0}}] - low - high
-        set cells($key) [list $cell $x1 $y1 $x2 $y2 [expr {($low + $high) / 2.0 - $y2}]]
+        switch $type {
+            r {
+                select area xpc
+                lassign [lmap v [select bbox] {expr {$v / 200.0}}] - - - high
+                set extra [expr {$high - $y1}]
+            }
+            c {
+                select area mimcap
+                lassign [lmap v [select bbox] {expr {$v / 200.0}}] left
+                set extra [expr {$left - $x1}]
+            }
+            default {
+                select area pc
+                lassign [lmap v [select bbox] {expr {$v / 200.0}}] - low - high
+                set extra [expr {($low + $high) / 2.0 - $y2}]
+            }
+        }
+        set cells($key) [list $cell $x1 $y1 $x2 $y2 $extra]
         select clear
         load rr_core
     }
     return $cells($key)
+}
+
+proc place_cell {cell child_x child_y x y} {
+    box values 0 0 0 0
+    getcell $cell child [expr {round($child_x * 200)}] [expr {round($child_y * 200)}] \
+        parent [expr {round($x * 200)}] [expr {round($y * 200)}]
 }
 
 # UNIT PLACEMENT AND STRAPS
@@ -179,9 +242,7 @@ proc place_unit {unit x y} {
     global pin_offset
     dict with unit {}
     lassign [device_cell $type $w $l $nf] cell x1 y1 x2 y2 contact
-    box values 0 0 0 0
-    getcell $cell child [expr {round($x1 * 200)}] [expr {round($y1 * 200)}] \
-        parent [expr {round($x * 200)}] [expr {round($y * 200)}]
+    place_cell $cell $x1 $y1 $x $y
     set height [expr {$y2 - $y1}]
     set pitch [expr {$l + 0.29}]
     set centre [expr {$x + ($x2 - $x1) / 2.0}]
@@ -253,50 +314,120 @@ proc ring {type x1 y1 x2 y2} {
     return $outer
 }
 
+# RESISTORS AND CAPACITOR
+# Both ends of a snake lie at its bottom. Each takes metal1 over its poly contact and a via stack to the
+# stub. A snake drawn flipped, ends up, broke the resistor implant between neighbours (rpm.1a, rpm.2).
+proc place_resistor {unit x y} {
+    dict with unit {}
+    lassign [device_cell r $w $l $nf] cell x1 y1 x2 y2 contact
+    place_cell $cell $x1 $y1 $x $y
+    set end_bottom $y
+    set end_top [expr {$y + $contact}]
+    set pins {}
+    foreach net [list $d $s] end_x [list [expr {$x + 0.175}] [expr {$x + $x2 - $x1 - 0.175}]] {
+        rect mcon [expr {$end_x - 0.145}] [expr {$end_bottom + 0.06}] [expr {$end_x + 0.145}] [expr {$end_top - 0.06}]
+        rect m1 [expr {$end_x - 0.175}] $end_bottom [expr {$end_x + 0.175}] $end_top
+        set pin_y [expr {($end_bottom + $end_top) / 2.0}]
+        via1 $end_x $pin_y
+        via2 $end_x $pin_y
+        lappend pins [list $net $end_x $pin_y]
+    }
+    return $pins
+}
+
+# The bottom plate's stub leaves from its top edge. The top plate reaches metal3 through a metal4 strap
+# and a via3 beside the bottom plate, so no metal3 of another net comes near the plates.
+proc place_cap {unit x y} {
+    global cap_clear
+    dict with unit {}
+    lassign [device_cell c $w $l 1] cell x1 y1 x2 y2 plate_left
+    set left [expr {$x + $cap_clear}]
+    place_cell $cell $x1 $y1 $left $y
+    set top [expr {$y + $y2 - $y1}]
+    set right [expr {$left + $x2 - $x1}]
+    set via_x [expr {$x + 0.5}]
+    set via_y [expr {$top - 2.0}]
+    rect m4 [expr {$via_x - 0.165}] [expr {$via_y - 0.5}] [expr {$left + $plate_left + 1.0}] [expr {$via_y + 0.5}]
+    via3 $via_x $via_y
+    return [list [list $d $via_x $via_y] [list $s [expr {$right - 2.0}] [expr {$top - 0.5}]] $right $top]
+}
+
 # BUILD
 read_netlist $netlist
 load rr_core
 
 set y 0
 set channels {}
-set ring_taps {}
 set block_right 0
-foreach row $rows {
-    set units [lmap token $row {take_unit $token}]
-    set type [lsort -unique [lmap unit $units {dict get $unit type}]]
-    set bulk [lsort -unique [lmap unit $units {dict get $unit b}]]
-    if {[llength $type] != 1 || [llength $bulk] != 1} { error "mixed wells in row: $row" }
-
-    # Unit extents
-    set top 0
-    set x 0
-    set origins {}
-    foreach unit $units {
-        lassign [device_cell $type [dict get $unit w] [dict get $unit l] [dict get $unit nf]] \
-            - x1 y1 x2 y2 contact
-        set width [expr {$x2 - $x1}]
-        set centre [expr {$width / 2.0}]
-        set strips [expr {0.145 + [dict get $unit nf] * ([dict get $unit l] + 0.29)}]
-        set left [expr {min(0, min(0.145, $centre - $pin_offset) - 0.19)}]
-        set right [expr {max($width, max($strips, $centre + $pin_offset) + 0.19)}]
-        lappend origins [expr {$x - $left}]
-        set x [expr {$x - $left + $right + $device_gap}]
-        set top [expr {max($top, $y2 - $y1 + $contact + 0.51)}]
-    }
-    set row_right [expr {$x - $device_gap}]
-
+foreach shelf $shelves {
     set inner_bottom [expr {$y + $tap_width}]
     set base [expr {$inner_bottom + $ring_clear + 0.13}]
-    set inner_top [expr {$base + $top + $ring_clear}]
-    set outer [ring $type [expr {-$ring_clear}] $inner_bottom [expr {$row_right + $ring_clear}] $inner_top]
-    lappend ring_taps [list $bulk [expr {[lindex $outer 0] + $tap_width / 2.0}] [expr {($inner_bottom + $inner_top) / 2.0}]]
-    set block_right [expr {max($block_right, [lindex $outer 2])}]
-
+    set x 0
+    set shelf_top $base
     set pins {}
-    foreach unit $units origin $origins {
-        lappend pins {*}[place_unit $unit $origin $base]
+    foreach row $shelf {
+        set units [lmap token $row {take_unit $token}]
+        set type [lsort -unique [lmap unit $units {dict get $unit type}]]
+        set bulk [lsort -unique [lmap unit $units {dict get $unit b}]]
+        if {[llength $type] != 1 || [llength $bulk] != 1} { error "mixed wells in row: $row" }
+
+        if {$type eq "c"} {
+            lassign [place_cap [lindex $units 0] [expr {$x - $ring_clear - $tap_width}] $base] top_pin bottom_pin right top
+            lappend pins $top_pin $bottom_pin
+            set shelf_top [expr {max($shelf_top, $top)}]
+            set block_right [expr {max($block_right, $right)}]
+            set x [expr {$right + $shelf_gap + $tap_width + $ring_clear}]
+            continue
+        }
+
+        # Unit extents
+        set top 0
+        set row_left $x
+        set origins {}
+        foreach unit $units {
+            lassign [device_cell $type [dict get $unit w] [dict get $unit l] [dict get $unit nf]] \
+                - x1 y1 x2 y2 contact
+            set width [expr {$x2 - $x1}]
+            if {$type eq "r"} {
+                lappend origins $x
+                set x [expr {$x + $width + $device_gap}]
+                set top [expr {max($top, $y2 - $y1)}]
+                continue
+            }
+            set centre [expr {$width / 2.0}]
+            set strips [expr {0.145 + [dict get $unit nf] * ([dict get $unit l] + 0.29)}]
+            set left [expr {min(0, min(0.145, $centre - $pin_offset) - 0.19)}]
+            set right [expr {max($width, max($strips, $centre + $pin_offset) + 0.19)}]
+            lappend origins [expr {$x - $left}]
+            set x [expr {$x - $left + $right + $device_gap}]
+            set top [expr {max($top, $y2 - $y1 + $contact + 0.51)}]
+        }
+        set row_right [expr {$x - $device_gap}]
+
+        set inner_top [expr {$base + $top + $ring_clear}]
+        set well [expr {$type eq "p" ? "p" : "n"}]
+        lassign [ring $well [expr {$row_left - $ring_clear}] $inner_bottom [expr {$row_right + $ring_clear}] $inner_top] \
+            ox1 - ox2 oy2
+        set shelf_top [expr {max($shelf_top, $oy2)}]
+        set block_right [expr {max($block_right, $ox2)}]
+
+        # The ring joins its bulk's track from the top left corner.
+        set tap_x [expr {$ox1 + 0.3}]
+        set tap_y [expr {$inner_top + $tap_width / 2.0}]
+        via1 $tap_x $tap_y
+        via2 $tap_x $tap_y
+        lappend pins [list $bulk $tap_x $tap_y]
+
+        foreach unit $units origin $origins {
+            if {$type eq "r"} {
+                lappend pins {*}[place_resistor $unit $origin $base]
+            } else {
+                lappend pins {*}[place_unit $unit $origin $base]
+            }
+        }
+        set x [expr {$ox2 + $shelf_gap + $tap_width + $ring_clear}]
     }
-    set channel_bottom [expr {[lindex $outer 3] + 0.6}]
+    set channel_bottom [expr {$shelf_top + 0.6}]
     set nets [lsort -unique [lmap pin $pins {lindex $pin 0}]]
     lappend channels [list $channel_bottom $nets $pins]
     set y [expr {$channel_bottom + [llength $nets] * $track_pitch + $row_gap}]
@@ -315,7 +446,6 @@ set places {}
 foreach channel $channels {
     foreach net [lindex $channel 1] { dict lappend places $net channel }
 }
-foreach tap $ring_taps { dict lappend places [lindex $tap 0] ring }
 set trunk_nets $ports
 dict for {net where} $places {
     if {[llength $where] > 1 && $net ni $trunk_nets} { lappend trunk_nets $net }
@@ -369,15 +499,6 @@ foreach channel $channels {
             lappend named $net
         }
     }
-}
-
-foreach tap $ring_taps {
-    lassign $tap net tap_x tap_y
-    set x [dict get $trunk_x $net]
-    via1 $tap_x $tap_y
-    rect m2 [expr {$x - 0.14}] [expr {$tap_y - 0.18}] $tap_x [expr {$tap_y + 0.18}]
-    via2 $x $tap_y
-    extend_trunk $net $tap_y
 }
 
 # PORTS
