@@ -30,8 +30,8 @@ set dac_map {
 
 # SHELVES, bottom to top
 # A shelf is a list of rows placed side by side under one routing channel. A name takes the next unit of
-# that device or of NAME[*]. ~NAME is a dummy of its size, tied to the bulk, and ~R is a two-finger
-# dummy of a resistor's snake.
+# that device or of NAME[*]. ~NAME is a dummy of its size tied to the bulk, and for a resistor it is a
+# two-finger snake with the resistor's finger length.
 set dummy_row [lrepeat 10 ~MU0]
 set shelves [list [list $dummy_row]]
 foreach line $dac_map {
@@ -61,7 +61,7 @@ set track_pitch 0.7
 set trunk_pitch 0.7
 set row_gap 1.5
 set shelf_gap 2.0       ;# between rings, wide enough for wells on different nets
-set cap_clear 2.5       ;# the top plate's via sits 2 um clear of both plates
+set cap_clear 2.5       ;# from the shelf's last ring to the bottom plate
 
 proc on_grid {value} {
     return [format %.3f [expr {round($value * 200) / 200.0}]]
@@ -188,6 +188,8 @@ proc device_cell {type w l nf} {
     if {![info exists cells($key)]} {
         switch $type {
             r {
+                # The snake's length correction was measured at W 0.35 um only.
+                if {$w != 0.35} { error "res_high_po is drawn at W 0.35 um only, not $w" }
                 set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
                               w $w l $l nx $nf snake 1 guard 0]
                 set body ppolyres,xpc
@@ -231,9 +233,9 @@ proc device_cell {type w l nf} {
     return $cells($key)
 }
 
-proc place_cell {cell child_x child_y x y} {
+proc place_cell {cell x1 y1 x y} {
     box values 0 0 0 0
-    getcell $cell child [expr {round($child_x * 200)}] [expr {round($child_y * 200)}] \
+    getcell $cell child [expr {round($x1 * 200)}] [expr {round($y1 * 200)}] \
         parent [expr {round($x * 200)}] [expr {round($y * 200)}]
 }
 
@@ -315,19 +317,17 @@ proc ring {type x1 y1 x2 y2} {
 }
 
 # RESISTORS AND CAPACITOR
-# Both ends of a snake lie at its bottom. Each takes metal1 over its poly contact and a via stack to the
-# stub. A snake drawn flipped, ends up, broke the resistor implant between neighbours (rpm.1a, rpm.2).
+# Both ends of a snake lie at its bottom, so their stubs cross the snake on metal3. Snakes flipped to put
+# their ends at the top broke the resistor implant between neighbours (rpm.1a, rpm.2).
 proc place_resistor {unit x y} {
     dict with unit {}
     lassign [device_cell r $w $l $nf] cell x1 y1 x2 y2 contact
     place_cell $cell $x1 $y1 $x $y
-    set end_bottom $y
-    set end_top [expr {$y + $contact}]
     set pins {}
     foreach net [list $d $s] end_x [list [expr {$x + 0.175}] [expr {$x + $x2 - $x1 - 0.175}]] {
-        rect mcon [expr {$end_x - 0.145}] [expr {$end_bottom + 0.06}] [expr {$end_x + 0.145}] [expr {$end_top - 0.06}]
-        rect m1 [expr {$end_x - 0.175}] $end_bottom [expr {$end_x + 0.175}] $end_top
-        set pin_y [expr {($end_bottom + $end_top) / 2.0}]
+        rect mcon [expr {$end_x - 0.145}] [expr {$y + 0.06}] [expr {$end_x + 0.145}] [expr {$y + $contact - 0.06}]
+        rect m1 [expr {$end_x - 0.175}] $y [expr {$end_x + 0.175}] [expr {$y + $contact}]
+        set pin_y [expr {$y + $contact / 2.0}]
         via1 $end_x $pin_y
         via2 $end_x $pin_y
         lappend pins [list $net $end_x $pin_y]
@@ -336,7 +336,7 @@ proc place_resistor {unit x y} {
 }
 
 # The bottom plate's stub leaves from its top edge. The top plate reaches metal3 through a metal4 strap
-# and a via3 beside the bottom plate, so no metal3 of another net comes near the plates.
+# and a via3 left of the bottom plate, farther from both plates than capm.11 and capm.2b ask.
 proc place_cap {unit x y} {
     global cap_clear
     dict with unit {}
@@ -362,7 +362,7 @@ set block_right 0
 foreach shelf $shelves {
     set inner_bottom [expr {$y + $tap_width}]
     set base [expr {$inner_bottom + $ring_clear + 0.13}]
-    set x 0
+    set x 0                 ;# left edge of the next row's devices
     set shelf_top $base
     set pins {}
     foreach row $shelf {
