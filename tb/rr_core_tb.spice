@@ -1,11 +1,10 @@
-rr_core OTA, trim DAC, calibration sense and accelerator (run from tb/)
+rr_core block bench: OTA, trim DAC, calibration sense and accelerator
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vsupply=1.8
+.param vdd=1.8 vsupply={vdd}
 .param code=32 calmode=0 tied=0 loop=1 vid=0 cextra=1f
-.include ../build/xschem/rr_bias.spice
-.include ../build/xschem/rr_core.spice
-.include ../build/xschem/rr_replica.spice
+.include build/xschem/rr_bias.spice
+.include build/xschem/rr_core.spice
+.include build/xschem/rr_replica.spice
 
 * SUPPLY AND BIAS
 vsrc src 0 {vsupply}

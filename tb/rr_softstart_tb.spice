@@ -1,24 +1,20 @@
-rr_softstart testbench, run from tb/
-
-* Other corners: ss, -40 and 1.6, or ff, 125 and 1.98, in the .lib, .temp and supply lines.
-
+rr_softstart block bench with rr_bias
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/xschem/rr_bias.spice
-.include ../build/xschem/rr_softstart.spice
-.temp 27
-.param supply=1.8
+.include build/xschem/rr_bias.spice
+.include build/xschem/rr_softstart.spice
+.param vdd=1.8
 
 * SUPPLY AND REFERENCE
-vsupply vin 0 {supply}
+vsupply vin 0 {vdd}
 vreference vref_source 0 0.6
 rreference vref_source vref 1k
 
 * CONTROLS FROM KIT-CELL LEVELS
 * Release at 5 us, once the ramp is parked, and bypass after the 64 cycles of the sequence.
-vrel rel_source 0 pwl(0 0 5u 0 5.001u {supply})
-vrelb relb_source 0 pwl(0 {supply} 5u {supply} 5.001u 0)
-vbyp byp_source 0 pwl(0 0 37u 0 37.001u {supply})
-vbypb bypb_source 0 pwl(0 {supply} 37u {supply} 37.001u 0)
+vrel rel_source 0 pwl(0 0 5u 0 5.001u {vdd})
+vrelb relb_source 0 pwl(0 {vdd} 5u {vdd} 5.001u 0)
+vbyp byp_source 0 pwl(0 0 37u 0 37.001u {vdd})
+vbypb bypb_source 0 pwl(0 {vdd} 37u {vdd} 37.001u 0)
 rrel rel_source ss_rel 500
 rrelb relb_source ss_relb 500
 rbyp byp_source ss_byp 500

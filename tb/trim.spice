@@ -55,8 +55,6 @@ cout vout 0 1u
 
 .control
 set num_threads=1
-save v(vout) v(cmp) v(fb) v(xdut.ota_core) v(xdut.gate)
-save @m.xdut.xcore.xmdis.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmchg.msky130_fd_pr__pfet_01v8[id]
 let vd = @vvin[dc]
 set vd = "$&vd"
 
@@ -67,25 +65,12 @@ let raw = 1000*(v(vout) - 1.2)
 set raw_mv = "$&raw"
 
 * SEARCH
-alter vcal dc = $vd
-alter vrel dc = 0
-alter vbyp dc = 0
-set code = 0
-foreach b 5 4 3 2 1 0
-  alter vt$b dc = $vd
-  op
-  if v(cmp) > $vd/2
-    let next = $code + 2^$b
-    set code = "$&next"
-  else
-    alter vt$b dc = 0
-  end
-end
+* Sourcing the search clears the save list, so the saves follow it.
+source $ROOT/tb/sar_search.ctl
+save v(vout) v(cmp) v(fb) v(xdut.ota_core) v(xdut.gate)
+save @m.xdut.xcore.xmdis.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmchg.msky130_fd_pr__pfet_01v8[id]
 
 * TRIMMED ERROR
-alter vcal dc = 0
-alter vrel dc = $vd
-alter vbyp dc = $vd
 op
 let err_mv = 1000*abs(v(vout) - 1.2)
 let trimmed_mv = 1000*(v(vout) - 1.2)
