@@ -1,11 +1,15 @@
 * ROWAN-RAIL analog top: leaf cells, kit logic drivers and the sense inverter
 
 .subckt rowan_rail vin vss vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp sense_en
-xopen vin vss vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp sense_en fb fb rowan_rail_open
+xopen vin vss vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp sense_en fb fb gate gate
++ rowan_rail_open
 .ends rowan_rail
 
 * The loop is opened between the divider tap (fbdiv) and the OTA input (fb) only in the stability and trim benches.
+* The accelerator's pin (acc) joins the pass gate (gate) in rowan_rail, and benches that read its current join them
+* through their own meter.
 .subckt rowan_rail_open vin vss vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp sense_en fbdiv fb
++ gate acc
 
 * LOGIC DRIVERS
 * Every control reaches the analog cells through a kit cell on VIN, true and complement.
@@ -34,7 +38,7 @@ xisen sense_en vss vss vin vin senb sky130_fd_sc_hd__inv_1
 * ANALOG CELLS
 xbias vin vss vbp vbn rr_bias
 xsoft vref vrefh ref vss rel relb byp bypb vin vbp rr_softstart
-xcore vin vss vbp vbn ref fb vrefh cal_on cal_off byp bypb t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ota ota_core gate
+xcore vin vss vbp vbn ref fb vrefh cal_on cal_off byp bypb t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ota ota_core acc
 + rr_core
 xrep vin vss vbp vbn ota_core sen senb sense rr_replica
 xbuf vin vss vbp ota gate cal_off isense bypb rr_buffer

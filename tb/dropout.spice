@@ -33,13 +33,13 @@ iload vout 0 dc {iload}
 
 .control
 set num_threads=1
-save v(vout) v(xdut.xopen.gate) v(xdut.xopen.ota)
+save v(vout) v(xdut.gate) v(xdut.xopen.ota)
 
 * LOW SUPPLY
 * Each op starts a new plot, so results are carried as strings.
 op
 set vout_low = "$&v(vout)"
-set gate_low = "$&v(xdut.xopen.gate)"
+set gate_low = "$&v(xdut.gate)"
 set ota_low = "$&v(xdut.xopen.ota)"
 
 * REGULATED VALUE AT 1.8 V

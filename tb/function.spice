@@ -113,8 +113,9 @@ echo "err_1ma_mv = $&err_1ma_mv"
 echo "t_ready_us = $&t_ready_us"
 
 * DRAW FINGERPRINT
-* Threshold shift of one input device, compared with the static benches' draw of the same seed.
-let pair_delvto = @m.xdut.xrail.xopen.xcore.xmp1.msky130_fd_pr__pfet_01v8[delvto]
-echo "pair_delvto_v = $&pair_delvto"
+* Threshold shift of the follower, drawn after every device of the core, compared with the static benches'
+* draw of the same seed.
+let follower_delvto = @m.xdut.xrail.xopen.xbuf.xmfollow.msky130_fd_pr__pfet_01v8[delvto]
+echo "follower_delvto_v = $&follower_delvto"
 .endc
 .end

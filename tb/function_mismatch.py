@@ -101,7 +101,7 @@ def main():
     screened = {}
     for seed in SEEDS:
         output = run(sample_deck(SCREEN_DECK, sample_header(header, seed), netlist), folder, f"screen_{seed}")
-        screened[seed] = figures(output, ["raw_mv", "pair_delvto_v"])
+        screened[seed] = figures(output, ["raw_mv", "follower_delvto_v"])
 
     for sign, seed in zip(("pos", "neg"), extremes({seed: found["raw_mv"] for seed, found in screened.items()})):
         sample = sample_header(header, seed)
@@ -110,8 +110,8 @@ def main():
         cosim_folder = folder / f"cosim_{seed}"
         cosim_folder.mkdir(exist_ok=True)
         cosim = figures(run(sample_deck(FUNCTION_DECK, sample, netlist), cosim_folder, "function"),
-                        ["code", "err_1ma_mv", "pair_delvto_v"])
-        if cosim["pair_delvto_v"] != screened[seed]["pair_delvto_v"]:
+                        ["code", "err_1ma_mv", "follower_delvto_v"])
+        if cosim["follower_delvto_v"] != screened[seed]["follower_delvto_v"]:
             raise BenchError(f"seed {seed} drew other devices in the co-simulated deck")
         time, vout = measure.read_waveform(cosim_folder / "function_vout.txt", ["time", "v(vout)"])
 

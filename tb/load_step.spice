@@ -1,6 +1,13 @@
 ROWAN-RAIL load step, 0 to 20 mA and back with 100 ns edges
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/rowan_rail.spice
+* The leaf cells, which the drawn core's configuration does not supply
+.include build/xschem/rr_bias.spice
+.include build/xschem/rr_softstart.spice
+.include build/xschem/rr_replica.spice
+.include build/xschem/rr_buffer.spice
+.include build/xschem/rr_pass.spice
+.include build/xschem/rr_divider.spice
 .param vdd=1.8 esr=1
 
 * SUPPLY AND REFERENCE
@@ -25,7 +32,11 @@ rcal cals cal 1k
 rrel ons ss_rel 1k
 rbyp ons ss_byp 1k
 
-xdut vin 0 vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp 0 rowan_rail
+xdut vin 0 vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp 0 fb fb gate acc rowan_rail_open
+
+* ACCELERATOR METER
+* Positive current is the charge device's, negative the discharge device's.
+vacc acc gate 0
 
 * LOAD
 cout vout vesr 1u
@@ -34,13 +45,12 @@ iload vout 0 pwl(0 0 20u 0 20.1u 20m 45u 20m 45.1u 0)
 
 .control
 set num_threads=1
-save v(vout) v(xdut.xopen.gate)
-save @m.xdut.xopen.xcore.xmdis.msky130_fd_pr__nfet_01v8[id] @m.xdut.xopen.xcore.xmchg.msky130_fd_pr__pfet_01v8[id]
+save v(vout) v(gate) i(vacc)
 tran 2n 75u
 
 * WAVEFORMS FOR THE DEVIATION AND THE ACCELERATOR
-let idis = @m.xdut.xopen.xcore.xmdis.msky130_fd_pr__nfet_01v8[id]
-let ichg = @m.xdut.xopen.xcore.xmchg.msky130_fd_pr__pfet_01v8[id]
+let idis = (abs(i(vacc)) - i(vacc))/2
+let ichg = (abs(i(vacc)) + i(vacc))/2
 set wr_singlescale
 set wr_vecnames
 wrdata load_step_vout.txt v(vout) idis ichg

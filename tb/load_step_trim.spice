@@ -32,7 +32,11 @@ rrel rels ss_rel 1k
 rbyp byps ss_byp 1k
 
 * The regulator is the first instance, so a sample draws the same devices as the trim bench's sample of that seed.
-xdut vin 0 vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp sense_en rowan_rail
+xdut vin 0 vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp sense_en fb fb gate acc rowan_rail_open
+
+* ACCELERATOR METER
+* Positive current is the charge device's, negative the discharge device's.
+vacc acc gate 0
 
 * LOAD
 cout vout vesr 1u
@@ -48,10 +52,13 @@ source $ROOT/tb/sar_search.ctl
 echo "code = $code"
 
 * STEP AT THE CODE FOUND
-save v(vout)
+* Sourcing the search clears the save list, so the saves follow it.
+save v(vout) i(vacc)
 tran 2n 75u
+let idis = (abs(i(vacc)) - i(vacc))/2
+let ichg = (abs(i(vacc)) + i(vacc))/2
 set wr_singlescale
 set wr_vecnames
-wrdata load_step_vout.txt v(vout)
+wrdata load_step_vout.txt v(vout) idis ichg
 .endc
 .end

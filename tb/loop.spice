@@ -24,7 +24,7 @@ rcal cals cal 1k
 rrel ons ss_rel 1k
 rbyp ons ss_byp 1k
 
-xdut vin 0 vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp 0 fbdiv fb rowan_rail_open
+xdut vin 0 vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp 0 fbdiv fb gate gate rowan_rail_open
 
 * LOOP BREAK
 * The inductor closes the loop at DC only, and the capacitor injects the test signal at the OTA input.

@@ -24,7 +24,7 @@ rcal cals cal 1k
 rrel ons ss_rel 1k
 rbyp ons ss_byp 1k
 
-xdut vin 0 vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp 0 fbdiv fb rowan_rail_open
+xdut vin 0 vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp 0 fbdiv fb gate gate rowan_rail_open
 
 * LOOP BREAK
 lbrk fbdiv fb 1e9
@@ -45,10 +45,10 @@ op
 let gm_op = @m.xdut.xpass.xmpass.msky130_fd_pr__pfet_01v8[gm]
 set gm_value = "$&gm_op"
 
-save v(fbdiv) v(fb) v(vout) v(xdut.ota) v(xdut.gate)
+save v(fbdiv) v(fb) v(vout) v(xdut.ota) v(gate)
 ac dec 40 10 1e9
 let ota = v(xdut.ota)/v(fb)
-let buffer = v(xdut.gate)/v(xdut.ota)
+let buffer = v(gate)/v(xdut.ota)
 let beta = v(fbdiv)/v(vout)
 let gm_pass = real(beta)*0 + $gm_value
 

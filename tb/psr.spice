@@ -34,10 +34,10 @@ iload vout 0 dc {iload}
 
 .control
 set num_threads=1
-save v(vout) v(vin) v(xdut.xopen.gate)
+save v(vout) v(vin) v(xdut.gate)
 ac dec 20 100 10meg
 let psr_db = -db(v(vout)/v(vin))
-let gate_db = db(v(xdut.xopen.gate)/v(vin))
+let gate_db = db(v(xdut.gate)/v(vin))
 meas ac psr_10k_db find psr_db at=10k
 meas ac psr_100k_db find psr_db at=100k
 meas ac psr_1m_db find psr_db at=1meg

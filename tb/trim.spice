@@ -31,7 +31,7 @@ rsen cals sense_en 1k
 rrel rels ss_rel 1k
 rbyp byps ss_byp 1k
 
-xdut vin 0 vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp sense_en fbdiv fb rowan_rail_open
+xdut vin 0 vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp sense_en fbdiv fb gate acc rowan_rail_open
 
 * LOOP BREAK
 * The loop is closed through rclose for the search and the trimmed error, and opened for the accelerator.
@@ -46,7 +46,12 @@ rfbs fbr fb 1e12
 vhota hota 0 0.9
 rhota hota xdut.ota_core 1e12
 vhgate hgate 0 1.2
-rhgate hgate xdut.gate 1e12
+rhgate hgate gate 1e12
+
+* ACCELERATOR METER
+* The accelerator's pin joins the pass gate here: positive current is the charge device's, negative the discharge
+* device's.
+vacc acc gate 0
 
 * LOAD
 * 1 mA as a resistor, so VOUT stays at zero while calibration holds the pass device off.
@@ -67,8 +72,7 @@ set raw_mv = "$&raw"
 * SEARCH
 * Sourcing the search clears the save list, so the saves follow it.
 source $ROOT/tb/sar_search.ctl
-save v(vout) v(cmp) v(fb) v(xdut.ota_core) v(xdut.gate)
-save @m.xdut.xcore.xmdis.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmchg.msky130_fd_pr__pfet_01v8[id]
+save v(vout) v(cmp) v(fb) v(xdut.ota_core) v(gate) i(vacc)
 
 * TRIMMED ERROR
 op
@@ -113,7 +117,7 @@ foreach load 0ma 1ma 20ma
   op
   let fb_reg = v(fb)
   let ota_reg = v(xdut.ota_core)
-  let gate_reg = v(xdut.gate)
+  let gate_reg = v(gate)
   set fb_reg = "$&fb_reg"
   alter vfbs dc = $fb_reg
   alter vhota dc = $&ota_reg
@@ -125,19 +129,17 @@ foreach load 0ma 1ma 20ma
 
   alter @vramp[pwl] = [ 0 0 1u 0 4u -7.5m ]
   tran 5n 4u
-  let idis = @m.xdut.xcore.xmdis.msky130_fd_pr__nfet_01v8[id]
-  let ichg = @m.xdut.xcore.xmchg.msky130_fd_pr__pfet_01v8[id]
-  meas tran idle_dis avg idis from=0 to=1u
-  meas tran idle_chg avg ichg from=0 to=1u
+  let idis = (abs(i(vacc)) - i(vacc))/2
+  meas tran idle_acc avg i(vacc) from=0 to=1u
   meas tran fb_dis find v(fb) when idis=1u rise=1
   let dis_on = 4000*($fb_reg - fb_dis)
-  let idle = 1e9*(abs(idle_dis) + abs(idle_chg))
+  let idle = 1e9*abs(idle_acc)
   set dis_on = "$&dis_on"
   set idle = "$&idle"
 
   alter @vramp[pwl] = [ 0 0 1u 0 4u 7.5m ]
   tran 5n 4u
-  let ichg = @m.xdut.xcore.xmchg.msky130_fd_pr__pfet_01v8[id]
+  let ichg = (abs(i(vacc)) + i(vacc))/2
   meas tran fb_chg find v(fb) when ichg=1u rise=1
   let chg_on = 4000*(fb_chg - $fb_reg)
   echo "dis_on_mv_$load = $dis_on"

@@ -49,10 +49,11 @@ let search = @vsearch[dc]
 set search = "$&search"
 
 * DRAW FINGERPRINT
-* Threshold shifts of the input pair, which the co-simulated deck of the same seed must repeat.
+* Threshold shift of the follower, drawn after every device of the core, which the co-simulated deck of the same
+* seed must repeat.
 op
-let pair_delvto = @m.xdut.xopen.xcore.xmp1.msky130_fd_pr__pfet_01v8[delvto]
-echo "pair_delvto_v = $&pair_delvto"
+let follower_delvto = @m.xdut.xopen.xbuf.xmfollow.msky130_fd_pr__pfet_01v8[delvto]
+echo "follower_delvto_v = $&follower_delvto"
 let raw = 1000*(v(vout) - 1.2)
 echo "raw_mv = $&raw"
 

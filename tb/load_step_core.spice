@@ -1,51 +1,0 @@
-ROWAN-RAIL load step, 0 to 20 mA and back with 100 ns edges
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include spice/rowan_rail.spice
-.include build/xschem/rr_bias.spice
-.include build/xschem/rr_softstart.spice
-.include build/xschem/rr_replica.spice
-.include build/xschem/rr_buffer.spice
-.include build/xschem/rr_pass.spice
-.include build/xschem/rr_divider.spice
-.param vdd=1.8 esr=1
-
-* SUPPLY AND REFERENCE
-vvin vin_src 0 {vdd}
-rvin vin_src vin 50m
-vvref vref_src 0 0.6
-rvref vref_src vref 100
-
-* STATIC LOGIC
-* Trim held at mid code 100000, regulating, soft-start bypassed.
-vt5 t5s 0 {vdd}
-vt0 t0s 0 0
-vcal cals 0 0
-von ons 0 {vdd}
-rt5 t5s trim5 1k
-rt4 t0s trim4 1k
-rt3 t0s trim3 1k
-rt2 t0s trim2 1k
-rt1 t0s trim1 1k
-rt0 t0s trim0 1k
-rcal cals cal 1k
-rrel ons ss_rel 1k
-rbyp ons ss_byp 1k
-
-xdut vin 0 vout vref cmp trim5 trim4 trim3 trim2 trim1 trim0 cal ss_rel ss_byp 0 rowan_rail
-
-* LOAD
-cout vout vesr 1u
-resr vesr 0 {esr}
-iload vout 0 pwl(0 0 20u 0 20.1u 20m 45u 20m 45.1u 0)
-
-.control
-set num_threads=1
-save v(vout) v(xdut.xopen.gate)
-tran 2n 75u
-
-* WAVEFORM FOR THE DEVIATION
-set wr_singlescale
-set wr_vecnames
-wrdata load_step_vout.txt v(vout)
-.endc
-.end
