@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := rr_bias rr_core rr_replica rr_buffer rr_pass rr_divider rr_softstart
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim layout layout_plot function test clean
+.PHONY: all netlists cosim layout layout_plot function test crossings clean
 
 all: netlists cosim layout
 
@@ -72,6 +72,11 @@ test: all
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config -j 8 || status=1; \
 	done; exit $$status
+
+# SWEEPS OUTSIDE CI
+# The crossings of the corners run outside CI, and doc/crossings.md keeps their result.
+crossings: all
+	python3 tb/crossings.py 4
 
 clean:
 	rm -rf build
