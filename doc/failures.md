@@ -287,3 +287,20 @@ gate capacitance on d1 and d2 and 1.3 deg from ref, which the new soft-start had
 had 10.8 pF. The copies now load d1 twice and d2 once, as the first accelerator did, with the detector resistor
 doubled to 2 Mohm to keep the gain, and a 6 pF capacitor on vrefh holds ref once the bypass closes. The same point
 reads 46.4 deg, and 9.7 deg against 10.0 deg at 0.1 ohm.
+
+## Snake length on an odd 5 nm step
+The first RF snakes had 20 fingers of 25.085 um, solved from Magic's extraction of a snake for a 500 um resistor,
+and they extracted at 501.76 um (signoff extract of the core's configuration). A finger length on the odd 5 nm
+step came out about 0.09 um longer a finger. The layout script keeps finger lengths on a 10 nm grid, and RF1 to
+RF4 now extract at 499.91 um.
+
+## Capacitor's top-plate via near the bottom plate
+The top plate of CI first reached metal3 through a via3 1 um left of the bottom plate. KLayout's deck flagged
+capm.2b_a (1.2 um from the bottom plate to other metal3) and Magic capm.11 (1.34 um from the capacitor to
+unrelated metal3), in the drc check of the core's configuration. The via now sits 2 um left of the bottom plate.
+
+## Flipped snakes breaking the resistor implant
+The resistor snakes were flipped upside down once, so that their ends would face the channel. KLayout's deck then
+found 14 rpm.1a (width) and 14 rpm.2 (spacing) errors where the resistor implants of neighbouring snakes met at
+their turns, and lifting the row 1 um off its ring moved the errors with it. The snakes are drawn unflipped, with
+both ends at the bottom, and the stubs of the ends cross the snakes on metal3.
