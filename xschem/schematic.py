@@ -1,4 +1,4 @@
-"""Schematic and symbol writer shared by the leaf-cell generators gen_rr_pass, gen_rr_divider and gen_rr_softstart."""
+"""Schematic and symbol writer for the leaf-cell generator gen_rr_divider."""
 from pathlib import Path
 
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
