@@ -5,6 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := rr_bias rr_core rr_replica rr_buffer rr_pass rr_divider rr_softstart
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
+.DELETE_ON_ERROR:
 .PHONY: all netlists cosim layout layout_plot function test crossings clean
 
 all: netlists cosim layout

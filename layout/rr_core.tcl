@@ -63,6 +63,35 @@ set row_gap 1.5
 set shelf_gap 2.0       ;# between rings, wide enough for wells on different nets
 set cap_clear 2.5       ;# from the shelf's last ring to the bottom plate
 
+# QUIET NETS
+# Supplies, biases and logic that holds still while the loop runs. Two moving nets never share an edge in a
+# channel or among the trunks: a quiet net or a vss shield goes between them. Adjacent tracks of mid and ota
+# once put 19 fF between the mirror's gate and the OTA output, whose gain multiplied it into the second pole.
+set quiet {vin vss vbp vbn vdac cal calb acc_en acc_enb idiv itail imir trim5 trim4 trim3 trim2 trim1 trim0
+    trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 tap5 tap4 tap3 tap2 tap1 tap0 taph}
+
+proc interleave {nets {shield ""}} {
+    global quiet
+    set still {}
+    set moving {}
+    foreach net $nets {
+        if {$net in $quiet} { lappend still $net } else { lappend moving $net }
+    }
+    set order {}
+    foreach net $moving {
+        if {[llength $order] > 0} {
+            if {[llength $still] > 0} {
+                lappend order [lindex $still 0]
+                set still [lrange $still 1 end]
+            } elseif {$shield ne ""} {
+                lappend order $shield
+            }
+        }
+        lappend order $net
+    }
+    return [concat $order $still]
+}
+
 proc on_grid {value} {
     return [format %.3f [expr {round($value * 200) / 200.0}]]
 }
@@ -428,7 +457,7 @@ foreach shelf $shelves {
         set x [expr {$ox2 + $shelf_gap + $tap_width + $ring_clear}]
     }
     set channel_bottom [expr {$shelf_top + 0.6}]
-    set nets [lsort -unique [lmap pin $pins {lindex $pin 0}]]
+    set nets [interleave [lsort -unique [lmap pin $pins {lindex $pin 0}]] shield]
     lappend channels [list $channel_bottom $nets $pins]
     set y [expr {$channel_bottom + [llength $nets] * $track_pitch + $row_gap}]
 }
@@ -444,12 +473,15 @@ foreach name [array names devices] {
 # TRUNKS
 set places {}
 foreach channel $channels {
-    foreach net [lindex $channel 1] { dict lappend places $net channel }
+    foreach net [lindex $channel 1] {
+        if {$net ne "shield"} { dict lappend places $net channel }
+    }
 }
 set trunk_nets $ports
 dict for {net where} $places {
     if {[llength $where] > 1 && $net ni $trunk_nets} { lappend trunk_nets $net }
 }
+set trunk_nets [interleave $trunk_nets]
 set trunk_x {}
 set x [expr {-$ring_clear - $tap_width - 1.5}]
 foreach net $trunk_nets {
@@ -474,8 +506,21 @@ proc extend_trunk {net y} {
 set named {}
 foreach channel $channels {
     lassign $channel bottom nets pins
+    set channel_right [tcl::mathfunc::max {*}[lmap pin $pins {lindex $pin 1}]]
+    set index 0
     foreach net $nets {
-        set track_y [expr {$bottom + ([lsearch $nets $net] + 0.5) * $track_pitch}]
+        set track_y [expr {$bottom + ($index + 0.5) * $track_pitch}]
+        incr index
+
+        # A shield is a vss track from the vss trunk across the channel
+        if {$net eq "shield"} {
+            set x_vss [dict get $trunk_x vss]
+            via3 $x_vss $track_y
+            extend_trunk vss $track_y
+            rect m4 [expr {$x_vss - 0.165}] [expr {$track_y - 0.17}] [expr {$channel_right + 0.165}] [expr {$track_y + 0.17}]
+            continue
+        }
+
         set xs {}
         foreach pin $pins {
             lassign $pin pin_net pin_x pin_y

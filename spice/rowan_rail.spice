@@ -49,7 +49,8 @@ xdiv vout fbdiv vss rr_divider
 xsense sense vss vss vin vin cmp sky130_fd_sc_hd__inv_1
 
 * ESTIMATED WIRE LOAD
-* Routing of a 150 um by 300 um macro, 0.1 fF/um on met1 and met2; the pass gate runs the length of the array.
+* Routing between the blocks of a 150 um by 300 um macro, 0.1 fF/um on met1 and met2; the pass gate runs the
+* length of the array. Wiring inside rr_core comes from its extraction, so the trim lines carry none here.
 cw_vbp vbp vss 30f
 cw_vbn vbn vss 30f
 cw_ref ref vss 20f
@@ -62,7 +63,6 @@ cw_gate gate vss 150f
 cw_isense isense vss 20f
 cw_sense sense vss 10f
 cw_vout vout vss 100f
-cw_cal cal_on vss 30f
 cw_calb cal_off vss 40f
 cw_rel rel vss 10f
 cw_relb relb vss 10f
@@ -70,16 +70,4 @@ cw_byp byp vss 10f
 cw_bypb bypb vss 10f
 cw_sen sen vss 30f
 cw_senb senb vss 30f
-cw_t5 t5 vss 15f
-cw_t4 t4 vss 15f
-cw_t3 t3 vss 15f
-cw_t2 t2 vss 15f
-cw_t1 t1 vss 15f
-cw_t0 t0 vss 15f
-cw_tb5 tb5 vss 15f
-cw_tb4 tb4 vss 15f
-cw_tb3 tb3 vss 15f
-cw_tb2 tb2 vss 15f
-cw_tb1 tb1 vss 15f
-cw_tb0 tb0 vss 15f
 .ends rowan_rail_open

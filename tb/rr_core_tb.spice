@@ -80,12 +80,14 @@ cextra outl 0 {cextra}
 vcalctl calctl 0 {calmode}
 
 * PASS GATE
+* The source meters the accelerator: positive current is the charge device's, negative the discharge device's.
+* Device probes would not survive the extracted core.
 vgate gates 0 1.0
 rgate gates gate 10
 
 .control
 set num_threads=1
-save all @m.xcore.xmdis.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmchg.msky130_fd_pr__pfet_01v8[id]
+save all
 
 * GAIN AND OUTPUT POLE
 op
@@ -128,8 +130,8 @@ foreach c 0 32 63
   alterparam calmode=0
   reset
   op
-  let idis = 1e9*@m.xcore.xmdis.msky130_fd_pr__nfet_01v8[id]
-  let ichg = 1e9*@m.xcore.xmchg.msky130_fd_pr__pfet_01v8[id]
+  let idis = 1e9*(abs(i(vgate)) - i(vgate))/2
+  let ichg = 1e9*(abs(i(vgate)) + i(vgate))/2
   echo "out_code_$c = $&v(outl)"
   echo "accel_discharge_na_code_$c = $&idis"
   echo "accel_charge_na_code_$c = $&ichg"

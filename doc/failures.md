@@ -304,3 +304,33 @@ The resistor snakes were flipped upside down once, so that their ends would face
 found 14 rpm.1a (width) and 14 rpm.2 (spacing) errors where the resistor implants of neighbouring snakes met at
 their turns, and lifting the row 1 um off its ring moved the errors with it. The snakes are drawn unflipped, with
 both ends at the bottom, and the stubs of the ends cross the snakes on metal3.
+
+## Level-shift limit on vbp slowing the bias start
+MLIMIT, the level shift's current limit in rr_buffer, first took its gate from vbp. Its gate area slowed vbp's
+rise at ss_cold, the replica and the DAC reference were still settling when the search decided its first bits,
+and the co-simulated search found code 48 where the deck found 32 (function bench, ss_cold). MLIMIT now has its
+own diode (MLIMITB, MLIMITN, MLIMITM, MLIMITD), and both searches agree at every corner. The bias start bench
+loads vbp with the regulator's present gate area.
+
+## Saves cleared by the shared search
+The trim bench listed its saved vectors before sourcing the shared search (tb/sar_search.ctl). The `source`
+command clears the save list, so the vectors that the later analyses read were missing. The saves now follow the
+`source` line.
+
+## Device probes on the extracted core
+The core block bench and the first load-step and trim benches read the accelerator's currents as device probes
+(@m.xcore.xmdis and @m.xcore.xmchg). The extracted core names its devices by number, and ngspice stopped with "no
+such device" once rr_core was simulated from its layout. Every bench now meters the accelerator pin (acc, the
+core's pass-gate output) with a voltage source, positive for the charge device and negative for the discharge
+device.
+
+## Wiring on the OTA output
+With rr_core simulated from its extraction, the stability bench fell from 56.0 deg to 41.1 deg at tt, 20 mA and
+0.1 ohm. The OTA output carries little besides the follower's bootstrapped gate, so the 75 fF of wiring to ground
+on ota and out, and 19 fF from ota to the mirror node mid, moved the OTA pole inside the loop from 133 kHz to
+58 kHz and its second pole from 7.9 MHz to 2.8 MHz (loop_blocks bench, tt, 20 mA). Copies of that run with the
+core's wiring capacitors removed group by group showed that those on ota and out set the first pole. Placing
+supplies, biases and vss shields between moving nets in the channels cut mid to ota to 7.5 fF but added wiring
+to ground, and the margin fell to 35.9 deg. The output mirrors are now B = 2 (MN3 and MN4 W 8 um L 2 um, MP3 and
+MP4 W 8.4 um L 0.7 um), which doubles the OTA's transconductance into the same wiring. The worst stability point
+on the extracted core is then 51.1 deg (tt, 20 mA, 0.1 ohm), and the OTA pole is 141 kHz.
