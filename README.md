@@ -11,32 +11,37 @@ closes through a soft-start.
 ```
  VREF 0.6 V ──► rr_softstart ──ref 0.3 V──┐
                 (halves, ramps)           ▼
-                                   ┌─────────────┐   ota   ┌────────────┐  gate  ┌──────────┐
-                       fb ───────► │  rr_core    │ ──────► │ rr_buffer  │ ─────► │ rr_pass  │ ──► VOUT ──┬── 1 uF
-                    (VOUT/4)       │  PMOS OTA   │         │ follower,  │        │ 11 mm    │            │   + ESR
-                       ▲           │  trim DAC   │ ─accel─►│ level shift│        │ PMOS     │            │
-                       │           │  replica    │         └────────────┘        └──────────┘            │
-                       │           └─────────────┘                                                       │
-                       │                  │ sense                                                        │
+                                   ┌──────────────┐  ota  ┌─────────────┐  gate  ┌──────────┐
+                       fb ───────► │  rr_core     │ ────► │ rr_buffer   │ ─────► │ rr_pass  │ ──► VOUT ──┬── 1 uF
+                    (VOUT/4)       │  PMOS OTA    │       │ follower,   │   ▲    │ 11 mm    │            │   + ESR
+                       ▲           │  trim DAC    │       │ level shift │   │    │ PMOS     │            │
+                       │           │  accelerator │ ──────┼─── acc ─────┼───┘    └──────────┘            │
+                       │           └──────────────┘       └─────────────┘                                │
+                       │                  │ ota_core                                                     │
+                       │                  ▼                                                              │
+                       │           rr_replica (1/10 buffer copy, calibration only) ── sense ──► kit inverter ── cmp
+                       │                                                                                 │
                        └──────────── rr_divider ◄────────────────────────────────────────────────────────┘
-                                          ▼
-                                  kit inverter ── cmp ──► rr_cal (SAR) ──► trim[5:0], cal, sense_en, ss_rel, ss_byp
- CLK 2 MHz, EN ─────────────────────────────────────────► rr_cal ──► READY
+
+ cmp ──► rr_cal (SAR) ──► trim[5:0], cal, sense_en, ss_rel, ss_byp, READY      CLK 2 MHz, EN ──► rr_cal
  rr_bias feeds every block from VIN
 ```
 
 | Block | View | Function |
 |---|---|---|
 | rr_bias | xschem/rr_bias.sch | self-biased current reference with start-up, 1 uA units |
-| rr_core | xschem/rr_core.sch | symmetric OTA with PMOS pair, 6-bit trim DAC in the load, transient accelerator, calibration switches and replica |
-| rr_buffer | xschem/rr_buffer.sch | PMOS source follower with load-proportional pull-up, level shift and hold-off |
+| rr_core | xschem/rr_core.sch, layout/rr_core.tcl | symmetric OTA with PMOS pair, 6-bit trim DAC in the load, transient accelerator, calibration and isolation switches |
+| rr_replica | xschem/rr_replica.sch | 1/10 copy of the buffer, enabled only during the search, whose output the kit inverter reads |
+| rr_buffer | xschem/rr_buffer.sch | PMOS source follower with load-proportional pull-up, filtered level shift and hold-off |
 | rr_pass | xschem/rr_pass.sch | 11 mm PMOS pass device, 1/1100 sense copy, leakage bleed |
 | rr_divider | xschem/rr_divider.sch | res_high_po divider, VOUT/4 |
-| rr_softstart | xschem/rr_softstart.sch | reference halving and RC soft-start |
+| rr_softstart | xschem/rr_softstart.sch | reference halving and a linear soft-start ramp, parked until release |
 | rr_cal | rtl/rr_cal.sv | calibration sequence: reset, settle, MSB-first SAR with the replica enabled, release, soft-start bypass, ready |
 | rowan_rail, rowan_rail_cosim | spice/ | hand-written top levels, without and with the co-simulated logic |
 
-Leaf cells other than rr_bias are written by the Python generators beside them in xschem/, which state so.
+Every schematic is drawn by hand except rr_divider, whose regular resistor string is typed out by
+xschem/gen_rr_divider.py (with xschem/schematic.py), as its first line says. rr_core alone is drawn as layout:
+doc/rr_core_layout.md describes it, and every bench simulates it from its extraction.
 
 ## Results
 
@@ -97,7 +102,8 @@ list.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics and symbols, and their generators |
+| xschem/ | leaf schematics and symbols, and the divider's generator |
+| layout/ | Magic script of rr_core's layout |
 | spice/ | hand-written top levels |
 | rtl/ | calibration logic and its d_cosim wrapper |
 | tb/ | ngspice benches, block benches, the logic reset test and measure.py, which computes the settling time, load-step deviation, phase margin and regulation error from the benches' waveforms |
