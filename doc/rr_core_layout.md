@@ -91,6 +91,12 @@ their own snakes. A net that appears in more than one channel, and every port, h
 metal3 at the top of their trunks, with the schematic's names and in the order of its `.subckt` line. Every inner
 net has one plain label on its first track, so its extracted name is the schematic's.
 
+Two moving nets never share an edge, in a channel or among the trunks. The script lists the quiet nets (supplies,
+biases, the DAC's taps and trim lines, the calibration and enable lines) and puts one of them between each pair of
+moving nets. Where a channel runs out of quiet nets, a vss shield track is drawn instead. Before this rule the
+tracks of mid and ota lay side by side over most of the core, and their 19 fF, multiplied by the output stage's
+gain, halved the OTA's second pole in the loop (doc/failures.md, "Wiring on the OTA output").
+
 ## Results
 
 The core is 215.2 um by 242.1 um. The DAC rows set the width at 173 um plus 42 um of trunks, and the four shelves
