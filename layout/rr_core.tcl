@@ -43,14 +43,16 @@ foreach line $dac_map {
 }
 lappend shelves [list $dummy_row]
 lappend shelves {{MDD MDA5 MDC5 MDA4 MDC4 MDA3 MDC3 MDA2 MDC2 MDA1 MDC1 MDA0 MDC0 MDH
-    MIDIV MIT MITF MITS MR1 MR2 MDN3 MDN4 MDIS MCI2 MCN3 MCN4}}
+    MIDIV MIT MITF MITS MR1 MR2 MDN3 MDN4 MDIS MCI2 MCN3 MCN4
+    MKI2 MTR0 MTR1 MTR2 MTR3 MAN3 MAN4 MAO2 MITD MITC MITB}}
 lappend shelves {{MS1A1 MS2A1 MS2A2 MS1A2 ~MN1 MN1 MN2 MN2 MN1 ~MN1 MS2B2 MS1B2 MS1B1 MS2B1
     MAD1 MAD2 ~MN3 MN3 MN4 MN4 MN3 ~MN3 MSWR MSCP MSCN MSWF MIN
-    MI1 MI2 MWB MKDT MKD1 MKD2 MKCT MKC2 MKC1}}
+    MI1 MI2 MW MKDT MKD1 MKD2 MKCT MKC2 MKC1}}
 lappend shelves {{~MP1 MP1 MP2 MP2 MP1 ~MP1}
     {MT0 MT1 MDB MT2 MT3 ~MP3 MP3 MP4 MP4 MP3 ~MP3 MIP MCHG
-    MAP1 MAP2 MISRC MIL1 MIL2 MW MRS MKDL1 MKDL2 MKCL2 MKCL1 MDN1 MDN2 MCI1 MCN1 MCN2}}
-lappend shelves {{~MP1 MP2 MP1 MP1 MP2 ~MP1} {~RF1 RF1 RF2 RF3 RF4 RT1 RT2 ~RT1} CI}
+    MAP1 MAP2 MISRC MIL1 MIL2 MWB MRS MKDL1 MKDL2 MKCL2 MKCL1 MDN1 MDN2 MCI1 MCN1 MCN2
+    MKI1 MTS MAN1 MAN2 MAO1}}
+lappend shelves {{~MP1 MP2 MP1 MP1 MP2 ~MP1} {~RF1 RF1 RF2 RF3 RF4 RT1 RT2 ~RT1} CI CT}
 
 # SPACING, um
 set pin_offset 0.8      ;# drain and source pins from the gate pin
@@ -67,8 +69,9 @@ set cap_clear 2.5       ;# from the shelf's last ring to the bottom plate
 # Supplies, biases and logic that holds still while the loop runs. Two moving nets never share an edge in a
 # channel or among the trunks: a quiet net or a vss shield goes between them. Adjacent tracks of mid and ota
 # once put 19 fF between the mirror's gate and the OTA output, whose gain multiplied it into the second pole.
-set quiet {vin vss vbp vbn vdac cal calb acc_en acc_enb idiv itail imir trim5 trim4 trim3 trim2 trim1 trim0
-    trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 tap5 tap4 tap3 tap2 tap1 tap0 taph}
+# The DAC taps follow d1 or d2, so they are not quiet: next to a comparator output they delayed its edge.
+set quiet {vin vss vbp vbn vdac cal calb acc_en acc_enb armed armb tmr idiv itail imir trim5 trim4 trim3 trim2 trim1 trim0
+    trimb5 trimb4 trimb3 trimb2 trimb1 trimb0}
 
 proc interleave {nets {shield ""}} {
     global quiet

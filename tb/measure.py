@@ -11,6 +11,16 @@ STEP_START = 19e-6
 STEP_DOWN = (20e-6, 45e-6)
 STEP_UP = (45e-6, 75e-6)
 
+# LINE STEP TIMING
+# These follow the vvin source of tb/line_step.spice (1.6 to 1.98 V at 20 us, back at 70 us, run ends at 120 us).
+LINE_START = 19e-6
+LINE_RISE = (20e-6, 70e-6)
+LINE_FALL = (70e-6, 120e-6)
+
+# RESTART TIMING
+# EN rises again at 57 us in tb/restart.spice.
+RESTART_EDGE = 57e-6
+
 # FUNCTION WINDOW
 # From the first 1 mA load of tb/function.spice to the end of its run.
 ERROR_WINDOW = (55e-6, 100e-6)
@@ -234,6 +244,28 @@ def load_step(path):
     return figures
 
 
+def line_step(path):
+    time, vout, discharge, charge = read_waveform(path, ["time", "v(vout)", "idis", "ichg"])
+    vout_start = np.interp(LINE_START, time, vout)
+    figures = {"vout_start_v": vout_start}
+    for name, (edge, stop) in [("rise", LINE_RISE), ("fall", LINE_FALL)]:
+        excursion = window(time, vout, edge, stop) - vout_start
+        figures[f"dev_{name}_mv"] = 1e3 * np.abs(excursion).max()
+        figures[f"low_{name}_mv"] = 1e3 * excursion.min()
+        figures[f"high_{name}_mv"] = 1e3 * excursion.max()
+    figures["dev_mv"] = max(figures["dev_rise_mv"], figures["dev_fall_mv"])
+    figures["dis_peak_ua"] = 1e6 * peak_current(time, discharge, LINE_RISE[0], LINE_FALL[1])
+    figures["chg_peak_ua"] = 1e6 * peak_current(time, charge, LINE_RISE[0], LINE_FALL[1])
+    return figures
+
+
+def restart(path):
+    time, vout = read_waveform(path, ["time", "v(vout)"])
+    excursion = window(time, vout, RESTART_EDGE, time[-1]) - VOUT_TARGET
+    return {"settle_us": 1e6 * return_time(time, vout, RESTART_EDGE, time[-1], VOUT_TARGET),
+            "peak_mv": 1e3 * excursion[np.argmax(np.abs(excursion))]}
+
+
 def loop(path):
     frequency, real, imaginary = read_waveform(path, ["frequency", "loopgain", "loopgain"])
     loop_gain = real + 1j * imaginary
@@ -269,8 +301,8 @@ def function(path):
     return {"vout_err_pct": error_percent(time, vout)}
 
 
-BENCHES = {"startup": startup, "load_step": load_step, "loop": loop, "loop_blocks": loop_blocks,
-           "function": function}
+BENCHES = {"startup": startup, "load_step": load_step, "line_step": line_step, "restart": restart, "loop": loop,
+           "loop_blocks": loop_blocks, "function": function}
 
 
 def main(arguments):

@@ -209,6 +209,82 @@ class PeakCurrent(unittest.TestCase):
         self.assertAlmostEqual(figures["chg_peak_up_ua"], 30, places=4)
 
 
+# LINE STEP AND RESTART
+
+class LineStep(unittest.TestCase):
+    def test_rise_worst(self):
+        # -4 mV at 22 us after the rise, 2 mV after the fall; 10 uA at 10 us lies before the step
+        figures = measure.line_step(CASES / "line_step_rise.txt")
+        self.assertAlmostEqual(figures["vout_start_v"], 1.2, places=12)
+        self.assertAlmostEqual(figures["dev_rise_mv"], 4, places=9)
+        self.assertAlmostEqual(figures["low_rise_mv"], -4, places=9)
+        self.assertAlmostEqual(figures["high_rise_mv"], 3, places=9)
+        self.assertAlmostEqual(figures["dev_fall_mv"], 2, places=9)
+        self.assertAlmostEqual(figures["dev_mv"], 4, places=9)
+        self.assertAlmostEqual(figures["dis_peak_ua"], 3, places=9)
+        self.assertAlmostEqual(figures["chg_peak_ua"], 7, places=9)
+
+    def test_fall_worst(self):
+        figures = measure.line_step(CASES / "line_step_fall.txt")
+        self.assertAlmostEqual(figures["dev_rise_mv"], 2, places=9)
+        self.assertAlmostEqual(figures["high_fall_mv"], 5, places=9)
+        self.assertAlmostEqual(figures["low_fall_mv"], -1, places=9)
+        self.assertAlmostEqual(figures["dev_mv"], 5, places=9)
+        self.assertAlmostEqual(figures["dis_peak_ua"], 6, places=9)
+        self.assertAlmostEqual(figures["chg_peak_ua"], 4, places=9)
+
+    def test_script(self):
+        done = run_script("line_step", CASES / "line_step_fall.txt")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertAlmostEqual(printed(done.stdout)["dev_mv"], 5, places=4)
+
+    def test_bad_input_fails(self):
+        for name in ["missing.txt", "garbled_value.txt", "restart_vout.txt"]:
+            with self.subTest(name):
+                done = run_script("line_step", CASES / name)
+                self.assertNotEqual(done.returncode, 0)
+                self.assertEqual(done.stdout, "")
+
+
+class Restart(unittest.TestCase):
+    def test_returns_inside_run(self):
+        # 1.215 V at 115 us falling to 1.209 V at 125 us meets 1.212 V at 120 us, 63 us after EN rises;
+        # VOUT at 10 us lies before the edge
+        figures = measure.restart(CASES / "restart_vout.txt")
+        self.assertAlmostEqual(figures["settle_us"], 63, places=9)
+        self.assertAlmostEqual(figures["peak_mv"], 15, places=9)
+
+    def test_outside_at_end(self):
+        # -20 mV at the end outweighs +5 mV before it, and the settling time runs to the end of the run
+        figures = measure.restart(CASES / "restart_stuck.txt")
+        self.assertAlmostEqual(figures["settle_us"], 93, places=9)
+        self.assertAlmostEqual(figures["peak_mv"], -20, places=9)
+
+    def test_never_leaves(self):
+        time = np.linspace(0, 150e-6, 151)
+        vout = np.where(time < 20e-6, 0.5, 1.2 + 0.005 * np.sin(time * 1e5))
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "flat.txt"
+            np.savetxt(path, np.column_stack([time, vout]), header="time v(vout)", comments="")
+            figures = measure.restart(path)
+        self.assertEqual(figures["settle_us"], 0)
+        self.assertLessEqual(abs(figures["peak_mv"]), 5)
+
+    def test_bad_input_fails(self):
+        for name in ["missing.txt", "short_row.txt", "time_backwards.txt", "line_step_rise.txt"]:
+            with self.subTest(name):
+                done = run_script("restart", CASES / name)
+                self.assertNotEqual(done.returncode, 0)
+                self.assertEqual(done.stdout, "")
+
+    def test_run_ending_before_edge_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "short.txt"
+            np.savetxt(path, [[0, 1.2], [50e-6, 1.2]], header="time v(vout)", comments="")
+            with self.assertRaises(measure.MeasureError):
+                measure.restart(path)
+
+
 # PHASE MARGIN
 
 class PhaseMargin(unittest.TestCase):

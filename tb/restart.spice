@@ -1,0 +1,38 @@
+ROWAN-RAIL restart, EN low for 1 us at zero load with VOUT charged
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/rowan_rail.spice
+.include spice/rowan_rail_cosim.spice
+.param vdd=1.8
+
+* SUPPLY, REFERENCE, CLOCK AND ENABLE
+* The first start-up has settled by 56 us, and EN is low from 56 to 57 us.
+vvin vin_src 0 pwl(0 0 10u {vdd})
+rvin vin_src vin 50m
+vvref vref_src 0 0.6
+rvref vref_src vref 100
+vclk clk_src 0 pulse(0 {vdd} 0.25u 5n 5n 245n 500n)
+rclk clk_src clk 100
+ven en_src 0 pwl(0 0 10u 0 10.01u {vdd} 56u {vdd} 56.01u 0 57u 0 57.01u {vdd})
+ren en_src en 100
+
+xdut vin 0 vout vref clk en ready rowan_rail_cosim
+
+* LOAD
+* Zero load leaves only the divider, so VOUT pushed high drains at about 100 us per mV.
+cout vout vesr 1u
+resr vesr 0 0.1
+
+.control
+set num_threads=1
+save v(vout) v(ready)
+tran 5n 150u
+meas tran t_ready when v(ready)=0.9 rise=2
+let ready_us = 1e6*t_ready
+echo "ready_us = $&ready_us"
+
+* WAVEFORM FOR THE SETTLING TIME
+set wr_singlescale
+set wr_vecnames
+wrdata restart_vout.txt v(vout)
+.endc
+.end
