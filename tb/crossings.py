@@ -9,7 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "tb/crossings.toml"
-CORNERS = ["ss_hot", "ff_cold", "ff_hot_low", "ss_passives_low", "ff_passives_high"]
+CORNERS = ["ss_hot", "ff_cold", "ff_hot_low", "ff_cold_low", "ff_cold_low_rh", "ss_passives_low",
+           "ff_passives_high"]
 BLOCK_BENCHES = ["bias_start", "core_block", "buffer_block", "softstart_block"]
 LOOP_BENCHES = ["loop", "psr", "loop_blocks"]
 OUT = ROOT / "build" / "crossings"

@@ -334,3 +334,28 @@ supplies, biases and vss shields between moving nets in the channels cut mid to 
 to ground, and the margin fell to 35.9 deg. The output mirrors are now B = 2 (MN3 and MN4 W 8 um L 2 um, MP3 and
 MP4 W 8.4 um L 0.7 um), which doubles the OTA's transconductance into the same wiring. The worst stability point
 on the extracted core is then 51.1 deg (tt, 20 mA, 0.1 ohm), and the OTA pole is 141 kHz.
+
+## Bias spread setting the loop's speed
+rr_bias was built from single units (MN1 and MN2A to MN2D at W 1 um, L 1 um, MP1 and MP2 at W 2 um, L 1 um). Over
+20 mismatch samples at tt its degeneration voltage spread from 49.1 to 72.0 mV (nominal 63.0 mV) and the OTA tail
+from 2.74 to 4.72 uA (operating point at 5 mA, schematic). The OTA pole and gain follow the tail, so the new
+loop_trim bench at tt, 5 mA, 0.1 ohm read 43.3 deg in one of five samples, and 33.6 deg at ff_cold_low_rh (extracted
+core). Each device of the delta-VGS pair and both PMOS mirrors is now a stack of four series levels of W 2 um or
+W 1 um, L 1 um units, four units a level (sixteen a level in MN2), so each has one unit's W/L at 16 times its area.
+The degeneration voltage's sigma fell from 6.3 to 2.0 mV over the same 20 samples.
+
+## Stacked diodes moving the bias lines
+A stack needs more VGS than a single unit for the same current, because only its top unit sees the full
+drain voltage. With the first stacks the bias start bench read units 18 % (vbp) and 24 % (vbn) above their old
+values at tt. Lengthening R1 from 62 um to 70 um brought vbp back, but vbn stayed 7 % high at tt and 10 % high at
+ss_cold, which took current from the OTA's diode loads through the split sinks. MN1 and MN2 now have a fifth unit
+in their source level (16 in MN2 became 20), which lowers the vbn stack's VGS by about 5 %.
+
+## OTA mismatch left after the bias fix
+With the bias spread gone, 20 samples at tt, 5 mA, 0.1 ohm still read 43.7 to 52.0 deg (a copy of the loop_trim
+bench that also writes the block responses, extracted core). The margin followed the OTA pole (correlation 0.93)
+and hardly the degeneration voltage (0.29). The pole spread is the OTA's
+own: its output current is the tail's half less a split sink, so the mismatch of the tail units and the sinks is
+amplified in the difference. R1 is now 64 um, so the units carry about 1.1 uA at tt, and the nominal margin at that
+point rose from 47.8 to 50.8 deg. The same 20 samples read 46.7 to 55.0 deg at tt and 49.0 to 60.1 deg at ss_cold,
+and the quiescent current at tt rose from 49.6 to 52.8 uA.
