@@ -24,11 +24,14 @@ resr vesr 0 0.1
 
 .control
 set num_threads=1
-save v(vout) v(ready)
+save v(vout) v(ready) v(xdut.xrail.xopen.xcore.armed)
 tran 5n 150u
-meas tran t_ready when v(ready)=0.9 rise=2
+meas tran t_ready when v(ready)=0.8 rise=2
+meas tran t_armed when v(xdut.xrail.xopen.xcore.armed)=0.8 rise=2
 let ready_us = 1e6*t_ready
+let arm_delay_us = 1e6*(t_armed - t_ready)
 echo "ready_us = $&ready_us"
+echo "arm_delay_us = $&arm_delay_us"
 
 * WAVEFORM FOR THE SETTLING TIME
 set wr_singlescale
