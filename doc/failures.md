@@ -403,3 +403,15 @@ few microseconds. The same run shows no pulse on the plateau and 1.3 mV of rippl
 ## Meter ringing in the load-step decks
 The load-step decks integrated with the trapezoidal rule, and the pin meter rang at about 1.2 uA at every 2 ns
 step after the release edge. Both decks, and the line-step deck, now use gear integration.
+
+## VOUT move between 1 and 20 mA at ff_hot (open)
+The trim bench at ff_hot reads VOUT 3.0 to 4.5 mV lower at 20 mA than at 1 mA over its samples, against the 2 mV
+of the load_move row. On sample 3 (operating points, VIN 1.8 V) the pass gate moves 254 mV between the two loads,
+the OTA output 143 mV (the buffer's DC gain is 1.77) and fb 0.93 mV, so the OTA's DC gain is about 154 (43.8 dB)
+at 125 C, and VOUT moves four times fb. MN4 and MP4 share the OTA's output conductance about equally, and about a
+quarter of it comes from elsewhere.
+- Attempt 1: both output mirrors at twice L and W (MN3, MN4 at L 4 um, MP3, MP4 at L 1.4 um). The same sample
+  read 2.30 mV, still above 2 mV, and the PMOS mirror's gate area grows four times, which lowers the OTA's second
+  pole in the loop. Not kept.
+The row stays open in signoff/pending. The route left is more DC gain in the buffer below the level shift's step,
+which the plan's DC accuracy section budgets at about 2.5 and the built buffer gives at 1.77.
