@@ -5,6 +5,7 @@ Run by signoff as a command bench: SIGNOFF_HEADER holds the corner's models, SIG
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -93,28 +94,36 @@ def extremes(raw_by_seed):
 
 # BENCH
 
+def search_and_cosim(seed, header, netlist, folder):
+    """The deck's code from operating points, then the co-simulated run, on one sample."""
+    sample = sample_header(header, seed)
+    search = figures(run(sample_deck(SCREEN_DECK, sample, netlist, ".param search=1"), folder, f"search_{seed}"),
+                     ["code", "trimmed_mv"])
+    cosim_folder = folder / f"cosim_{seed}"
+    cosim_folder.mkdir(exist_ok=True)
+    cosim = figures(run(sample_deck(FUNCTION_DECK, sample, netlist), cosim_folder, "function"),
+                    ["code", "err_1ma_mv", "follower_delvto_v"])
+    time, vout = measure.read_waveform(cosim_folder / "function_vout.txt", ["time", "v(vout)"])
+    return search, cosim, time, vout
+
+
 def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
 
-    screened = {}
-    for seed in SEEDS:
-        output = run(sample_deck(SCREEN_DECK, sample_header(header, seed), netlist), folder, f"screen_{seed}")
-        screened[seed] = figures(output, ["raw_mv", "follower_delvto_v"])
+    # Two ngspice runs at a time, one thread each
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        outputs = pool.map(lambda seed: run(sample_deck(SCREEN_DECK, sample_header(header, seed), netlist), folder,
+                                            f"screen_{seed}"), SEEDS)
+        screened = {seed: figures(output, ["raw_mv", "follower_delvto_v"]) for seed, output in zip(SEEDS, outputs)}
 
-    for sign, seed in zip(("pos", "neg"), extremes({seed: found["raw_mv"] for seed, found in screened.items()})):
-        sample = sample_header(header, seed)
-        search = figures(run(sample_deck(SCREEN_DECK, sample, netlist, ".param search=1"), folder, f"search_{seed}"),
-                         ["code", "trimmed_mv"])
-        cosim_folder = folder / f"cosim_{seed}"
-        cosim_folder.mkdir(exist_ok=True)
-        cosim = figures(run(sample_deck(FUNCTION_DECK, sample, netlist), cosim_folder, "function"),
-                        ["code", "err_1ma_mv", "follower_delvto_v"])
+        chosen = list(zip(("pos", "neg"), extremes({seed: found["raw_mv"] for seed, found in screened.items()})))
+        results = list(pool.map(lambda pair: search_and_cosim(pair[1], header, netlist, folder), chosen))
+
+    for (sign, seed), (search, cosim, time, vout) in zip(chosen, results):
         if cosim["follower_delvto_v"] != screened[seed]["follower_delvto_v"]:
             raise BenchError(f"seed {seed} drew other devices in the co-simulated deck")
-        time, vout = measure.read_waveform(cosim_folder / "function_vout.txt", ["time", "v(vout)"])
-
         print(f"seed_{sign} = {seed}")
         print(f"raw_{sign}_mv = {screened[seed]['raw_mv']:.6g}")
         print(f"deck_code_{sign} = {search['code']:.0f}")
@@ -122,7 +131,6 @@ def main():
         print(f"code_diff_lsb = {abs(cosim['code'] - search['code']):.0f}")
         print(f"err_1ma_mv = {cosim['err_1ma_mv']:.6g}")
         print(f"vout_err_pct = {measure.error_percent(time, vout):.6g}")
-
 
 if __name__ == "__main__":
     try:
