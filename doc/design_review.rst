@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases
 through it and reported only faults they could show. A second review of the plan added five cases (SR-1 to
 SR-5). The tables below keep each finding, its severity, what was done about it and the run that covers it.
-Figures come from the schematic with estimated wire loads. Unless a row says otherwise they are from
-``signoff run signoff/rowan_rail.toml`` as run by CI on a clean clone, whose benches are named in the last
-column.
+The first three tables keep the figures of the first build, from the schematic with estimated wire loads, where
+their rows do not say otherwise. The review of the first build, further down, gives the present figures, with
+rr_core simulated from its extracted layout.
 
 First review
 ------------
@@ -44,8 +44,8 @@ First review
      - Follower pull-up with a part proportional to the pass current from the sense copy in rr_pass.
      - rr_buffer block bench, same runs as DR-1: gate pole 2.9/2.5/4.0 MHz at zero load and 17/19/16 MHz at
        20 mA (tt/ss/ff), follower current 7.7 uA at zero load and 40 uA at 20 mA (tt). stability bench, every
-       corner, 20 mA: 10.5 to 22.0 degrees at 0.1 ohm, 45.4 to 51.4 degrees at 1 ohm. Not met, listed in
-       signoff/pending.
+       corner, 20 mA: 10.5 to 22.0 degrees at 0.1 ohm, 45.4 to 51.4 degrees at 1 ohm, in the first build.
+       Now met at every locked point (BR-1).
    * - DR-4
      - Phase margin at 20 mA and 1 ohm. A fast OTA puts the crossover past the gate pole. The DC loop gain is
        bounded near an A beta of 100.
@@ -56,7 +56,7 @@ First review
        below the planned 0.6 MHz, and 45 to 112 kHz inside the loop at tt because the level shift holds the
        follower's source. stability bench: 1 ohm points met, 0.1 ohm points at 1 and 20 mA missed (10.5
        degrees worst, tt 20 mA). One recorded attempt reached 48 degrees only with a series RC on the OTA
-       output, which the specification excludes (Design failures). Listed in signoff/pending.
+       output, which the specification excludes (Design failures). Now met at every locked point (BR-1).
    * - DR-5
      - Pass leakage at ff_hot and zero load drives VOUT toward VIN.
      - serious
@@ -157,16 +157,22 @@ Second review
    * - SR-4
      - The load step is never run with the extracted core inside the regulator.
      - serious
-     - The core's layout is not built yet. Its configuration of kind analog will run load_step on rowan_rail
-       with the extracted core at every corner and both ESR ends.
-     - Listed in signoff/pending until the layout exists.
+     - rr_core is drawn (layout/rr_core.tcl). Its configuration of kind analog runs load_step on rowan_rail
+       with the extracted core at every corner and both ESR ends, and every bench of rowan_rail simulates the
+       extracted core too.
+     - signoff/rr_core.toml: DRC, LVS, extraction and the locked load-step row. Before the accelerator's
+       last changes: 19.92/25.50 mV (tt), 20.94/25.03 mV (ss_cold), 23.07/25.97 mV (ff_hot) at 0.1/1 ohm
+       (doc/rr_core_layout.md).
    * - SR-5
      - The real calibration search is never held to the trimmed-accuracy limit.
      - moderate
      - The function bench fails when the co-simulated code is more than one LSB from the deck's code on the
        same devices (project row function_code).
-     - function bench, every corner: difference 0. Co-simulated runs of the mismatch samples with the largest
-       offset of each sign are not built yet (listed).
+     - function bench, every corner: difference 0. function_mismatch bench (project rows
+       function_mismatch_code and function_mismatch_error): co-simulated runs of the samples with the largest
+       raw offset of each sign, at every corner. Before rr_bias and the accelerator were last changed, the
+       difference was 1 LSB at tt and ff_hot and 2 LSB at ss_cold (sample 16, 48 against 50), with the error
+       at 1 mA within 2.5 mV.
 
 Review of the design changes
 ----------------------------
@@ -235,3 +241,437 @@ on, with the OTA output 9.7 mV (about 0.1 LSB) from its final value when the MSB
 set by the bias start; a second reset in the co-simulated run at ss_cold finds the same code; the sense node is
 clamped and cmp is at VIN in reset once VIN is up; every bench ties the new port as intended. It did not check
 mismatch samples for the MSB settling margin, nor EN rising before VIN has settled.
+
+Review of the first build
+-------------------------
+
+The first build met every row but stability. Its review (BR-1 to BR-4) and the review of the revised loop plan
+(RR-1 to RR-5) asked for the changes below. Each row names its bench or project row, which CI's sign-off
+run judges at every corner, and gives figures from the runs it names, with rr_core simulated from its extracted
+layout unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - BR-1
+     - Stability at ESR 0.1 ohm: 10.5 degrees at tt, 20 mA, and under 45 degrees at 1 and 20 mA at every
+       corner. The OTA pole inside the loop sat at 45 kHz and G was 17 to 27 S above 300 kHz.
+     - serious
+     - Follower of 250 um with a 1:3 load-proportional pull-up, the level shift steered by the OTA output with
+       four fifths of its current through a 4 kHz filter, OTA output mirrors at B = 2, and a 3.1 pF
+       feed-forward capacitor across the divider's top. No capacitor on the OTA. The plan's window is met in
+       part: the gate pole is 24.5 to 31.2 MHz at 20 mA, G above 100 kHz is 5.9 to 9.1 S at 20 mA (under 7 S
+       at ff_hot), the OTA pole inside the loop is 165 to 226 kHz at 20 mA against a crossover of 484 to 695
+       kHz, and the shift's step ends at 69 to 106 kHz. The margin comes from the ESR and feed-forward zeros, which
+       the stability bench sees at every locked point. Three attempts at the window itself are in the design
+       failures (follower gate charge, OTA bandwidth against the 1 ohm crossover, level-shift step).
+     - stability bench, every corner and locked point: 53.6 deg worst at the locked points (ss_cold, 20 mA, 1 ohm) and 51.3 deg at tt, 5 mA, 0.1 ohm (the table's run). The table of loop blocks below, at 0.1 to
+       20 mA. stability_trimmed (project row, 5 samples, 5 and 20 mA, 0.1 ohm): 46.7 to 55.0 deg over 20 samples at tt, 5 mA, 0.1 ohm (loop_trim bench, signoff sim with 20 samples).
+       Crossings: every corner met (below).
+   * - BR-2
+     - The accelerator never acted: after trim its turn-on points lay 40 to 268 mV from VOUT.
+     - serious
+     - Detector copies of the diode loads meet at z, a 2 Mohm resistor to the far end w of a 22 to 25 us
+       integrator that holds z on its own slow average, thresholds from a resistor ladder, two comparators,
+       gates with acc_en, an arming timer after ready, MDIS (about 20 uA) and MCHG (about 60 uA) on the pass
+       gate.
+     - trim bench, after trim, every sample: rows accel_on_min, accel_on_max and accel_idle at VIN 1.8 V
+       (20 samples), and the same at each corner's own VIN and at 1.55 V (5 samples). Turn-on 9.0 to 11.3 mV
+       at ss_cold at 1.55, 1.6 and 1.8 V alike (trim bench, ss_cold, samples 1 to 5 at each VIN). load_step prints the peak currents of both devices.
+   * - BR-3
+     - Start-up inrush: 298 mA at tt, 533 mA at ff_hot and 682 mA at ss_cold, 1.2 to 1.5 us after release.
+     - serious
+     - A linear ramp from vrefh over 1 Mohm into 3.8 pF, parked just below the follower's conduction and
+       kicked 60 to 80 mV lower at release, so ref waits about 3 us while the loop closes at VOUT = 0.
+     - startup bench, every corner, 0 and 20 mA: rows startup_peak, startup and startup_overshoot. At tt
+       82.8 mA, 48.3 us and 1.7 mV (startup bench, tt, before rr_bias and the accelerator were last changed). restart row (EN low for 1 us at zero load): VOUT stays within 1 % through the
+       restart (restart bench, ss_cold).
+   * - BR-4
+     - Slow tail after release, its node not named.
+     - moderate
+     - After the 20 to 0 mA edge the pass device is off and VOUT itself is the slow node: the divider drains
+       it at 10 uA (about 100 us per mV at zero load). After the 0 to 20 mA edge at ff_hot the slow node is
+       the level shift's filter (2.5 Mohm and 16 pF, about 40 us).
+     - load_step prints the time to return within 1 % after each edge: 1.1 and 1.4 us after the 0 to 20 mA edge at tt, 0.1 and 1 ohm (load_step, tt, before the
+       accelerator was last changed), and 25 us at ff_hot at both ESR ends (reviewer's run, AR-4).
+   * - RR-1
+     - A shift steered by the sensed load current closes a positive loop through the pass device.
+     - serious
+     - The shift is steered by the OTA output, through 7 kohm of degeneration, and its step lies between
+       about 2 and 105 kHz.
+     - loop_blocks table below (step start 1.9 to 2.8 kHz, end 66 to 106 kHz); buffer_block bench.
+   * - RR-2
+     - A load-following OTA bias would move each sample's trimmed offset with load.
+     - serious
+     - The OTA's bias is fixed (tail and split sinks from rr_bias), and rr_bias was rebuilt from 4 by 4 unit
+       stacks so that its spread no longer moves the loop (LR-1). VOUT between 1 and 20 mA still moves more
+       than 2 mV at ff_hot, from the OTA's DC gain, not from a load-following bias.
+     - load_move (project row, 20 samples): 3.03 to 4.42 mV at ff_hot (LR-3). Listed in signoff/pending with one attempt in the
+       design failures.
+   * - RR-3
+     - PSR at 10 kHz would fall to about 38 dB at ss_cold with G of 10 S and no shift step.
+     - serious
+     - The level shift's step doubles G at 10 kHz against G above 100 kHz (G at 10 kHz 11.6 to 17.7 S at 20 mA).
+     - psr bench at every corner: 50.0 dB at tt (psr, tt, before rr_bias and the accelerator were last
+       changed), 46.3 dB at ss_cold on the schematic (reviewer's run). Crossings: 46.1 dB or more.
+   * - RR-4
+     - Fixed accelerator thresholds leave no window at ff_hot.
+     - serious
+     - As BR-2: the thresholds are referred to the detector's own average, not to a fixed level.
+     - as BR-2.
+   * - RR-5
+     - Middle loads at ss_cold: about 40 degrees at 5 mA forecast, 7 degrees at tt, 5 mA in the first build.
+     - moderate
+     - As BR-1. The OTA pole at tt with no load is 240 kHz, not the 0.5 MHz the fix asked for. The margin
+       at mid loads comes from the zeros, as at 20 mA.
+     - loop bench at 2, 5 and 10 mA (table below): 51.3 deg worst (tt, 5 mA, 0.1 ohm) without mismatch;
+       stability_trimmed at 5 mA with mismatch. Crossings.
+
+Loop blocks by corner and load
+------------------------------
+
+The loop_blocks and loop benches at six loads, both run by ``signoff sim signoff/rowan_rail.toml loop_blocks loop
+--corner tt,ss_cold,ff_hot --samples 0 --at iload=0.0001,0.001,0.002,0.005,0.01,0.02``, with rr_core extracted
+and the output mirrors at B = 2, on the revision that CI ran. The OTA pole is the one inside the loop, with the follower as its load. G is beta A_OTA A_buffer
+gm_pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 10 10 10 10 8 8 10 10 10
+
+   * - Corner
+     - Load
+     - OTA pole in the loop
+     - OTA second pole
+     - Gate pole
+     - Shift step ends
+     - G at 10 kHz
+     - G above 100 kHz
+     - Crossover, 0.1 ohm
+     - Margin, 0.1 ohm
+     - Margin, 1 ohm
+   * - tt
+     - 0.1 mA
+     - 240 kHz
+     - 2.3 MHz
+     - 3.47 MHz
+     - 77.7 kHz
+     - 0.149 S
+     - 0.0835 S
+     - 19.6 kHz
+     - 66.0 deg
+     - 72.3 deg
+   * - tt
+     - 1 mA
+     - 202 kHz
+     - 2.5 MHz
+     - 4.87 MHz
+     - 82 kHz
+     - 1.19 S
+     - 0.619 S
+     - 98.9 kHz
+     - 58.9 deg
+     - 89.9 deg
+   * - tt
+     - 2 mA
+     - 187 kHz
+     - 2.7 MHz
+     - 6.53 MHz
+     - 83.4 kHz
+     - 2.21 S
+     - 1.12 S
+     - 153 kHz
+     - 55.1 deg
+     - 99.0 deg
+   * - tt
+     - 5 mA
+     - 173 kHz
+     - 3 MHz
+     - 11.1 MHz
+     - 85.1 kHz
+     - 5 S
+     - 2.46 S
+     - 260 kHz
+     - 51.3 deg
+     - 106.8 deg
+   * - tt
+     - 10 mA
+     - 167 kHz
+     - 3.2 MHz
+     - 17.6 MHz
+     - 86.2 kHz
+     - 9.32 S
+     - 4.5 S
+     - 383 kHz
+     - 51.4 deg
+     - 84.5 deg
+   * - tt
+     - 20 mA
+     - 165 kHz
+     - 3.3 MHz
+     - 28.4 MHz
+     - 87 kHz
+     - 17.2 S
+     - 8.17 S
+     - 570 kHz
+     - 54.4 deg
+     - 55.5 deg
+   * - ss_cold
+     - 0.1 mA
+     - 245 kHz
+     - 2.6 MHz
+     - 3.21 MHz
+     - 66.3 kHz
+     - 0.18 S
+     - 0.099 S
+     - 22.7 kHz
+     - 65.0 deg
+     - 72.4 deg
+   * - ss_cold
+     - 1 mA
+     - 205 kHz
+     - 3 MHz
+     - 4.85 MHz
+     - 68.1 kHz
+     - 1.39 S
+     - 0.733 S
+     - 113 kHz
+     - 61.3 deg
+     - 96.7 deg
+   * - ss_cold
+     - 2 mA
+     - 191 kHz
+     - 3.3 MHz
+     - 6.78 MHz
+     - 68.8 kHz
+     - 2.53 S
+     - 1.31 S
+     - 175 kHz
+     - 58.4 deg
+     - 107.0 deg
+   * - ss_cold
+     - 5 mA
+     - 180 kHz
+     - 3.8 MHz
+     - 12 MHz
+     - 69.4 kHz
+     - 5.56 S
+     - 2.85 S
+     - 301 kHz
+     - 56.2 deg
+     - 100.4 deg
+   * - ss_cold
+     - 10 mA
+     - 178 kHz
+     - 4.1 MHz
+     - 19.3 MHz
+     - 69.6 kHz
+     - 10.1 S
+     - 5.14 S
+     - 453 kHz
+     - 57.5 deg
+     - 73.0 deg
+   * - ss_cold
+     - 20 mA
+     - 180 kHz
+     - 4.3 MHz
+     - 31.2 MHz
+     - 69.4 kHz
+     - 17.7 S
+     - 9.09 S
+     - 695 kHz
+     - 60.4 deg
+     - 53.6 deg
+   * - ff_hot
+     - 0.1 mA
+     - 317 kHz
+     - 2.8 MHz
+     - 4.21 MHz
+     - 87 kHz
+     - 0.075 S
+     - 0.0516 S
+     - 11.6 kHz
+     - 72.9 deg
+     - 76.6 deg
+   * - ff_hot
+     - 1 mA
+     - 290 kHz
+     - 2.8 MHz
+     - 5.15 MHz
+     - 92.6 kHz
+     - 0.691 S
+     - 0.42 S
+     - 72.2 kHz
+     - 67.5 deg
+     - 90.7 deg
+   * - ff_hot
+     - 2 mA
+     - 269 kHz
+     - 2.9 MHz
+     - 6.48 MHz
+     - 95.5 kHz
+     - 1.33 S
+     - 0.775 S
+     - 118 kHz
+     - 63.8 deg
+     - 100.6 deg
+   * - ff_hot
+     - 5 mA
+     - 244 kHz
+     - 3.2 MHz
+     - 10.2 MHz
+     - 99.3 kHz
+     - 3.16 S
+     - 1.73 S
+     - 215 kHz
+     - 58.4 deg
+     - 110.0 deg
+   * - ff_hot
+     - 10 mA
+     - 232 kHz
+     - 3.4 MHz
+     - 15.6 MHz
+     - 102 kHz
+     - 6.07 S
+     - 3.2 S
+     - 326 kHz
+     - 55.6 deg
+     - 101.7 deg
+   * - ff_hot
+     - 20 mA
+     - 226 kHz
+     - 3.5 MHz
+     - 24.5 MHz
+     - 106 kHz
+     - 11.6 S
+     - 5.87 S
+     - 484 kHz
+     - 55.6 deg
+     - 69.9 deg
+
+
+Review of the loop and accelerator changes
+------------------------------------------
+
+The revised loop, and the accelerator with the soft-start, were each reviewed by a reviewer who had no part in
+them, with its own trial decks (copies of the benches with other corners, loads, supply steps, mismatch samples
+and probes). Both reviews ran on the schematic with estimated wire loads, before rr_core's extracted layout was
+used in the benches and before the output mirrors went to B = 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - LR-1
+     - rr_bias's mismatch set the loop's speed: over 20 samples at tt the OTA tail spread 2.74 to 4.72 uA,
+       and after trim the margin at 0.1 ohm fell to 44.5 deg (tt, 5 mA) and 43.8 deg (ss_cold, 5 mA).
+     - moderate
+     - rr_bias from 4 by 4 stacks of W 1 um, L 1 um units (sigma of its degeneration voltage 6.3 to 2.0 mV),
+       R1 at 64 um, so the OTA's own mismatch is what is left (design failures).
+     - stability_trimmed (project row, loop_trim bench: trim by the shared search, then the loop's AC response
+       on the same sample, 5 samples, tt, ss_cold and ff_hot, 5 and 20 mA, 0.1 ohm): 46.7 to 55.0 deg over 20 samples at tt, 5 mA, 0.1 ohm (loop_trim bench, signoff sim with 20 samples).
+   * - LR-2
+     - ff, -40 C, VIN 1.6 V lies inside the ranges, and the crossings did not visit it: 46.2 deg at 5 mA
+       nominal, 39.3 deg with mismatch; with res high and cap low 44.0 deg nominal.
+     - moderate
+     - As LR-1. Two crossings added: ff_cold_low (ff, -40 C, 1.6 V, res and cap low) and ff_cold_low_rh (res
+       high, cap low).
+     - crossings (below).
+   * - LR-3
+     - load_move missed at ff_hot in every sample (3.03 to 4.42 mV), from 44.4 dB of OTA gain.
+     - serious
+     - Not fixed. One attempt is recorded in the design failures; the row is listed in signoff/pending with
+       its figure.
+     - trim bench, load_move: 3.03 to 4.42 mV at ff_hot over 20 samples (reviewer's run).
+   * - LR-4
+     - Dropout after trim at ss_cold, 1.55 V, 20 mA: one sample of 20 at 2.03 %, with 21 uA through the
+       accelerator's charge device.
+     - moderate
+     - As AR-1: the comparators keep their headroom at 1.55 V, so both devices stay in cutoff there.
+     - accel_idle_1v55 and accel_on_min_1v55 (project rows, trim bench at 1.55 V, 5 samples). dropout
+       bench.
+   * - LR-5
+     - During the soft-start the level shift's filter is shorted, and the loop falls under 45 deg (31.3 deg at
+       ss_cold, 1 mA, 0.1 ohm). Start-up itself passes.
+     - low
+     - None. The mode lasts about 32 us of each start, with ref ramping, and the startup bench at 0 and 20 mA
+       shows no ringing (overshoot within the startup_overshoot row).
+     - startup bench, row startup_overshoot. The loop in this mode is not a row.
+   * - AR-1
+     - The comparators had no headroom at VIN 1.6 V: turn-on fell to 4.33 mV at ss_cold in 9 of 20 samples,
+       and at 1.55 V one sample held MCHG on at steady state.
+     - serious
+     - Comparator loads at W 4 um, L 0.18 um and 2 uA tails, 0.28 V across the pairs at 1.55 V.
+     - accel_on_min_vin, accel_on_max_vin, accel_idle_vin and the same at 1.55 V (project rows, 5 samples):
+       9.0 to 11.3 mV at ss_cold at 1.55, 1.6 and 1.8 V (trim bench, ss_cold, samples 1 to 5
+       at each VIN).
+   * - AR-2
+     - EN low for 1 us with VOUT charged left the integrator wound up at ready; MDIS held the gate down and
+       VOUT rose 57 mV at ss_cold.
+     - serious
+     - The devices are armed only once acc_en is high and z has stayed between the thresholds for 5 to 10 us
+       (a timer on a 0.3 pF MIM, reset while z is outside), and the integrator keeps its fast tail until then.
+     - restart (project row, restart bench, every corner): VOUT within 1 % through the restart at
+       ss_cold.
+   * - AR-3
+     - With the drawn core MDIS crossed 1 uA after the VOUT minimum on the 0 to 20 mA edge, and MCHG never
+       fired on release.
+     - moderate
+     - Comparator tails at 2 uA, and the DAC taps routed as moving nets, away from the comparator outputs.
+     - load_step, peaks of both devices. Both turn on within 0.5 mV of each other at every corner
+       (trim bench, nominal).
+   * - AR-4
+     - MDIS pulsed at about 6.4 MHz on the 20 mA plateau at ff_hot, 1 ohm.
+     - moderate
+     - A 40 nA tail for the integrator while either comparator fires, so the average follows a slow
+       deviation within a few microseconds.
+     - load_step, ff_hot, 1 ohm: no pulse on the plateau (design failures).
+   * - AR-5
+     - A VIN step of 1.6 to 1.98 V in 1 us set the accelerator oscillating for 90 us (VOUT -25.8 to +11.6 mV),
+       because the integrator's output followed VIN.
+     - serious
+     - Integrator output stage as an NMOS on avg with a PMOS bias from vbp, referred to ground.
+     - line_step (project row, VIN 1.6 to 1.98 V and back in 1 us at 20 mA, every corner, at most
+       11 mV): 8.9 mV at tt, 1 ohm, with the accelerator idle (line_step bench, tt).
+   * - AR-6
+     - A restart at 20 mA with VOUT partly discharged brought the release peak at ff_hot to 138 to 142 mA,
+       44 % above the first start.
+     - low
+     - None. It stays under the 150 mA of the startup_peak row. Not rerun after the accelerator changes.
+     - reviewer's restart decks at ff_hot, 20 mA, EN low for 1, 5 and 15 us.
+   * - AR-7
+     - The pin meter in the load-step decks rang at 1.2 uA after the release edge.
+     - low
+     - Gear integration in the load-step, load_step_trim and line_step decks.
+     - load_step prints the peaks.
+
+The loop's reviewer also found sound, with its own runs: the nominal margin over 10 loads from 0.1 to 20 mA and
+seven ESR values at tt, the least being 50.35 deg at 7 mA; every crossing then built; tt, fs and sf at -40 C,
+1.6 V (47.9 deg or more); 3 nH in series with the output capacitor; a gain margin of 13.2 dB or more; PSR at
+10 kHz with 20 samples, 41.8 dB worst at ss_cold. It did not check the extracted core, mismatch at the other
+crossings, more than 20 samples, a load step during the soft-start, ESR under 0.1 ohm, function_mismatch, noise,
+or the mechanism of the negative conductance near 3 MHz. The accelerator's reviewer also found sound: the idle
+current and turn-on points at VIN 1.8 V, the first start at every corner, an EN restart at zero load at tt and
+ff_hot, and steps from 1 and 10 mA. It did not check the crossings, mismatch in the soft-start, the extracted
+core at 0.1 ohm or in start-up, or VIN steps at other corners.
+
+Crossings
+---------
+
+``make crossings`` runs each block's bench, and the stability and psr benches at all their points, at ss_hot
+(ss, 125 C, 1.6 V), ff_cold (ff, -40 C, 1.98 V), ff_hot_low (ff, 125 C, 1.6 V), ss_passives_low (ss devices,
+low res and cap), ff_passives_high (ff devices, high res and cap), ff_cold_low and ff_cold_low_rh (ff, -40 C,
+1.6 V, LR-2), with rr_core extracted. doc/crossings.md holds every figure that it printed.
+
+{crossings_table}

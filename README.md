@@ -45,33 +45,35 @@ doc/rr_core_layout.md describes it, and every bench simulates it from its extrac
 
 ## Results
 
-Figures from `signoff run signoff/rowan_rail.toml` as run by `.ci/run` on a clean clone, on the schematic with estimated wire loads, at the corners
-tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C) and ff_hot (1.98 V, 125 C). The worst value over the corners and
-points is given, with where it occurred.
+Every row is judged by `signoff run signoff/rowan_rail.toml` in CI at tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C)
+and ff_hot (1.98 V, 125 C), with rr_core simulated from its extracted layout and the other blocks from their
+schematics with estimated wire loads between blocks. A full run of that command on the present revision has not
+been recorded yet, so the table gives, for each row, the run that made its figure. "Extracted core" marks a run
+on the drawn core, "schematic" one before it.
 
-| Row | Limit | Worst figure | Bench | Corner and point | Source | Status |
-|---|---|---|---|---|---|---|
-| function_tt | at most 2 % | 0.19 % | function | tt | schematic | met |
-| function | at most 2 % | 0.60 % | function | ss_cold | schematic | met |
-| load_step | at most 50 mV | 24.3 mV | load_step | ff_hot, 1 ohm | schematic | met (extracted core not built) |
-| startup | at most 60 us | 54.6 us | startup | ss_cold, 20 mA | schematic | met |
-| trim | at most 6 mV | 2.89 mV | trim | tt, sample 17 | schematic | met |
-| stability | at least 45 deg | 10.5 deg | loop | tt, 20 mA, 0.1 ohm | schematic | missed |
-| psr | at least 40 dB | 42.4 dB | psr | ss_cold, 20 mA | schematic | met |
-| dropout | at most 1 % | 0.11 % | dropout | ss_cold | schematic | met |
-| iq | at most 60 uA | 46.4 uA | iq | tt | schematic | met |
-| bias_start | at least 90 % | 100 % | bias_start | every corner, both ramps | schematic | met |
-| load_step_30mv (stretch) | at most 30 mV | 24.3 mV | load_step | ff_hot, 1 ohm | schematic | met |
-| psr_100k (stretch) | at least 30 dB | 39.4 dB | psr | ss_cold, 20 mA | schematic | met |
-| trim_raw (reported) | none | -16.8 to +22.1 mV | trim | 60 samples | schematic | before trim |
-| logic_reset | 0 unknown outputs | 0 | logic (Icarus) | no corner | RTL | met |
-| function_code (project) | at most 1 LSB | 0 | function | every corner | schematic | met |
-| en_low (project) | at most 60 uA | 30.5 uA | en_low | ff_hot | schematic | met |
-| model_agree, logic_bench, flow_* | | | | | | not built |
+| Row | Limit | Figure | Run | Source | Status |
+|---|---|---|---|---|---|
+| function_tt, function | at most 2 % | 0.43 % at tt | function, tt, output mirrors at B = 2 | extracted core | met at tt |
+| load_step | at most 50 mV | 25.97 mV (ff_hot, 1 ohm) | signoff/rr_core.toml, every corner and ESR end, before the accelerator's last changes | extracted core | met |
+| startup | at most 60 us | 48.3 us at tt | startup, tt, B = 2 | extracted core | met at tt |
+| trim | at most 6 mV | 4.30 mV (tt) | design review's trim run, 20 samples a corner | schematic | met |
+| stability | at least 45 deg | 53.6 deg (ss_cold, 20 mA, 1 ohm) | loop, every corner and locked point, present revision | extracted core | met |
+| psr | at least 40 dB | 50.0 dB at tt, 46.3 dB at ss_cold | psr, tt, B = 2; design review's run at ss_cold | extracted core, schematic | met |
+| dropout | at most 1 % | 0.041 % at tt | dropout, tt, B = 2 | extracted core | met at tt |
+| iq | at most 60 uA | 52.8 uA | iq, tt, after rr_bias's unit stacks | extracted core | met |
+| bias_start | at least 90 % | 100 % | bias_start, tt, both ramps | extracted core | met at tt |
+| load_step_30mv (stretch) | at most 30 mV | 25.97 mV (ff_hot, 1 ohm) | as load_step | extracted core | met |
+| psr_100k (stretch) | at least 30 dB | 36.1 dB at tt | psr, tt, B = 2 | extracted core | met at tt |
+| stability_trimmed (project) | at least 45 deg | 46.7 deg (tt, 5 mA, 0.1 ohm) | loop_trim, 20 samples at tt | extracted core | met at tt |
+| line_step (project) | at most 11 mV | 8.9 mV (tt, 1 ohm) | line_step, tt | extracted core | met at tt |
+| accel_on_min, accel_on_max (project, at 1.8 V, own VIN and 1.55 V) | 8 to 15 mV | 9.0 to 11.3 mV at ss_cold | trim, ss_cold, 5 samples at each VIN | extracted core | met at ss_cold |
+| load_move (project) | at most 2 mV | 3.03 to 4.42 mV at ff_hot | design review's trim run, 20 samples | schematic | missed, listed in signoff/pending |
+| function_mismatch_code (project) | at most 1 LSB | 2 LSB at ss_cold | function_mismatch, ss_cold, before rr_bias's unit stacks | extracted core | missed then, to be rerun |
+| model_agree, logic_bench, flow_* | | | | | not built |
 
 The trim row is taken after trim and trim_raw before it. Every open item is listed, with its figure and reason,
-in signoff/pending. doc/design_review.rst keeps the review findings and the runs that cover them, and
-doc/failures.md the design failures met so far, among them the recorded attempt on the stability row.
+in signoff/pending. doc/design_review.rst keeps the review findings and the runs that cover them, with the loop's
+poles by corner and load and the crossings, and doc/failures.md the design failures met so far.
 
 The function bench (make function) writes doc/function_tt.png: VOUT and the trim code at tt through power-up,
 calibration, soft-start and the load steps.
@@ -82,7 +84,8 @@ The project needs these tools, all present on the build machine:
 
 - `signoff`, the project's sign-off command (`signoff help`). A run is signed off only when the last line of
   `signoff run` reads SIGNOFF PASS. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
-- ngspice 45 with d_cosim and `ngspice vlnggen`, Verilator 5, xschem, and the sky130A PDK under `$PDK_ROOT`
+- ngspice 45 with d_cosim and `ngspice vlnggen`, Verilator 5, xschem, Magic, netgen, KLayout with its Python module
+  (`$PYTHON_EXE`, for the layout plot), and the sky130A PDK under `$PDK_ROOT`
   (default /opt/pdk).
 - Python 3 with numpy and matplotlib, which `.ci/run` installs.
 
@@ -96,9 +99,10 @@ make test       # unit tests of tb/measure.py, then signoff run, whole, on each 
 ```
 
 Single benches run with `signoff sim signoff/rowan_rail.toml BENCH --corner tt`. CI runs `.ci/run`, which
-installs what it uses, builds everything from source and calls `make test`. On this 8-core machine it took
-5 minutes from a clean clone with an empty HOME, and its verdict is SIGNOFF OPEN while rows stand in the pending
-list.
+installs what it uses, builds everything from source and calls `make test`. Its time on a clean clone has not
+been measured on the present revision: one run, started from a clean clone with an empty HOME on this 8-core
+machine while other simulations shared it, had not finished after 40 minutes, which is over the 30 minutes that
+CI aims at. Its verdict is SIGNOFF OPEN while rows stand in the pending list.
 
 | Folder | Contents |
 |---|---|

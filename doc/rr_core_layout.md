@@ -22,13 +22,13 @@ stand side by side, 2 um apart ring to ring, under one routing channel. The shel
 | 1 | 10 DAC dummies | p+ taps, vss |
 | 2 to 9 | the 8 by 8 DAC map, with a dummy at each end | p+ taps, vss |
 | 10 | 10 DAC dummies | p+ taps, vss |
-| 11 | DAC reference diode MDD, steering switches MDA5 to MDC0 and MDH, integrator bias MIDIV, MIT, MITF and MITS, ladder diodes MR1 and MR2, NMOS of the accelerator gates and MDIS | p+ taps, vss |
-| 12 | split sinks around the loads MN1 and MN2, detector copies MAD1 and MAD2, mirror MN3 and MN4, input and calibration switches, MIN, integrator pair MI1 and MI2, MWB, both comparators' NMOS | p+ taps, vss |
+| 11 | DAC reference diode MDD, steering switches MDA5 to MDC0 and MDH, integrator bias MIDIV, MIT, MITF, MITS and the boost tail MITB to MITD, ladder diodes MR1 and MR2, NMOS of the accelerator gates, the arming timer's NMOS, and MDIS | p+ taps, vss |
+| 12 | split sinks around the loads MN1 and MN2, detector copies MAD1 and MAD2, mirror MN3 and MN4, input and calibration switches, MIN, integrator pair MI1 and MI2, the integrator's NMOS output MW, both comparators' NMOS | p+ taps, vss |
 | 13 | input pair, first row | n+ taps, n-well on tail |
-| | tail units with MDB, mirror MP3 and MP4, MIP, MCHG, and the accelerator's PMOS | n+ taps, n-well on vin |
+| | tail units with MDB, mirror MP3 and MP4, MIP, MCHG, and the accelerator's PMOS (integrator loads, MWB, comparator loads, gates, the arming timer's source) | n+ taps, n-well on vin |
 | 14 | input pair, second row | n+ taps, n-well on tail |
 | | resistor row | p+ taps, vss |
-| | integrator capacitor CI | none |
+| | integrator capacitor CI and the arming timer's CT | none |
 
 The pair has its own wells because its bulk is tied to tail. Only vss taps the substrate. Every device lies within
 a few microns of a tap ring, well inside the 15 um latch-up rule that Magic checks.
@@ -43,8 +43,8 @@ with every terminal on the bulk net.
 | Diode loads MN1, MN2 | W 2 um, L 2 um, 2 per device | D A B B A D |
 | Split sinks, side 1 and 2 | W 1 um, L 1 um | 1A1 2A1 2A2 1A2, loads, 2B2 1B2 1B1 2B1 |
 | Detector copies MAD1, MAD2 | W 8 um in 2 fingers and W 4 um, L 2 um | side by side, next to the loads |
-| Mirror MN3, MN4 | W 2 um, L 2 um, 2 per device | D A B B A D |
-| Mirror MP3, MP4 | W 2.1 um, L 0.7 um, 2 per device | D A B B A D |
+| Mirror MN3, MN4 | W 4 um, L 2 um, 2 per device | D A B B A D |
+| Mirror MP3, MP4 | W 4.2 um, L 0.7 um, 2 per device | D A B B A D |
 | Resistors | W 0.35 um snakes | D RF1 RF2 RF3 RF4 RT1 RT2 D |
 
 The pair's two rows are vertically aligned and cross, so MP1 and MP2 share their centroid in both directions. The
@@ -72,7 +72,7 @@ schematic's L on a 10 nm grid. The dummies are two-finger snakes with both ends 
 | Resistor | Fingers | Finger length | Extracted L |
 |---|---|---|---|
 | RF1 to RF4 | 20 | 25.08 um | 499.91 um |
-| RT1, RT2 | 14 | 23.75 um | 330.03 um |
+| RT1, RT2 | 10 | 24.70 um | 244.01 um |
 
 CI has its own area at the right end of shelf 14, where no stub, track or trunk passes. Its bottom plate's stub
 leaves from the plate's top edge. The top plate reaches metal3 through a metal4 strap and a via3 2 um to the left
