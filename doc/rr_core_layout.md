@@ -99,12 +99,14 @@ gain, halved the OTA's second pole in the loop (doc/failures.md, "Wiring on the 
 
 ## Results
 
-The core is 215.2 um by 242.1 um. The DAC rows set the width at 173 um plus 42 um of trunks, and the four shelves
-above are 108 to 149 um wide. Most nets of the OTA and the accelerator reach more than one shelf, so there are 57
-trunks, and the channels of the upper shelves hold 15 to 39 tracks and take about a third of the height.
+The core is 238.1 um by 282.6 um (make layout), 66,722 um2, with 4,208 fF of wiring capacitance (`signoff run
+signoff/rr_core.toml --only drc,lvs,pex` on the present circuit, which passes DRC and LVS). The DAC rows and the
+trunks set the width. Most nets of the OTA and the accelerator reach more than one shelf, and the channels of the
+upper shelves, with their shields, take about a third of the height.
 
-The figures below come from `signoff run signoff/rr_core.toml -j 2` on the extracted layout, with capacitance
-only.
+The figures below come from a whole `signoff run signoff/rr_core.toml -j 2` on the extracted layout, with
+capacitance only, on the circuit before the output mirrors went to B = 2, the channel rule and the accelerator's
+last changes.
 
 | Check | Result |
 |---|---|
