@@ -674,4 +674,59 @@ Crossings
 low res and cap), ff_passives_high (ff devices, high res and cap), ff_cold_low and ff_cold_low_rh (ff, -40 C,
 1.6 V, LR-2), with rr_core extracted. doc/crossings.md holds every figure that it printed.
 
-{crossings_table}
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 14 14 14 14
+
+   * - Crossing
+     - Stability, worst point
+     - PSR at 10 kHz
+     - PSR at 100 kHz
+     - Bias start
+     - Status
+   * - ss_hot
+     - 54.5 deg (0.1 ohm, 20 mA)
+     - 48.2 dB
+     - 34.7 dB
+     - 100 %
+     - met
+   * - ff_cold
+     - 45.3 deg (1.0 ohm, 20 mA)
+     - 50.8 dB
+     - 35.8 dB
+     - 100 %
+     - met
+   * - ff_hot_low
+     - 54.8 deg (0.1 ohm, 20 mA)
+     - 48.6 dB
+     - 34.6 dB
+     - 100 %
+     - met
+   * - ff_cold_low
+     - 50.0 deg (1.0 ohm, 20 mA)
+     - 49.0 dB
+     - 35.2 dB
+     - 100 %
+     - met
+   * - ff_cold_low_rh
+     - 50.4 deg (0.1 ohm, 20 mA)
+     - 47.1 dB
+     - 33.4 dB
+     - 100 %
+     - met
+   * - ss_passives_low
+     - 54.3 deg (1.0 ohm, 20 mA)
+     - 46.8 dB
+     - 35.3 dB
+     - 100 %
+     - met
+   * - ff_passives_high
+     - 55.6 deg (0.1 ohm, 20 mA)
+     - 47.1 dB
+     - 34.2 dB
+     - 100 %
+     - met
+
+Every crossing meets the stability, psr and bias_start rows and the psr_100k stretch. The thinnest is ff_cold at
+20 mA and 1 ohm, 45.3 deg, with the crossover at 5.3 MHz and a gain margin of 10.0 dB. The crossings were run
+once, on the revision that CI ran, by ``tb/crossings.py 2`` (the script of ``make crossings``, on two cores).
