@@ -338,11 +338,12 @@ on the extracted core is then 51.1 deg (tt, 20 mA, 0.1 ohm), and the OTA pole is
 ## Bias spread setting the loop's speed
 rr_bias was built from single units (MN1 and MN2A to MN2D at W 1 um, L 1 um, MP1 and MP2 at W 2 um, L 1 um). Over
 20 mismatch samples at tt its degeneration voltage spread from 49.1 to 72.0 mV (nominal 63.0 mV) and the OTA tail
-from 2.74 to 4.72 uA (operating point at 5 mA, schematic). The OTA pole and gain follow the tail, so the new
-loop_trim bench at tt, 5 mA, 0.1 ohm read 43.3 deg in one of five samples, and 33.6 deg at ff_cold_low_rh (extracted
-core). Each device of the delta-VGS pair and both PMOS mirrors is now a stack of four series levels of W 2 um or
-W 1 um, L 1 um units, four units a level (sixteen a level in MN2), so each has one unit's W/L at 16 times its area.
-The degeneration voltage's sigma fell from 6.3 to 2.0 mV over the same 20 samples.
+from 2.74 to 4.72 uA (operating point of the regulator at 5 mA, schematic core). The OTA pole and gain follow the
+tail, so the new loop_trim bench at tt, 5 mA, 0.1 ohm read 43.3 deg in one of five samples, and 33.6 deg at
+ff_cold_low_rh (extracted core). Each device of the delta-VGS pair and both PMOS mirrors is now a stack of four
+series levels of W 2 um or W 1 um, L 1 um units, four units a level (sixteen a level in MN2), so each has one
+unit's W/L at 16 times its area. Over 20 new samples at tt the degeneration voltage now spreads from 64.4 to
+70.6 mV, a sigma of 2.0 mV against 6.3 mV.
 
 ## Stacked diodes moving the bias lines
 A stack needs more VGS than a single unit for the same current, because only its top unit sees the full
@@ -359,3 +360,11 @@ own: its output current is the tail's half less a split sink, so the mismatch of
 amplified in the difference. R1 is now 64 um, so the units carry about 1.1 uA at tt, and the nominal margin at that
 point rose from 47.8 to 50.8 deg. The same 20 samples read 46.7 to 55.0 deg at tt and 49.0 to 60.1 deg at ss_cold,
 and the quiescent current at tt rose from 49.6 to 52.8 uA.
+
+## Margin at ff, -40 C, 1.6 V with high resistors (open)
+The crossing ff_cold_low_rh (ff, -40 C, VIN 1.6 V, res_high_po high, MIM low) lies inside the specified ranges.
+The bias follows the resistor, so its units carry 0.79 uA there against 1.12 uA at tt (bias start bench, crossings
+configuration), and the OTA pole at 5 mA falls with them. With the stacked bias the loop_trim bench there read
+43.1 to 46.5 deg at 5 mA and 47.2 to 49.8 deg at 20 mA, 0.1 ohm, over five samples (crossings configuration,
+extracted core), against 33.6 to 42.6 deg and 35.9 to 45.8 deg with the single-unit bias. A copy of the bench
+without mismatch reads 46.1 deg at 5 mA. The OTA pole has to rise against the crossover at mid loads in rr_core.
