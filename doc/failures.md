@@ -350,7 +350,7 @@ A stack needs more VGS than a single unit for the same current, because only its
 drain voltage. With the first stacks the bias start bench read units 18 % (vbp) and 24 % (vbn) above their old
 values at tt. Lengthening R1 from 62 um to 70 um brought vbp back, but vbn stayed 7 % high at tt and 10 % high at
 ss_cold, which took current from the OTA's diode loads through the split sinks. MN1 and MN2 now have a fifth unit
-in their source level (16 in MN2 became 20), which lowers the vbn stack's VGS by about 5 %.
+in their source level (16 in MN2 became 20), which lowers vbn so that its units carry about 5 % less.
 
 ## OTA mismatch left after the bias fix
 With the bias spread gone, 20 samples at tt, 5 mA, 0.1 ohm still read 43.7 to 52.0 deg (a copy of the loop_trim
