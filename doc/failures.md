@@ -354,12 +354,12 @@ in their source level (16 in MN2 became 20), which lowers vbn so that its units 
 
 ## OTA mismatch left after the bias fix
 With the bias spread gone, 20 samples at tt, 5 mA, 0.1 ohm still read 43.7 to 52.0 deg (a copy of the loop_trim
-bench that also writes the block responses, extracted core). The margin followed the OTA pole (correlation 0.93)
-and hardly the degeneration voltage (0.29). The pole spread is the OTA's
-own: its output current is the tail's half less a split sink, so the mismatch of the tail units and the sinks is
-amplified in the difference. R1 is now 64 um, so the units carry about 1.1 uA at tt, and the nominal margin at that
-point rose from 47.8 to 50.8 deg. The same 20 samples read 46.7 to 55.0 deg at tt and 49.0 to 60.1 deg at ss_cold,
-and the quiescent current at tt rose from 49.6 to 52.8 uA.
+bench that also writes the block responses, extracted core). The margin followed the OTA pole (correlation 0.93) and
+hardly the degeneration voltage (0.29). The pole spread is the OTA's own: its output current is the tail's half less
+a split sink, so the mismatch of the tail units and the sinks is amplified in the difference. R1 is now 64 um, so
+the units carry about 1.1 uA at tt, and the nominal margin at that point rose from 47.8 to 50.8 deg. The same 20
+samples read 46.7 to 55.0 deg at tt and 49.0 to 60.1 deg at ss_cold, and the quiescent current at tt rose from 49.6
+uA with the single units to 52.8 uA.
 
 ## Margin at ff, -40 C, 1.6 V with high resistors (open)
 The crossing ff_cold_low_rh (ff, -40 C, VIN 1.6 V, res_high_po high, MIM low) lies inside the specified ranges.
