@@ -586,8 +586,13 @@ used in the benches and before the output mirrors went to B = 2.
        nominal, 39.3 deg with mismatch; with res high and cap low 44.0 deg nominal.
      - moderate
      - As LR-1. Two crossings added: ff_cold_low (ff, -40 C, 1.6 V, res and cap low) and ff_cold_low_rh (res
-       high, cap low).
-     - crossings (below).
+       high, cap low). Not closed with mismatch at ff_cold_low_rh, 5 mA: there the bias follows the resistor
+       corner (units near 0.79 uA against 1.12 uA at tt), and the OTA pole (151 kHz) lies under the crossover
+       (267 kHz), so the pole must rise in rr_core. Listed in signoff/pending.
+     - crossings (below), without mismatch: 50.0 and 50.4 deg worst. loop_trim with 5 samples at the two
+       corners (``signoff sim tb/crossings.toml loop_trim``, after rr_bias's unit stacks): ff_cold_low 48.3 to
+       50.5 deg at 5 mA and 53.4 to 55.2 deg at 20 mA; ff_cold_low_rh 43.1 to 46.5 deg at 5 mA and 47.2 to
+       49.8 deg at 20 mA.
    * - LR-3
      - load_move missed at ff_hot in every sample (3.03 to 4.42 mV), from 44.4 dB of OTA gain.
      - serious
