@@ -18,8 +18,8 @@ LINE_RISE = (20e-6, 70e-6)
 LINE_FALL = (70e-6, 120e-6)
 
 # RESTART TIMING
-# EN rises again at 57 us in tb/restart.spice.
-RESTART_EDGE = 57e-6
+# EN rises again at 71 us in tb/restart.spice.
+RESTART_EDGE = 71e-6
 
 # FUNCTION WINDOW
 # From the first 1 mA load of tb/function.spice to the end of its run.

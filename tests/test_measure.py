@@ -248,16 +248,16 @@ class LineStep(unittest.TestCase):
 
 class Restart(unittest.TestCase):
     def test_returns_inside_run(self):
-        # 1.215 V at 115 us falling to 1.209 V at 125 us meets 1.212 V at 120 us, 63 us after EN rises;
+        # 1.215 V at 115 us falling to 1.209 V at 125 us meets 1.212 V at 120 us, 49 us after EN rises;
         # VOUT at 10 us lies before the edge
         figures = measure.restart(CASES / "restart_vout.txt")
-        self.assertAlmostEqual(figures["settle_us"], 63, places=9)
+        self.assertAlmostEqual(figures["settle_us"], 49, places=9)
         self.assertAlmostEqual(figures["peak_mv"], 15, places=9)
 
     def test_outside_at_end(self):
         # -20 mV at the end outweighs +5 mV before it, and the settling time runs to the end of the run
         figures = measure.restart(CASES / "restart_stuck.txt")
-        self.assertAlmostEqual(figures["settle_us"], 93, places=9)
+        self.assertAlmostEqual(figures["settle_us"], 79, places=9)
         self.assertAlmostEqual(figures["peak_mv"], -20, places=9)
 
     def test_never_leaves(self):
