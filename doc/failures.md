@@ -339,26 +339,38 @@ on the extracted core is then 51.1 deg (tt, 20 mA, 0.1 ohm), and the OTA pole is
 The comparators' PMOS loads were first drawn at W 4 um, L 4 um. At ss_cold they needed a VSG of 1.23 V at a
 quarter microampere, so at VIN 1.55 V the diode node sat 9 mV above the pair's common source (kcm 0.333 V against
 kct 0.324 V) and 48 mV on the discharge side, both pairs in triode (operating point, trim bench conditions, mid
-code, schematic). The turn-on points then moved with VIN, and one mismatch sample held the charge device fully
-on at 1.55 V. The loads are now W 4 um, L 0.18 um (VSG 0.93 V at ss_cold and 1 uA), the tails carry 2 uA, and
-the pairs keep 0.28 V across them at 1.55 V. The turn-on points at ss_cold are now 9.0 to 11.3 mV at 1.55, 1.6
-and 1.8 V alike (trim bench, ss_cold, samples 1 to 5 at each VIN, extracted core).
+code, schematic). The turn-on points then moved with VIN, and at ss_cold one of five samples turned on at 7.3 mV
+at 1.55 V (trim bench, ss_cold, samples 1 to 5, extracted core). The loads are now W 16 um, L 0.25 um (VSG
+0.92 V at ss_cold and 1 uA), the tails carry 2 uA, and both pairs keep at least 0.3 V across them at 1.55 V
+(same operating point).
+The turn-on points no longer depend on VIN (trim bench, every corner, samples 1 to 5 at the corner's own VIN
+and at 1.55 V, extracted core).
 
 ## Detector average wound up by a restart
-EN held low for 1 us with VOUT charged let the soft-start ramp the reference up from zero under a charged output.
-The first stage sat at its rail for the whole ramp, the integrator drove the far end of RF to ground, and at ready
-z was far below aref_lo with the integrator on its slow tail. The discharge device then held the pass gate down
-for about 40 us and VOUT rose to 54 mV above 1.2 V, still outside 1 % at the end of the run (restart bench,
-ss_cold, extracted core, before the fix). The devices are now armed only once acc_en is high and z has stayed
-between the thresholds for a timer's 5 to 10 us (a 40 nA source on vbp into a 0.3 pF MIM capacitor, reset while z
-is outside), and the integrator keeps its fast tail until then. VOUT now stays within 1 % through the restart.
+EN held low for 1 us with VOUT charged lets the soft-start ramp the reference up from zero under a charged
+output. The first stage sat at its rail for the whole ramp, the integrator drove the far end of RF to ground, and
+at ready z was far below aref_lo with the integrator on its slow tail. The discharge device then held the pass
+gate down and VOUT rose to 54 mV above 1.2 V, still outside 1 % when the run ended 93 us after EN rose (restart
+bench with EN low from 56 to 57 us, ss_cold, extracted core, before the fix). The devices are now armed only
+once acc_en is high and z has stayed between the thresholds for a timer's charge time (a 30 to 110 nA source on
+vbp into a 0.3 pF MIM capacitor, reset while z is outside), and the integrator keeps its 0.2 uA tail until then. The same restart now leaves
+VOUT within 2.1 mV of 1.2 V (restart bench, EN low from 70 to 71 us, ss_cold, extracted core).
+
+## Fast integrator loop ringing with a weak second stage
+The first NMOS second stage of the integrator (W 0.42 um, L 8 um on a 0.4 uA bias) had so little
+transconductance that the Miller capacitor's right-half-plane zero fell below the unity gain of the integrator on
+its 0.2 uA tail. Before arming z then swung between 0.5 and 1.36 V and never stayed between the thresholds, so the devices
+never armed (ss_byp stepped at 5 us in a copy of the load_step deck, ss_cold, extracted core). The restart bench
+found it first, as a missing arming edge. The stage is now W 1.68 um, L 8 um on a 1.6 uA bias, and the devices arm 6.8 to
+23 us after ready (restart bench, every corner, extracted core), the longest at ss_cold, where the average first
+recovers from its rail.
 
 ## Integrator output following VIN
 The integrator's second stage was a PMOS from VIN with its Miller capacitor to the far end of RF. A VIN step
 moved its gate and drain together, so w and z rose with VIN, z crossed aref_hi, and the charge device fired at
 87 uA on a 1.6 to 1.98 V step in 1 us at 20 mA (line_step bench, tt, 1 ohm, extracted core, 20.7 mV peak
 deviation). The second stage is now an NMOS on avg with a PMOS bias from vbp, so w and the charge on CI are held
-against ground, and the same step gives 8.9 mV with the accelerator idle, as with its pin cut.
+against ground, and the accelerator stays idle through the same step.
 
 ## DAC taps beside the comparator outputs
 With the new comparators the extracted core turned the charge device on 2.8 mV later than the discharge device at
@@ -366,15 +378,17 @@ tt (15.1 against 12.3 mV, trim bench, tt, nominal), while the schematic gave 10.
 with the core's coupling capacitors moved to ground net by net traced the shift to 16 fF between kc and the DAC
 taps tap1 and tap2. The layout script counted the taps as quiet nets, but each tap follows d1 or d2 and moves with
 VOUT, so it held kc up as the charge comparator tried to fall. The taps are now routed as moving nets, and both
-devices turn on within 0.5 mV of each other at every corner.
+devices turn on within 0.5 mV of each other at every corner (trim bench, nominal, extracted core).
 
 ## Discharge device pulsing on the 20 mA plateau
 At ff_hot VOUT settles about 11 mV below its zero-load value after the 0 to 20 mA step, and the detector's
 average takes over 15 us to follow it. Until then the discharge device pulsed 19 times at 19 uA and VOUT rang
 9.5 mV peak to peak (load_step bench, ff_hot, 1 ohm, extracted core). While either comparator fires, the
-integrator now gets a 40 nA tail (MITB through MITD or MITC), so the average follows such a deviation within a
-few microseconds. The same run shows no pulse on the plateau and 1.3 mV of ripple.
+integrator now gets a 0.1 uA tail (MITB through MITD or MITC), so the average follows such a deviation within a
+few microseconds. The plateau now shows no pulse and at most 1.8 mV of ripple from 25 to 45 us (load_step bench,
+every corner, both ESR ends, extracted core).
 
 ## Meter ringing in the load-step decks
-The load-step decks integrated with the trapezoidal rule, and the pin meter rang at about 1.2 uA at every 2 ns
-step after the release edge. Both decks, and the line-step deck, now use gear integration.
+The load-step decks integrated with the trapezoidal rule, and the pin meter could ring by about 1 uA at each
+2 ns step after the release edge, which the bench then printed as the discharge device's peak on release. Both
+decks, and the line-step deck, now use gear integration.
