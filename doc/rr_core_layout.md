@@ -99,7 +99,7 @@ gain, halved the OTA's second pole in the loop (doc/failures.md, "Wiring on the 
 
 ## Results
 
-The core is 238.1 um by 282.6 um (make layout), 66,722 um2, with 4,208 fF of wiring capacitance (`signoff run
+The core is 242.1 um by 293.6 um (make layout), 70,501 um2, with 4,523 fF of wiring capacitance (`signoff run
 signoff/rr_core.toml --only drc,lvs,pex` on the present circuit, which passes DRC and LVS). The DAC rows and the
 trunks set the width. Most nets of the OTA and the accelerator reach more than one shelf, and the channels of the
 upper shelves, with their shields, take about a third of the height.
