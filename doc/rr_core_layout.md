@@ -72,7 +72,7 @@ schematic's L on a 10 nm grid. The dummies are two-finger snakes with both ends 
 | Resistor | Fingers | Finger length | Extracted L |
 |---|---|---|---|
 | RF1 to RF4 | 20 | 25.08 um | 499.91 um |
-| RT1, RT2 | 10 | 24.70 um | 244.01 um |
+| RT1, RT2 | 10 | 22.80 um | 225.01 um |
 
 CI has its own area at the right end of shelf 14, where no stub, track or trunk passes. Its bottom plate's stub
 leaves from the plate's top edge. The top plate reaches metal3 through a metal4 strap and a via3 2 um to the left
