@@ -338,7 +338,7 @@ Loop blocks by corner and load
 
 The loop_blocks and loop benches at six loads, both run by ``signoff sim signoff/rowan_rail.toml loop_blocks loop
 --corner tt,ss_cold,ff_hot --samples 0 --at iload=0.0001,0.001,0.002,0.005,0.01,0.02``, with rr_core extracted
-and the output mirrors at B = 2, on the revision that CI ran. The OTA pole is the one inside the loop, with the follower as its load. G is beta A_OTA A_buffer
+and the output mirrors at B = 2, after rr_bias became unit stacks and before the integrator's second stage and the comparator loads were last resized. The OTA pole is the one inside the loop, with the follower as its load. G is beta A_OTA A_buffer
 gm_pass.
 
 .. list-table::
@@ -734,4 +734,4 @@ low res and cap), ff_passives_high (ff devices, high res and cap), ff_cold_low a
 
 Every crossing meets the stability, psr and bias_start rows and the psr_100k stretch. The thinnest is ff_cold at
 20 mA and 1 ohm, 45.3 deg, with the crossover at 5.3 MHz and a gain margin of 10.0 dB. The crossings were run
-once, on the revision that CI ran, by ``tb/crossings.py 2`` (the script of ``make crossings``, on two cores).
+once, on the same revision as the table of loop blocks, by ``tb/crossings.py 2`` (the script of ``make crossings``, on two cores).
