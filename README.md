@@ -101,7 +101,8 @@ make test       # unit tests of tb/measure.py, then signoff run, whole, on each 
 Single benches run with `signoff sim signoff/rowan_rail.toml BENCH --corner tt`. CI runs `.ci/run`, which
 installs what it uses, builds everything from source and calls `make test`. Its time on a clean clone has not
 been measured on the present revision: one run, started from a clean clone with an empty HOME on this 8-core
-machine while other simulations shared it, had not finished after 40 minutes, which is over the 30 minutes that
+machine while other simulations shared it, was stopped after 75 minutes with the trim and load-step rows done and
+the loop_trim, restart, line_step, function_mismatch and block benches still to run, far over the 30 minutes that
 CI aims at. Its verdict is SIGNOFF OPEN while rows stand in the pending list.
 
 | Folder | Contents |
