@@ -282,8 +282,10 @@ layout unless it says otherwise.
        gates with acc_en, an arming timer after ready, MDIS (about 20 uA) and MCHG (about 60 uA) on the pass
        gate.
      - trim bench, after trim, every sample: rows accel_on_min, accel_on_max and accel_idle at VIN 1.8 V
-       (20 samples), and the same at each corner's own VIN and at 1.55 V (5 samples). Turn-on 9.0 to 11.3 mV
-       at ss_cold at 1.55, 1.6 and 1.8 V alike (trim bench, ss_cold, samples 1 to 5 at each VIN). load_step prints the peak currents of both devices.
+       (20 samples), and the same at each corner's own VIN and at 1.55 V (5 samples). On the final circuit
+       with 5 samples a corner (``signoff sim signoff/rowan_rail.toml trim --samples 5``, three corners): turn-on
+       9.5 to 14.0 mV at 1.8 V, 9.5 to 14.1 mV at the corners' own VIN and 9.5 to 14.0 mV at 1.55 V, idle at
+       most 0.0075 nA. load_step prints the peak currents of both devices.
    * - BR-3
      - Start-up inrush: 298 mA at tt, 533 mA at ff_hot and 682 mA at ss_cold, 1.2 to 1.5 us after release.
      - serious

@@ -66,8 +66,10 @@ on the drawn core, "schematic" one before it.
 | psr_100k (stretch) | at least 30 dB | 36.1 dB at tt | psr, tt, B = 2 | extracted core | met at tt |
 | stability_trimmed (project) | at least 45 deg | 46.7 deg (tt, 5 mA, 0.1 ohm) | loop_trim, 20 samples at tt | extracted core | met at tt |
 | line_step (project) | at most 11 mV | 8.9 mV (tt, 1 ohm) | line_step, tt | extracted core | met at tt |
-| accel_on_min, accel_on_max (project, at 1.8 V, own VIN and 1.55 V) | 8 to 15 mV | 9.0 to 11.3 mV at ss_cold | trim, ss_cold, 5 samples at each VIN | extracted core | met at ss_cold |
-| load_move (project) | at most 2 mV | 3.03 to 4.42 mV at ff_hot | design review's trim run, 20 samples | schematic | missed, listed in signoff/pending |
+| accel_on_min, accel_on_max (project, at 1.8 V, own VIN and 1.55 V) | 8 to 15 mV | 9.5 to 14.1 mV | trim, every corner, 5 samples, present revision | extracted core | met on 5 samples |
+| accel_idle (project, same VIN sets) | at most 10 nA | 0.0075 nA (ff_hot) | as above | extracted core | met on 5 samples |
+| trim | at most 6 mV | 2.80 mV (ss_cold) | as above | extracted core | met on 5 samples |
+| load_move (project) | at most 2 mV | 2.85 mV at ff_hot | trim, every corner, 5 samples, present revision | extracted core | missed, listed in signoff/pending |
 | function_mismatch_code (project) | at most 1 LSB | 2 LSB at ss_cold | function_mismatch, ss_cold, before rr_bias's unit stacks | extracted core | missed then, to be rerun |
 | model_agree, logic_bench, flow_* | | | | | not built |
 
