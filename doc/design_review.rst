@@ -172,7 +172,8 @@ Second review
        function_mismatch_code and function_mismatch_error): co-simulated runs of the samples with the largest
        raw offset of each sign, at every corner. Before rr_bias and the accelerator were last changed, the
        difference was 1 LSB at tt and ff_hot and 2 LSB at ss_cold (sample 16, 48 against 50), with the error
-       at 1 mA within 2.5 mV.
+       at 1 mA within 2.5 mV. After rr_bias's unit stacks it was 3 LSB at ss_cold (sample 1, 18 against 15),
+       with 3.31 mV of error at 1 mA (function_mismatch, ss_cold). Missed, listed in signoff/pending.
 
 Review of the design changes
 ----------------------------

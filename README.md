@@ -69,7 +69,7 @@ on the drawn core, "schematic" one before it.
 | accel_idle (project, same VIN sets) | at most 10 nA | 0.0075 nA (ff_hot) | as above | extracted core | met on 5 samples |
 | trim | at most 6 mV | 2.80 mV (ss_cold) | as above | extracted core | met on 5 samples |
 | load_move (project) | at most 2 mV | 2.85 mV at ff_hot | trim, every corner, 5 samples, present revision | extracted core | missed, listed in signoff/pending |
-| function_mismatch_code (project) | at most 1 LSB | 2 LSB at ss_cold | function_mismatch, ss_cold, before rr_bias's unit stacks | extracted core | missed then, to be rerun |
+| function_mismatch_code (project) | at most 1 LSB | 3 LSB at ss_cold | function_mismatch, ss_cold, before the accelerator's last change | extracted core | missed, listed in signoff/pending |
 | model_agree, logic_bench, flow_* | | | | | not built |
 
 The trim row is taken after trim and trim_raw before it. Every open item is listed, with its figure and reason,
