@@ -56,7 +56,7 @@ on the drawn core, "schematic" one before it.
 | function_tt, function | at most 2 % | 0.43 % at tt | function, tt, output mirrors at B = 2 | extracted core | met at tt |
 | load_step | at most 50 mV | 25.97 mV (ff_hot, 1 ohm) | signoff/rr_core.toml, every corner and ESR end, before the accelerator's last changes | extracted core | met |
 | startup | at most 60 us | 48.3 us at tt | startup, tt, B = 2 | extracted core | met at tt |
-| stability | at least 45 deg | 53.6 deg (ss_cold, 20 mA, 1 ohm) | loop, every corner and locked point, present revision | extracted core | met |
+| stability | at least 45 deg | 53.5 deg (tt, 20 mA, 0.1 ohm) | loop, every corner and locked point, present revision | extracted core | met |
 | psr | at least 40 dB | 50.0 dB at tt, 46.3 dB at ss_cold | psr, tt, B = 2; design review's run at ss_cold | extracted core, schematic | met |
 | dropout | at most 1 % | 0.041 % at tt | dropout, tt, B = 2 | extracted core | met at tt |
 | iq | at most 60 uA | 52.8 uA | iq, tt, after rr_bias's unit stacks | extracted core | met |
