@@ -53,7 +53,7 @@ on the drawn core, "schematic" one before it.
 
 | Row | Limit | Figure | Run | Source | Status |
 |---|---|---|---|---|---|
-| function_tt, function | at most 2 % | 0.43 % at tt | function, tt, output mirrors at B = 2 | extracted core | met at tt |
+| function_tt, function | at most 2 % | 1.83 % at ss_cold | function, ss_cold, present revision (co-simulated code 48 against 32, function_code missed and listed) | extracted core | met at ss_cold |
 | load_step | at most 50 mV | 25.97 mV (ff_hot, 1 ohm) | signoff/rr_core.toml, every corner and ESR end, before the accelerator's last changes | extracted core | met |
 | startup | at most 60 us | 48.3 us at tt | startup, tt, B = 2 | extracted core | met at tt |
 | stability | at least 45 deg | 53.5 deg (tt, 20 mA, 0.1 ohm) | loop, every corner and locked point, present revision | extracted core | met |
