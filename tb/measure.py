@@ -18,8 +18,10 @@ LINE_RISE = (20e-6, 70e-6)
 LINE_FALL = (70e-6, 120e-6)
 
 # RESTART TIMING
-# EN rises again at 71 us in tb/restart.spice.
+# EN rises again at 71 us in tb/restart.spice. A shorter run than the start-up row's 60 us after it cannot show
+# VOUT back inside the band for good.
 RESTART_EDGE = 71e-6
+RESTART_SPAN = 60e-6
 
 # FUNCTION WINDOW
 # From the first 1 mA load of tb/function.spice to the end of its run.
@@ -261,6 +263,9 @@ def line_step(path):
 
 def restart(path):
     time, vout = read_waveform(path, ["time", "v(vout)"])
+    if time[-1] - RESTART_EDGE < RESTART_SPAN:
+        raise MeasureError(f"the run ends {1e6 * (time[-1] - RESTART_EDGE):.3g} us after EN rises, short of "
+                           f"{1e6 * RESTART_SPAN:.3g} us")
     excursion = window(time, vout, RESTART_EDGE, time[-1]) - VOUT_TARGET
     return {"settle_us": 1e6 * return_time(time, vout, RESTART_EDGE, time[-1], VOUT_TARGET),
             "peak_mv": 1e3 * excursion[np.argmax(np.abs(excursion))]}

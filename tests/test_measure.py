@@ -277,12 +277,14 @@ class Restart(unittest.TestCase):
                 self.assertNotEqual(done.returncode, 0)
                 self.assertEqual(done.stdout, "")
 
-    def test_run_ending_before_edge_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = pathlib.Path(folder) / "short.txt"
-            np.savetxt(path, [[0, 1.2], [50e-6, 1.2]], header="time v(vout)", comments="")
-            with self.assertRaises(measure.MeasureError):
-                measure.restart(path)
+    def test_short_run_fails(self):
+        # one run ends before EN rises, the other 30 us after it
+        for end in [50e-6, 101e-6]:
+            with self.subTest(end=end), tempfile.TemporaryDirectory() as folder:
+                path = pathlib.Path(folder) / "short.txt"
+                np.savetxt(path, [[0, 1.2], [end, 1.2]], header="time v(vout)", comments="")
+                with self.assertRaises(measure.MeasureError):
+                    measure.restart(path)
 
 
 # PHASE MARGIN
