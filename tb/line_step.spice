@@ -2,6 +2,7 @@ ROWAN-RAIL line step, VIN 1.6 to 1.98 V and back in 1 us at 20 mA
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/rowan_rail.spice
 .param vdd=1.8 esr=1 vlow=1.6 vhigh=1.98
+* Gear integration, because the trapezoidal rule rang the pin meter at each time step after an edge.
 .option method=gear
 
 * SUPPLY AND REFERENCE

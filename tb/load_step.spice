@@ -9,6 +9,7 @@ ROWAN-RAIL load step, 0 to 20 mA and back with 100 ns edges
 .include build/xschem/rr_pass.spice
 .include build/xschem/rr_divider.spice
 .param vdd=1.8 esr=1
+* Gear integration, because the trapezoidal rule rang the pin meter at each time step after an edge.
 .option method=gear
 
 * SUPPLY AND REFERENCE

@@ -2,6 +2,7 @@ ROWAN-RAIL load step after an in-deck trim, one mismatch sample a run
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/rowan_rail.spice
 .param vdd=1.8 esr=1
+* Gear integration, because the trapezoidal rule rang the pin meter at each time step after an edge.
 .option method=gear
 
 * SUPPLY AND REFERENCE

@@ -5,7 +5,7 @@ ROWAN-RAIL restart, EN low for 1 us at zero load with VOUT charged
 .param vdd=1.8
 
 * SUPPLY, REFERENCE, CLOCK AND ENABLE
-* The first start-up has settled and armed the accelerator by 70 us, and EN is low from 70 to 71 us.
+* The first start-up has settled by 70 us, and EN is low from 70 to 71 us.
 vvin vin_src 0 pwl(0 0 10u {vdd})
 rvin vin_src vin 50m
 vvref vref_src 0 0.6
