@@ -18,7 +18,9 @@ T {64/0.35 for 1.1 uA units at tt,
 which keep the OTA pole up} 1140 -190 0 0 0.2 0.2 {}
 T {start-up pull-up, L 15 keeps it weak} -60 700 0 0 0.2 0.2 {}
 T {pulls st low once running} 240 700 0 0 0.2 0.2 {}
-T {start-up kick, off once running} 540 700 0 0 0.2 0.2 {}
+T {start-up kick: pulls vbp to vss, so its VGS is the
+whole start node even with 110 um2 of gates on vbp;
+off once running, L 2 for small leakage when hot} 540 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1A[3:0] W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vin}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
@@ -113,10 +115,10 @@ C {devices/lab_pin.sym} 320 770 0 0 {name=l72 lab=start}
 C {devices/lab_pin.sym} 280 800 0 0 {name=l73 lab=vbn}
 C {devices/lab_pin.sym} 320 830 0 0 {name=l74 lab=vss}
 C {devices/lab_pin.sym} 320 800 0 0 {name=l75 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MS3 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MS3 W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 770 0 0 {name=l76 lab=vbp}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l77 lab=start}
-C {devices/lab_pin.sym} 620 830 0 0 {name=l78 lab=vbn}
+C {devices/lab_pin.sym} 620 830 0 0 {name=l78 lab=vss}
 C {devices/lab_pin.sym} 620 800 0 0 {name=l79 lab=vss}
 C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=vin}
 C {devices/iopin.sym} -200 -270 0 0 {name=p2 lab=vss}

@@ -312,6 +312,21 @@ and the co-simulated search found code 48 where the deck found 32 (function benc
 own diode (MLIMITB, MLIMITN, MLIMITM, MLIMITD), and both searches agree at every corner. The bias start bench
 loads vbp with the regulator's present gate area.
 
+## Start-up kick too weak for the gate area on vbp
+The accelerator's timer source MTS (32 um2) and integrator bias MWB (16 um2) raised the gate area on vbp outside
+rr_bias from 62 to 110 um2. The bias start bench still loaded vbp with 62 um2 and read 100 % at every corner, but
+in the regulator vbp settled 6 us after the VIN ramp at ss_cold, the search decided its MSB before the replica was
+biased, and the co-simulated search found code 48 where the deck found 32. VOUT sat 20.8 mV high, and the whole run
+of the previous revision missed start-up (80 us), its overshoot (20.8 mV), restart (99 us) and the function code
+at ss_cold. Loaded with the true 110 um2, the bias start bench read 4 % at ss_cold. Cause: the start-up kick MS3
+drained vbp into vbn, so its VGS was the start node less vbn, about 0.7 V at ss and -40 C. It stopped pushing
+once vbn reached 0.53 V, short of its 0.72 V, and the self-biased loop crawled the rest of the way. This is the
+third failure of this kind after the two above (a PMOS divider source and MLIMIT on vbp), each mended by taking
+gate area off vbp. MS3 now pulls vbp to vss (W 0.42 um, L 2 um for little leakage when hot), so its VGS is the
+whole start node, and MS2 still turns it off once vbn is up. The bias start bench carries the present 110 um2 and
+45 um2, summed from the cells' netlists, and reads 100 % at all three corners and both ramps; the startup bench at
+ss_cold reads 52.7 us with 2.0 mV of overshoot.
+
 ## Saves cleared by the shared search
 The trim bench listed its saved vectors before sourcing the shared search (tb/sar_search.ctl). The `source`
 command clears the save list, so the vectors that the later analyses read were missing. The saves now follow the
