@@ -72,7 +72,9 @@ reset
 alter vsvin dc = 0
 alter vtrip dc = 0
 
-tran 5n 100u
+* Steps of at most 20 ns; the clock's 5 ns edges are breakpoints. Against 5 ns steps the error at 1 mA moved
+* by 0.02 mV, with the same code, at tt and ss_cold.
+tran 5n 100u 0 20n
 meas tran t_ready when v(ready)=0.9 rise=1
 meas tran t_release when v(xdut.cal)=0.9 fall=1
 meas tran v_1ma find v(vout) at=65u

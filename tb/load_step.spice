@@ -48,7 +48,9 @@ iload vout 0 pwl(0 0 20u 0 20.1u 20m 45u 20m 45.1u 0)
 .control
 set num_threads=1
 save v(vout) v(gate) i(vacc)
-tran 2n 75u
+* Steps of at most 10 ns, a tenth of the 100 ns edge. Against 2 ns steps the deviation moved by 0.07 mV and
+* the accelerator's peaks by 1 % (load_step_trim, ss_cold, 1 ohm, sample 3), in a third of the time.
+tran 2n 75u 0 10n
 
 * WAVEFORMS FOR THE DEVIATION AND THE ACCELERATOR
 let idis = (abs(i(vacc)) - i(vacc))/2

@@ -56,7 +56,9 @@ echo "code = $code"
 * STEP AT THE CODE FOUND
 * Sourcing the search clears the save list, so the saves follow it.
 save v(vout) i(vacc)
-tran 2n 75u
+* Steps of at most 10 ns, a tenth of the 100 ns edge. Against 2 ns steps the deviation moved by 0.07 mV and
+* the accelerator's peaks by 1 % (load_step_trim, ss_cold, 1 ohm, sample 3), in a third of the time.
+tran 2n 75u 0 10n
 let idis = (abs(i(vacc)) - i(vacc))/2
 let ichg = (abs(i(vacc)) + i(vacc))/2
 set wr_singlescale

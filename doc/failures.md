@@ -441,5 +441,25 @@ quarter of it comes from elsewhere.
 - Attempt 1: both output mirrors at twice L and W (MN3, MN4 at L 4 um, MP3, MP4 at L 1.4 um). The same sample
   read 2.30 mV, still above 2 mV, and the PMOS mirror's gate area grows four times, which lowers the OTA's second
   pole in the loop. Not kept.
-The row stays open in signoff/pending. The route left is more DC gain in the buffer below the level shift's step,
-which the plan's DC accuracy section budgets at about 2.5 and the built buffer gives at 1.77.
+- Attempt 2: NMOS cascodes under MN3 and MN4 (trial copy of an earlier revision, with B = 2 and before the
+  accelerator's last changes, ideal cascode bias at 0.7 V), with the two leaking switches MHOLDIN in rr_buffer
+  and MRIP in rr_replica at L 0.5 um (at L 0.15 um MHOLDIN carried 23 to 31 nA into the OTA output at ff_hot).
+  ff_hot samples 3 and 11 read 1.32 and 1.42 mV, but the stability bench fell to 38.1 deg at tt, 20 mA,
+  0.1 ohm and to 37.2 deg at ff_hot. More output resistance lowers the OTA pole inside the loop while the
+  crossover stays where the OTA's transconductance puts it, so DC gain in the OTA costs that phase. Not kept.
+- Attempt 3: more gain in the level shift below its step, where the loop does not cross over (trial copies of
+  the same revision). Three times the slow sink fingers behind the existing 4 kHz filter gave 1.85 mV on
+  sample 3, but the margin at ss_cold, 0.1 mA, 0.1 ohm fell from 62.9 to 47.2 deg, because the light-load
+  crossover lay inside the larger step. Nineteen slow fingers behind one 48 pF filter, shorted during the
+  soft-start, made the whole shift fast in the soft-start: the startup bench read 187 mA of VIN current and
+  81 mV of overshoot at tt with 20 mA. Fed from the slow node instead, the late fingers drained it after
+  release, and start-up at ss_cold with 20 mA took 78 us. A late node with a filter of its own (5 Mohm and
+  32 pF, fifteen sink and fifteen return fingers, RDEGEN 2.3 kohm, output mirrors at B = 2.5 to bring the
+  crossover back) needs about 0.5 ms after each load change, so the function bench's reading 9 us after its
+  step to 1 mA found the OTA output 84 mV short of its level, and the row's reading at tt rose from 1.70 to
+  2.76 mV. That form was not finished or run over the trim samples, and was not taken into the design.
+The row stays open in signoff/pending with its figure on the present design: 2.94 mV at ff_hot, the worst of
+the trim row's 20 samples a corner (whole CI run of the regulator's configuration on a clean clone, 60 values
+from 1.01 to 2.94 mV over the three corners). The analysis above leaves one route: DC gain below the level shift's step that is fast enough for the
+function bench's settling, which the plan's DC accuracy section budgets at about 2.5 and the built buffer gives
+at 1.77.
