@@ -9,19 +9,19 @@ figures only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 54.484 | deg | ss_hot esr=0.1 iload=0.02 | 54.484 | 91.175 | met on the schematic |
-| Supply rejection at 10 kHz, 20 mA | at least 40 | 48.232 | dB | ss_hot iload=0.02 | 48.232 | 48.232 | met on the schematic |
+| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 53.663 | deg | ss_hot esr=0.1 iload=0.02 | 53.663 | 90.196 | met on the schematic |
+| Supply rejection at 10 kHz, 20 mA | at least 40 | 48.006 | dB | ss_hot iload=0.02 | 48.006 | 48.006 | met on the schematic |
 | Bias current 5 us after a fast or slow VIN ramp, share of its final value | at least 90 | 100 | % | ss_hot ramp=1e-05 | 100 | 100 | met on the schematic |
-| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 34.681 | dB | ss_hot iload=0.02 | 34.681 | 34.681 | met on the schematic (stretch) |
+| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 34.428 | dB | ss_hot iload=0.02 | 34.428 | 34.428 | met on the schematic (stretch) |
 
 ### bias_start
 
-- ss_hot_ramp_0.001: ip_check 1.122901e-06, ip_final 1.122901e-06, in_check 1.237980e-06, in_final 1.237980e-06, unit_p_ua 1.1229, unit_n_ua 1.23798, ibias_pct 100
-- ss_hot_ramp_1e-05: ip_check 1.122901e-06, ip_final 1.122901e-06, in_check 1.237980e-06, in_final 1.237980e-06, unit_p_ua 1.1229, unit_n_ua 1.23798, ibias_pct 100
+- ss_hot_ramp_0.001: ip_check 1.122903e-06, ip_final 1.122903e-06, in_check 1.237971e-06, in_final 1.237971e-06, unit_p_ua 1.1229, unit_n_ua 1.23797, ibias_pct 100
+- ss_hot_ramp_1e-05: ip_check 1.122903e-06, ip_final 1.122903e-06, in_check 1.237971e-06, in_final 1.237971e-06, unit_p_ua 1.1229, unit_n_ua 1.23797, ibias_pct 100
 
 ### core_block
 
-- ss_hot: gain_db 4.741331e+01, gain_lf 2.347823e+02, pole_hz 1.848328e+05, ugf_hz 1.094798e+07, gain_lf_1p5 2.347823e+02, pole_1p5p_hz 2.720158e+04, icore_ua 1.9850610000e+01, offset_code_0 -10.7136, offset_code_8 -7.83062, offset_code_16 -4.95339, offset_code_24 -2.07744, offset_code_31 0.440613, offset_code_32 0.794957, offset_code_33 1.15527, offset_code_40 3.67245, offset_code_48 6.5528, offset_code_56 9.4406, offset_code_63 11.9763, out_code_0 1.53249, accel_discharge_na_code_0 0, accel_charge_na_code_0 0.00428357, cal_ota_code_0 1.53341, sense_code_0 3.19747E-05, out_code_32 0.701682, accel_discharge_na_code_32 0, accel_charge_na_code_32 0.0042836, cal_ota_code_32 0.753857, sense_code_32 1.59553, out_code_63 0.0616124, accel_discharge_na_code_63 8621.65, accel_charge_na_code_63 0, cal_ota_code_63 0.0623942, sense_code_63 1.59625, sar_code 30, ota_at_sar_code 0.929652, dis_on_mv 1.345827e+01, chg_on_mv 1.357782e+01, charge_full_ua 40.7093, discharge_full_ua 8.63759, tail_vsd_1v55 5.4776431357e-01
+- ss_hot: gain_db 4.741335e+01, gain_lf 2.347834e+02, pole_hz 1.774983e+05, ugf_hz 1.071602e+07, gain_lf_1p5 2.347833e+02, pole_1p5p_hz 2.703897e+04, icore_ua 2.0613220000e+01, offset_code_0 -10.7136, offset_code_8 -7.83061, offset_code_16 -4.95337, offset_code_24 -2.07742, offset_code_31 0.440643, offset_code_32 0.794988, offset_code_33 1.15531, offset_code_40 3.67248, offset_code_48 6.55285, offset_code_56 9.44065, offset_code_63 11.9763, out_code_0 1.53248, accel_discharge_na_code_0 0, accel_charge_na_code_0 0.0042836, cal_ota_code_0 1.5334, sense_code_0 3.1974E-05, out_code_32 0.701674, accel_discharge_na_code_32 0, accel_charge_na_code_32 0.00428357, cal_ota_code_32 0.753851, sense_code_32 1.59552, out_code_63 0.0616122, accel_discharge_na_code_63 8621.57, accel_charge_na_code_63 0, cal_ota_code_63 0.0623926, sense_code_63 1.59624, sar_code 30, ota_at_sar_code 0.929647, dis_on_mv 1.350078e+01, chg_on_mv 1.367554e+01, charge_full_ua 41.7788, discharge_full_ua 8.64008, tail_vsd_1v55 5.4775554520e-01
 
 ### buffer_block
 
@@ -29,42 +29,42 @@ figures only.
 
 ### softstart_block
 
-- ss_hot: vref_final 5.993645e-01, ref_final 2.996334e-01, t10 1.086875e-05, t90 3.125745e-05, vref_current -6.355406e-07, rise_10_90_us 20.3887, ref_error_uv -48.85, vref_load_ua 0.635541, slope_max_mv_us 13.839, slope_mean_mv_us 11.7568, vrefh_final 2.996339e-01, vrefh_error_uv -48.35
+- ss_hot: vref_final 5.993645e-01, ref_final 2.996334e-01, t10 1.087157e-05, t90 3.125991e-05, vref_current -6.355407e-07, rise_10_90_us 20.3883, ref_error_uv -48.85, vref_load_ua 0.635541, slope_max_mv_us 13.8383, slope_mean_mv_us 11.757, vrefh_final 2.996338e-01, vrefh_error_uv -48.45
 
 ### loop
 
-- ss_hot_esr_0.1_iload_0.0001: dc_gain_db 6.426051e+01, ugf_hz 15311.4, crossings 1, pm_deg 73.1352, gain_10k_db 4.31144, gm_db 55.5772, gm_hz 2.14571e+06
-- ss_hot_esr_0.1_iload_0.001: dc_gain_db 6.665899e+01, ugf_hz 79851.1, crossings 1, pm_deg 65.7298, gain_10k_db 21.7812, gm_db 41.4635, gm_hz 2.592e+06
-- ss_hot_esr_0.1_iload_0.02: dc_gain_db 6.621746e+01, ugf_hz 488810, crossings 1, pm_deg 54.4842, gain_10k_db 44.6772, gm_db 29.0482, gm_hz 5.40727e+06
-- ss_hot_esr_1.0_iload_0.0001: dc_gain_db 6.426028e+01, ugf_hz 15372, crossings 1, pm_deg 78.1073, gain_10k_db 4.32764, gm_db 43.9057, gm_hz 3.24063e+06
-- ss_hot_esr_1.0_iload_0.001: dc_gain_db 6.665894e+01, ugf_hz 89074.1, crossings 1, pm_deg 91.1746, gain_10k_db 21.7926, gm_db 28.5703, gm_hz 3.70599e+06
-- ss_hot_esr_1.0_iload_0.02: dc_gain_db 6.621746e+01, ugf_hz 2.5909e+06, crossings 1, pm_deg 60.0184, gain_10k_db 44.6064, gm_db 13.2783, gm_hz 6.79929e+06
+- ss_hot_esr_0.1_iload_0.0001: dc_gain_db 6.426060e+01, ugf_hz 15312.7, crossings 1, pm_deg 72.9891, gain_10k_db 4.31154, gm_db 55.8502, gm_hz 2.13895e+06
+- ss_hot_esr_0.1_iload_0.001: dc_gain_db 6.665908e+01, ugf_hz 79546.5, crossings 1, pm_deg 64.9273, gain_10k_db 21.7812, gm_db 41.7107, gm_hz 2.57893e+06
+- ss_hot_esr_0.1_iload_0.02: dc_gain_db 6.621754e+01, ugf_hz 477377, crossings 1, pm_deg 53.6631, gain_10k_db 44.6765, gm_db 29.1661, gm_hz 5.32644e+06
+- ss_hot_esr_1.0_iload_0.0001: dc_gain_db 6.426037e+01, ugf_hz 15373.3, crossings 1, pm_deg 77.961, gain_10k_db 4.32774, gm_db 44.1558, gm_hz 3.22861e+06
+- ss_hot_esr_1.0_iload_0.001: dc_gain_db 6.665904e+01, ugf_hz 88559.8, crossings 1, pm_deg 90.1961, gain_10k_db 21.7926, gm_db 28.8112, gm_hz 3.6885e+06
+- ss_hot_esr_1.0_iload_0.02: dc_gain_db 6.621754e+01, ugf_hz 2.50831e+06, crossings 1, pm_deg 61.3142, gain_10k_db 44.6058, gm_db 13.4346, gm_hz 6.71317e+06
 
 ### psr
 
-- ss_hot_iload_0.02: psr_10k_db 4.823244e+01, psr_100k_db 3.468096e+01, psr_1m_db 2.874718e+01, gate_ripple_10k_db 4.781469e-01
+- ss_hot_iload_0.02: psr_10k_db 4.800614e+01, psr_100k_db 3.442816e+01, psr_1m_db 2.876021e+01, gate_ripple_10k_db 4.784050e-01
 
 ### loop_blocks
 
-- ss_hot: ota_gain_db 47.2328, ota_pole_hz 192383, ota_second_hz 2.15637e+06, step_low 2.0675, step_high 0.696508, step_start_hz 1688.31, step_end_hz 54916.9, gate_pole_hz 4.4347e+06, gm_pass_s 0.012791, g_10k_s 0.772523, g_100k_s 0.476392
+- ss_hot: ota_gain_db 47.2329, ota_pole_hz 184764, ota_second_hz 2.14275e+06, step_low 2.0675, step_high 0.696452, step_start_hz 1688.38, step_end_hz 54935, gate_pole_hz 4.4378e+06, gm_pass_s 0.012791, g_10k_s 0.772524, g_100k_s 0.472944
 
 ## ff_cold
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 45.257 | deg | ff_cold esr=1.0 iload=0.02 | 45.257 | 94.932 | met on the schematic |
-| Supply rejection at 10 kHz, 20 mA | at least 40 | 50.763 | dB | ff_cold iload=0.02 | 50.763 | 50.763 | met on the schematic |
+| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 46.556 | deg | ff_cold esr=1.0 iload=0.02 | 46.556 | 93.54 | met on the schematic |
+| Supply rejection at 10 kHz, 20 mA | at least 40 | 50.559 | dB | ff_cold iload=0.02 | 50.559 | 50.559 | met on the schematic |
 | Bias current 5 us after a fast or slow VIN ramp, share of its final value | at least 90 | 100 | % | ff_cold ramp=1e-05 | 100 | 100 | met on the schematic |
-| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 35.816 | dB | ff_cold iload=0.02 | 35.816 | 35.816 | met on the schematic (stretch) |
+| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 35.501 | dB | ff_cold iload=0.02 | 35.501 | 35.501 | met on the schematic (stretch) |
 
 ### bias_start
 
-- ff_cold_ramp_0.001: ip_check 1.184826e-06, ip_final 1.184826e-06, in_check 1.238946e-06, in_final 1.238946e-06, unit_p_ua 1.18483, unit_n_ua 1.23895, ibias_pct 100
-- ff_cold_ramp_1e-05: ip_check 1.184826e-06, ip_final 1.184826e-06, in_check 1.238946e-06, in_final 1.238946e-06, unit_p_ua 1.18483, unit_n_ua 1.23895, ibias_pct 100
+- ff_cold_ramp_0.001: ip_check 1.184806e-06, ip_final 1.184806e-06, in_check 1.238898e-06, in_final 1.238898e-06, unit_p_ua 1.18481, unit_n_ua 1.2389, ibias_pct 100
+- ff_cold_ramp_1e-05: ip_check 1.184806e-06, ip_final 1.184806e-06, in_check 1.238898e-06, in_final 1.238898e-06, unit_p_ua 1.18481, unit_n_ua 1.2389, ibias_pct 100
 
 ### core_block
 
-- ff_cold: gain_db 4.856808e+01, gain_lf 2.681661e+02, pole_hz 2.079015e+05, ugf_hz 1.556402e+07, gain_lf_1p5 2.681661e+02, pole_1p5p_hz 3.533902e+04, icore_ua 2.0166850000e+01, offset_code_0 -10.9111, offset_code_8 -8.09048, offset_code_16 -5.28452, offset_code_24 -2.48765, offset_code_31 -0.0438384, offset_code_32 0.304425, offset_code_33 0.653525, offset_code_40 3.09807, offset_code_48 5.89757, offset_code_56 8.70837, offset_code_63 11.1812, out_code_0 1.93437, accel_discharge_na_code_0 2.06224E-05, accel_charge_na_code_0 0, cal_ota_code_0 1.93521, sense_code_0 4.67322E-07, out_code_32 0.815321, accel_discharge_na_code_32 2.06224E-05, accel_charge_na_code_32 0, cal_ota_code_32 0.863399, sense_code_32 1.97453, out_code_63 0.0346493, accel_discharge_na_code_63 2.05669E-05, accel_charge_na_code_63 0, cal_ota_code_63 0.0349003, sense_code_63 1.97322, sar_code 31, ota_at_sar_code 0.961046, dis_on_mv 9.230508e+00, chg_on_mv 9.240063e+00, charge_full_ua 97.7992, discharge_full_ua 33.5402, tail_vsd_1v55 2.3590196859e-01
+- ff_cold: gain_db 4.856808e+01, gain_lf 2.681662e+02, pole_hz 2.008832e+05, ugf_hz 1.526744e+07, gain_lf_1p5 2.681661e+02, pole_1p5p_hz 3.513503e+04, icore_ua 2.0658320000e+01, offset_code_0 -10.911, offset_code_8 -8.09046, offset_code_16 -5.2845, offset_code_24 -2.48764, offset_code_31 -0.043821, offset_code_32 0.304443, offset_code_33 0.653542, offset_code_40 3.09809, offset_code_48 5.89758, offset_code_56 8.70839, offset_code_63 11.1813, out_code_0 1.93436, accel_discharge_na_code_0 2.06224E-05, accel_charge_na_code_0 0, cal_ota_code_0 1.93521, sense_code_0 4.67316E-07, out_code_32 0.815317, accel_discharge_na_code_32 2.06224E-05, accel_charge_na_code_32 0, cal_ota_code_32 0.863396, sense_code_32 1.97453, out_code_63 0.0346484, accel_discharge_na_code_63 32729, accel_charge_na_code_63 0, cal_ota_code_63 0.0348969, sense_code_63 1.97295, sar_code 31, ota_at_sar_code 0.961043, dis_on_mv 9.271390e+00, chg_on_mv 9.275912e+00, charge_full_ua 98.5496, discharge_full_ua 33.5423, tail_vsd_1v55 2.3589731905e-01
 
 ### buffer_block
 
@@ -72,42 +72,42 @@ figures only.
 
 ### softstart_block
 
-- ff_cold: vref_final 5.991142e-01, ref_final 2.995266e-01, t10 9.084358e-06, t90 2.021681e-05, vref_current -8.858079e-07, rise_10_90_us 11.1325, ref_error_uv -30.5, vref_load_ua 0.885808, slope_max_mv_us 24.1997, slope_mean_mv_us 21.5246, vrefh_final 2.995266e-01, vrefh_error_uv -30.5
+- ff_cold: vref_final 5.991142e-01, ref_final 2.995266e-01, t10 9.087050e-06, t90 2.021883e-05, vref_current -8.858076e-07, rise_10_90_us 11.1318, ref_error_uv -30.5, vref_load_ua 0.885808, slope_max_mv_us 24.1994, slope_mean_mv_us 21.5259, vrefh_final 2.995267e-01, vrefh_error_uv -30.4
 
 ### loop
 
-- ff_cold_esr_0.1_iload_0.0001: dc_gain_db 7.039513e+01, ugf_hz 28161.5, crossings 1, pm_deg 62.5715, gain_10k_db 12.1376, gm_db 57.4469, gm_hz 3.47732e+06
-- ff_cold_esr_0.1_iload_0.001: dc_gain_db 7.082695e+01, ugf_hz 132630, crossings 1, pm_deg 54.9012, gain_10k_db 30.0145, gm_db 42.1942, gm_hz 4.44523e+06
-- ff_cold_esr_0.1_iload_0.02: dc_gain_db 6.979429e+01, ugf_hz 731333, crossings 1, pm_deg 56.894, gain_10k_db 52.349, gm_db 27.5567, gm_hz 9.24463e+06
-- ff_cold_esr_1.0_iload_0.0001: dc_gain_db 7.039493e+01, ugf_hz 28514.3, crossings 1, pm_deg 71.7244, gain_10k_db 12.1536, gm_db 42.8671, gm_hz 4.62814e+06
-- ff_cold_esr_1.0_iload_0.001: dc_gain_db 7.082692e+01, ugf_hz 175566, crossings 1, pm_deg 94.9321, gain_10k_db 30.0234, gm_db 26.4083, gm_hz 5.54636e+06
-- ff_cold_esr_1.0_iload_0.02: dc_gain_db 6.979429e+01, ugf_hz 5.31451e+06, crossings 1, pm_deg 45.2572, gain_10k_db 52.2502, gm_db 9.96214, gm_hz 1.04975e+07
+- ff_cold_esr_0.1_iload_0.0001: dc_gain_db 7.039514e+01, ugf_hz 28162.5, crossings 1, pm_deg 62.3298, gain_10k_db 12.138, gm_db 57.7296, gm_hz 3.47374e+06
+- ff_cold_esr_0.1_iload_0.001: dc_gain_db 7.082695e+01, ugf_hz 131796, crossings 1, pm_deg 53.9262, gain_10k_db 30.0146, gm_db 42.4441, gm_hz 4.42994e+06
+- ff_cold_esr_0.1_iload_0.02: dc_gain_db 6.979429e+01, ugf_hz 713542, crossings 1, pm_deg 55.9528, gain_10k_db 52.3484, gm_db 27.7483, gm_hz 9.14869e+06
+- ff_cold_esr_1.0_iload_0.0001: dc_gain_db 7.039494e+01, ugf_hz 28515.3, crossings 1, pm_deg 71.4796, gain_10k_db 12.154, gm_db 43.1169, gm_hz 4.61695e+06
+- ff_cold_esr_1.0_iload_0.001: dc_gain_db 7.082692e+01, ugf_hz 172915, crossings 1, pm_deg 93.5405, gain_10k_db 30.0235, gm_db 26.6462, gm_hz 5.52604e+06
+- ff_cold_esr_1.0_iload_0.02: dc_gain_db 6.979429e+01, ugf_hz 5.16459e+06, crossings 1, pm_deg 46.5565, gain_10k_db 52.2495, gm_db 10.173, gm_hz 1.04006e+07
 
 ### psr
 
-- ff_cold_iload_0.02: psr_10k_db 5.076318e+01, psr_100k_db 3.581640e+01, psr_1m_db 2.798188e+01, gate_ripple_10k_db 4.236948e-01
+- ff_cold_iload_0.02: psr_10k_db 5.055921e+01, psr_100k_db 3.550089e+01, psr_1m_db 2.799039e+01, gate_ripple_10k_db 4.238227e-01
 
 ### loop_blocks
 
-- ff_cold: ota_gain_db 48.56, ota_pole_hz 236379, ota_second_hz 3.12389e+06, step_low 2.72077, step_high 0.643262, step_start_hz 3253.35, step_end_hz 119276, gate_pole_hz 5.98827e+06, gm_pass_s 0.0197035, g_10k_s 1.99491, g_100k_s 0.928145
+- ff_cold: ota_gain_db 48.56, ota_pole_hz 226415, ota_second_hz 3.11274e+06, step_low 2.72077, step_high 0.6432, step_start_hz 3253.48, step_end_hz 119308, gate_pole_hz 5.99159e+06, gm_pass_s 0.0197035, g_10k_s 1.99494, g_100k_s 0.923344
 
 ## ff_hot_low
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 54.839 | deg | ff_hot_low esr=0.1 iload=0.02 | 54.839 | 89.954 | met on the schematic |
-| Supply rejection at 10 kHz, 20 mA | at least 40 | 48.616 | dB | ff_hot_low iload=0.02 | 48.616 | 48.616 | met on the schematic |
+| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 53.785 | deg | ff_hot_low esr=0.1 iload=0.02 | 53.785 | 89.337 | met on the schematic |
+| Supply rejection at 10 kHz, 20 mA | at least 40 | 48.444 | dB | ff_hot_low iload=0.02 | 48.444 | 48.444 | met on the schematic |
 | Bias current 5 us after a fast or slow VIN ramp, share of its final value | at least 90 | 100 | % | ff_hot_low ramp=1e-05 | 100 | 100 | met on the schematic |
-| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 34.561 | dB | ff_hot_low iload=0.02 | 34.561 | 34.561 | met on the schematic (stretch) |
+| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 34.277 | dB | ff_hot_low iload=0.02 | 34.277 | 34.277 | met on the schematic (stretch) |
 
 ### bias_start
 
-- ff_hot_low_ramp_0.001: ip_check 1.468075e-06, ip_final 1.468075e-06, in_check 1.605718e-06, in_final 1.605718e-06, unit_p_ua 1.46808, unit_n_ua 1.60572, ibias_pct 100
-- ff_hot_low_ramp_1e-05: ip_check 1.468075e-06, ip_final 1.468075e-06, in_check 1.605718e-06, in_final 1.605718e-06, unit_p_ua 1.46808, unit_n_ua 1.60572, ibias_pct 100
+- ff_hot_low_ramp_0.001: ip_check 1.468092e-06, ip_final 1.468092e-06, in_check 1.605719e-06, in_final 1.605719e-06, unit_p_ua 1.46809, unit_n_ua 1.60572, ibias_pct 100
+- ff_hot_low_ramp_1e-05: ip_check 1.468092e-06, ip_final 1.468092e-06, in_check 1.605719e-06, in_final 1.605719e-06, unit_p_ua 1.46809, unit_n_ua 1.60572, ibias_pct 100
 
 ### core_block
 
-- ff_hot_low: gain_db 4.742612e+01, gain_lf 2.351288e+02, pole_hz 1.895848e+05, ugf_hz 1.237748e+07, gain_lf_1p5 2.351288e+02, pole_1p5p_hz 3.237997e+04, icore_ua 2.4473220000e+01, offset_code_0 -13.6764, offset_code_8 -10.0695, offset_code_16 -6.47287, offset_code_24 -2.88073, offset_code_31 0.26266, offset_code_32 0.707671, offset_code_33 1.15724, offset_code_40 4.30129, offset_code_48 7.90098, offset_code_56 11.5127, offset_code_63 14.6871, out_code_0 1.54108, accel_discharge_na_code_0 0.000924344, accel_charge_na_code_0 0, cal_ota_code_0 1.54213, sense_code_0 0.000386188, out_code_32 0.723334, accel_discharge_na_code_32 0.000925815, accel_charge_na_code_32 0, cal_ota_code_32 0.874747, sense_code_32 1.59285, out_code_63 0.0552289, accel_discharge_na_code_63 0.000939554, accel_charge_na_code_63 0, cal_ota_code_63 0.0629273, sense_code_63 1.59492, sar_code 30, ota_at_sar_code 1.06005, dis_on_mv 1.269371e+01, chg_on_mv 1.298228e+01, charge_full_ua 47.7484, discharge_full_ua 11.6916, tail_vsd_1v55 5.6641216780e-01
+- ff_hot_low: gain_db 4.742615e+01, gain_lf 2.351296e+02, pole_hz 1.833116e+05, ugf_hz 1.214827e+07, gain_lf_1p5 2.351296e+02, pole_1p5p_hz 3.218661e+04, icore_ua 2.5424840000e+01, offset_code_0 -13.6764, offset_code_8 -10.0695, offset_code_16 -6.47285, offset_code_24 -2.8807, offset_code_31 0.262704, offset_code_32 0.707716, offset_code_33 1.15728, offset_code_40 4.30135, offset_code_48 7.90104, offset_code_56 11.5128, offset_code_63 14.6872, out_code_0 1.54107, accel_discharge_na_code_0 0.000924816, accel_charge_na_code_0 0, cal_ota_code_0 1.54225, sense_code_0 0.000386129, out_code_32 0.723322, accel_discharge_na_code_32 0.000925732, accel_charge_na_code_32 0, cal_ota_code_32 0.874737, sense_code_32 1.59285, out_code_63 0.0552288, accel_discharge_na_code_63 11679, accel_charge_na_code_63 0, cal_ota_code_63 0.062927, sense_code_63 1.59491, sar_code 30, ota_at_sar_code 1.06004, dis_on_mv 1.267322e+01, chg_on_mv 1.298251e+01, charge_full_ua 47.7525, discharge_full_ua 11.695, tail_vsd_1v55 5.6640080773e-01
 
 ### buffer_block
 
@@ -115,42 +115,42 @@ figures only.
 
 ### softstart_block
 
-- ff_hot_low: vref_final 5.991890e-01, ref_final 2.995511e-01, t10 8.193400e-06, t90 2.079776e-05, vref_current -8.110480e-07, rise_10_90_us 12.6044, ref_error_uv -43.4, vref_load_ua 0.811048, slope_max_mv_us 22.361, slope_mean_mv_us 19.0125, vrefh_final 2.995515e-01, vrefh_error_uv -43
+- ff_hot_low: vref_final 5.991890e-01, ref_final 2.995511e-01, t10 8.193766e-06, t90 2.079804e-05, vref_current -8.110480e-07, rise_10_90_us 12.6043, ref_error_uv -43.4, vref_load_ua 0.811048, slope_max_mv_us 22.3613, slope_mean_mv_us 19.0127, vrefh_final 2.995515e-01, vrefh_error_uv -43
 
 ### loop
 
-- ff_hot_low_esr_0.1_iload_0.0001: dc_gain_db 5.987039e+01, ugf_hz 12065, crossings 1, pm_deg 72.7941, gain_10k_db 1.98824, gm_db 62.3242, gm_hz 3.28281e+06
-- ff_hot_low_esr_0.1_iload_0.001: dc_gain_db 6.360291e+01, ugf_hz 72179.1, crossings 1, pm_deg 66.8747, gain_10k_db 20.8444, gm_db 45.7108, gm_hz 3.64084e+06
-- ff_hot_low_esr_0.1_iload_0.02: dc_gain_db 6.355887e+01, ugf_hz 468703, crossings 1, pm_deg 54.839, gain_10k_db 44.5341, gm_db 30.79, gm_hz 7.12996e+06
-- ff_hot_low_esr_1.0_iload_0.0001: dc_gain_db 5.987017e+01, ugf_hz 12092.7, crossings 1, pm_deg 76.7123, gain_10k_db 2.00435, gm_db 47.838, gm_hz 4.36863e+06
-- ff_hot_low_esr_1.0_iload_0.001: dc_gain_db 6.360287e+01, ugf_hz 78725.3, crossings 1, pm_deg 89.9538, gain_10k_db 20.8553, gm_db 30.7796, gm_hz 4.73276e+06
-- ff_hot_low_esr_1.0_iload_0.02: dc_gain_db 6.355887e+01, ugf_hz 2.82324e+06, crossings 1, pm_deg 72.1615, gain_10k_db 44.4543, gm_db 13.7615, gm_hz 8.35139e+06
+- ff_hot_low_esr_0.1_iload_0.0001: dc_gain_db 5.987048e+01, ugf_hz 12064.2, crossings 1, pm_deg 72.7192, gain_10k_db 1.98745, gm_db 62.5462, gm_hz 3.26558e+06
+- ff_hot_low_esr_0.1_iload_0.001: dc_gain_db 6.360304e+01, ugf_hz 72106.5, crossings 1, pm_deg 66.3339, gain_10k_db 20.8437, gm_db 45.9524, gm_hz 3.62336e+06
+- ff_hot_low_esr_0.1_iload_0.02: dc_gain_db 6.355899e+01, ugf_hz 459911, crossings 1, pm_deg 53.7855, gain_10k_db 44.5331, gm_db 30.9691, gm_hz 7.049e+06
+- ff_hot_low_esr_1.0_iload_0.0001: dc_gain_db 5.987026e+01, ugf_hz 12091.9, crossings 1, pm_deg 76.637, gain_10k_db 2.00356, gm_db 48.0581, gm_hz 4.34694e+06
+- ff_hot_low_esr_1.0_iload_0.001: dc_gain_db 6.360300e+01, ugf_hz 78602.3, crossings 1, pm_deg 89.3371, gain_10k_db 20.8547, gm_db 31.0161, gm_hz 4.71092e+06
+- ff_hot_low_esr_1.0_iload_0.02: dc_gain_db 6.355899e+01, ugf_hz 2.71078e+06, crossings 1, pm_deg 73.8695, gain_10k_db 44.4533, gm_db 13.9639, gm_hz 8.26831e+06
 
 ### psr
 
-- ff_hot_low_iload_0.02: psr_10k_db 4.861576e+01, psr_100k_db 3.456139e+01, psr_1m_db 2.759331e+01, gate_ripple_10k_db 5.266833e-01
+- ff_hot_low_iload_0.02: psr_10k_db 4.844353e+01, psr_100k_db 3.427706e+01, psr_1m_db 2.760584e+01, gate_ripple_10k_db 5.268974e-01
 
 ### loop_blocks
 
-- ff_hot_low: ota_gain_db 45.8092, ota_pole_hz 277893, ota_second_hz 2.66266e+06, step_low 1.91553, step_high 0.679592, step_start_hz 2644.68, step_end_hz 92669.1, gate_pole_hz 5.00766e+06, gm_pass_s 0.0123028, g_10k_s 0.693546, g_100k_s 0.418769
+- ff_hot_low: ota_gain_db 45.8093, ota_pole_hz 266923, ota_second_hz 2.64667e+06, step_low 1.91554, step_high 0.679518, step_start_hz 2644.86, step_end_hz 92708.9, gate_pole_hz 5.01214e+06, gm_pass_s 0.0123028, g_10k_s 0.693492, g_100k_s 0.417441
 
 ## ff_cold_low
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 49.951 | deg | ff_cold_low esr=1.0 iload=0.02 | 49.951 | 93.408 | met on the schematic |
-| Supply rejection at 10 kHz, 20 mA | at least 40 | 48.979 | dB | ff_cold_low iload=0.02 | 48.979 | 48.979 | met on the schematic |
+| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 51.26 | deg | ff_cold_low esr=1.0 iload=0.02 | 51.26 | 92.05 | met on the schematic |
+| Supply rejection at 10 kHz, 20 mA | at least 40 | 48.823 | dB | ff_cold_low iload=0.02 | 48.823 | 48.823 | met on the schematic |
 | Bias current 5 us after a fast or slow VIN ramp, share of its final value | at least 90 | 100 | % | ff_cold_low ramp=1e-05 | 100 | 100 | met on the schematic |
-| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 35.206 | dB | ff_cold_low iload=0.02 | 35.206 | 35.206 | met on the schematic (stretch) |
+| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 34.896 | dB | ff_cold_low iload=0.02 | 34.896 | 34.896 | met on the schematic (stretch) |
 
 ### bias_start
 
-- ff_cold_low_ramp_0.001: ip_check 1.143323e-06, ip_final 1.143323e-06, in_check 1.147982e-06, in_final 1.147982e-06, unit_p_ua 1.14332, unit_n_ua 1.14798, ibias_pct 100
-- ff_cold_low_ramp_1e-05: ip_check 1.143322e-06, ip_final 1.143323e-06, in_check 1.147981e-06, in_final 1.147982e-06, unit_p_ua 1.14332, unit_n_ua 1.14798, ibias_pct 99.9999
+- ff_cold_low_ramp_0.001: ip_check 1.143298e-06, ip_final 1.143298e-06, in_check 1.147931e-06, in_final 1.147931e-06, unit_p_ua 1.1433, unit_n_ua 1.14793, ibias_pct 100
+- ff_cold_low_ramp_1e-05: ip_check 1.143298e-06, ip_final 1.143298e-06, in_check 1.147931e-06, in_final 1.147931e-06, unit_p_ua 1.1433, unit_n_ua 1.14793, ibias_pct 100
 
 ### core_block
 
-- ff_cold_low: gain_db 4.801923e+01, gain_lf 2.517454e+02, pole_hz 1.997931e+05, ugf_hz 1.304955e+07, gain_lf_1p5 2.517454e+02, pole_1p5p_hz 3.333130e+04, icore_ua 1.8977600000e+01, offset_code_0 -9.58011, offset_code_8 -32.391, offset_code_16 -21.8526, offset_code_24 -1.08985, offset_code_31 1.37961, offset_code_32 1.73023, offset_code_33 2.08328, offset_code_40 4.55692, offset_code_48 7.39291, offset_code_56 10.2444, offset_code_63 12.7564, out_code_0 1.55715, accel_discharge_na_code_0 0.000400679, accel_charge_na_code_0 0, cal_ota_code_0 1.55799, sense_code_0 1.15148E-07, out_code_32 0.44495, accel_discharge_na_code_32 0.000400666, accel_charge_na_code_32 0, cal_ota_code_32 0.488431, sense_code_32 1.58688, out_code_63 0.0295547, accel_discharge_na_code_63 0.000400624, accel_charge_na_code_63 0, cal_ota_code_63 0.0297552, sense_code_63 1.59558, sar_code 31, ota_at_sar_code 0.582469, dis_on_mv 9.087491e+00, chg_on_mv 8.827119e+00, charge_full_ua 39.6918, discharge_full_ua 19.8394, tail_vsd_1v55 2.3590196859e-01
+- ff_cold_low: gain_db 4.801923e+01, gain_lf 2.517454e+02, pole_hz 1.934252e+05, ugf_hz 1.265823e+07, gain_lf_1p5 2.517454e+02, pole_1p5p_hz 3.314659e+04, icore_ua 1.9447240000e+01, offset_code_0 -30.8231, offset_code_8 -6.74065, offset_code_16 -3.91259, offset_code_24 -22.3897, offset_code_31 1.37962, offset_code_32 1.73025, offset_code_33 2.0833, offset_code_40 4.55694, offset_code_48 7.39293, offset_code_56 10.2445, offset_code_63 12.7564, out_code_0 1.55715, accel_discharge_na_code_0 0.000400679, accel_charge_na_code_0 0, cal_ota_code_0 1.55798, sense_code_0 1.15147E-07, out_code_32 0.444945, accel_discharge_na_code_32 0.000400666, accel_charge_na_code_32 0, cal_ota_code_32 0.490249, sense_code_32 1.5858, out_code_63 0.0295546, accel_discharge_na_code_63 0.000400624, accel_charge_na_code_63 0, cal_ota_code_63 0.0297551, sense_code_63 1.59557, sar_code 31, ota_at_sar_code 0.582466, dis_on_mv 9.238857e+00, chg_on_mv 8.928366e+00, charge_full_ua 39.8472, discharge_full_ua 19.8412, tail_vsd_1v55 2.3589731905e-01
 
 ### buffer_block
 
@@ -158,42 +158,42 @@ figures only.
 
 ### softstart_block
 
-- ff_cold_low: vref_final 5.991142e-01, ref_final 2.995266e-01, t10 8.734870e-06, t90 1.994291e-05, vref_current -8.858077e-07, rise_10_90_us 11.208, ref_error_uv -30.5, vref_load_ua 0.885808, slope_max_mv_us 24.0145, slope_mean_mv_us 21.3794, vrefh_final 2.995266e-01, vrefh_error_uv -30.5
+- ff_cold_low: vref_final 5.991142e-01, ref_final 2.995266e-01, t10 8.733263e-06, t90 1.994129e-05, vref_current -8.858077e-07, rise_10_90_us 11.208, ref_error_uv -30.5, vref_load_ua 0.885808, slope_max_mv_us 24.0143, slope_mean_mv_us 21.3794, vrefh_final 2.995266e-01, vrefh_error_uv -30.5
 
 ### loop
 
-- ff_cold_low_esr_0.1_iload_0.0001: dc_gain_db 6.907513e+01, ugf_hz 26630.9, crossings 1, pm_deg 62.7879, gain_10k_db 11.4763, gm_db 57.8673, gm_hz 3.30315e+06
-- ff_cold_low_esr_0.1_iload_0.001: dc_gain_db 6.920880e+01, ugf_hz 126541, crossings 1, pm_deg 55.0953, gain_10k_db 29.2868, gm_db 42.7267, gm_hz 4.25699e+06
-- ff_cold_low_esr_0.1_iload_0.02: dc_gain_db 6.761723e+01, ugf_hz 683881, crossings 1, pm_deg 55.5462, gain_10k_db 51.1673, gm_db 28.709, gm_hz 9.11154e+06
-- ff_cold_low_esr_1.0_iload_0.0001: dc_gain_db 6.907494e+01, ugf_hz 26928.5, crossings 1, pm_deg 71.4462, gain_10k_db 11.4922, gm_db 43.6677, gm_hz 4.47701e+06
-- ff_cold_low_esr_1.0_iload_0.001: dc_gain_db 6.920877e+01, ugf_hz 163099, crossings 1, pm_deg 93.4083, gain_10k_db 29.2948, gm_db 27.2295, gm_hz 5.38252e+06
-- ff_cold_low_esr_1.0_iload_0.02: dc_gain_db 6.761723e+01, ugf_hz 4.79452e+06, crossings 1, pm_deg 49.9508, gain_10k_db 51.0566, gm_db 11.283, gm_hz 1.04223e+07
+- ff_cold_low_esr_0.1_iload_0.0001: dc_gain_db 6.907513e+01, ugf_hz 26631.2, crossings 1, pm_deg 62.5392, gain_10k_db 11.4771, gm_db 58.1551, gm_hz 3.30024e+06
+- ff_cold_low_esr_0.1_iload_0.001: dc_gain_db 6.920881e+01, ugf_hz 125736, crossings 1, pm_deg 54.1299, gain_10k_db 29.2872, gm_db 42.9754, gm_hz 4.24211e+06
+- ff_cold_low_esr_0.1_iload_0.02: dc_gain_db 6.761724e+01, ugf_hz 667594, crossings 1, pm_deg 54.6074, gain_10k_db 51.1671, gm_db 28.8854, gm_hz 9.00854e+06
+- ff_cold_low_esr_1.0_iload_0.0001: dc_gain_db 6.907494e+01, ugf_hz 26928.7, crossings 1, pm_deg 71.1944, gain_10k_db 11.493, gm_db 43.9167, gm_hz 4.46588e+06
+- ff_cold_low_esr_1.0_iload_0.001: dc_gain_db 6.920878e+01, ugf_hz 160781, crossings 1, pm_deg 92.0502, gain_10k_db 29.2952, gm_db 27.4625, gm_hz 5.36162e+06
+- ff_cold_low_esr_1.0_iload_0.02: dc_gain_db 6.761724e+01, ugf_hz 4.65496e+06, crossings 1, pm_deg 51.2603, gain_10k_db 51.0564, gm_db 11.48, gm_hz 1.03167e+07
 
 ### psr
 
-- ff_cold_low_iload_0.02: psr_10k_db 4.897868e+01, psr_100k_db 3.520551e+01, psr_1m_db 2.747172e+01, gate_ripple_10k_db 4.791628e-01
+- ff_cold_low_iload_0.02: psr_10k_db 4.882339e+01, psr_100k_db 3.489622e+01, psr_1m_db 2.747499e+01, gate_ripple_10k_db 4.792961e-01
 
 ### loop_blocks
 
-- ff_cold_low: ota_gain_db 48.0149, ota_pole_hz 231755, ota_second_hz 2.97944e+06, step_low 2.62179, step_high 0.641787, step_start_hz 3216.94, step_end_hz 116709, gate_pole_hz 5.72238e+06, gm_pass_s 0.0199141, g_10k_s 1.83472, g_100k_s 0.868717
+- ff_cold_low: ota_gain_db 48.015, ota_pole_hz 221850, ota_second_hz 2.96884e+06, step_low 2.62179, step_high 0.641723, step_start_hz 3217.07, step_end_hz 116743, gate_pole_hz 5.72573e+06, gm_pass_s 0.0199141, g_10k_s 1.83481, g_100k_s 0.863644
 
 ## ff_cold_low_rh
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 50.397 | deg | ff_cold_low_rh esr=0.1 iload=0.02 | 50.397 | 84.1 | met on the schematic |
-| Supply rejection at 10 kHz, 20 mA | at least 40 | 47.103 | dB | ff_cold_low_rh iload=0.02 | 47.103 | 47.103 | met on the schematic |
-| Bias current 5 us after a fast or slow VIN ramp, share of its final value | at least 90 | 99.999 | % | ff_cold_low_rh ramp=1e-05 | 99.999 | 100 | met on the schematic |
-| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 33.394 | dB | ff_cold_low_rh iload=0.02 | 33.394 | 33.394 | met on the schematic (stretch) |
+| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 49.637 | deg | ff_cold_low_rh esr=0.1 iload=0.02 | 49.637 | 82.769 | met on the schematic |
+| Supply rejection at 10 kHz, 20 mA | at least 40 | 46.921 | dB | ff_cold_low_rh iload=0.02 | 46.921 | 46.921 | met on the schematic |
+| Bias current 5 us after a fast or slow VIN ramp, share of its final value | at least 90 | 100 | % | ff_cold_low_rh ramp=1e-05 | 100 | 100 | met on the schematic |
+| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 33.103 | dB | ff_cold_low_rh iload=0.02 | 33.103 | 33.103 | met on the schematic (stretch) |
 
 ### bias_start
 
-- ff_cold_low_rh_ramp_0.001: ip_check 7.870825e-07, ip_final 7.870825e-07, in_check 7.978632e-07, in_final 7.978632e-07, unit_p_ua 0.787083, unit_n_ua 0.797863, ibias_pct 100
-- ff_cold_low_rh_ramp_1e-05: ip_check 7.870747e-07, ip_final 7.870825e-07, in_check 7.978532e-07, in_final 7.978632e-07, unit_p_ua 0.787083, unit_n_ua 0.797863, ibias_pct 99.9987
+- ff_cold_low_rh_ramp_0.001: ip_check 7.870705e-07, ip_final 7.870705e-07, in_check 7.978374e-07, in_final 7.978374e-07, unit_p_ua 0.787071, unit_n_ua 0.797837, ibias_pct 100
+- ff_cold_low_rh_ramp_1e-05: ip_check 7.870705e-07, ip_final 7.870705e-07, in_check 7.978374e-07, in_final 7.978374e-07, unit_p_ua 0.787071, unit_n_ua 0.797837, ibias_pct 100
 
 ### core_block
 
-- ff_cold_low_rh: gain_db 4.741622e+01, gain_lf 2.348612e+02, pole_hz 1.466690e+05, ugf_hz 9.581079e+06, gain_lf_1p5 2.348612e+02, pole_1p5p_hz 2.457305e+04, icore_ua 1.2945820000e+01, offset_code_0 -38.5611, offset_code_8 -6.64644, offset_code_16 -33.094, offset_code_24 -1.0368, offset_code_31 1.41462, offset_code_32 1.76332, offset_code_33 2.11379, offset_code_40 4.56914, offset_code_48 7.38394, offset_code_56 10.2135, offset_code_63 12.7054, out_code_0 1.56074, accel_discharge_na_code_0 0.000400596, accel_charge_na_code_0 0, cal_ota_code_0 1.56154, sense_code_0 1.48892E-07, out_code_32 0.467098, accel_discharge_na_code_32 0.000400596, accel_charge_na_code_32 0, cal_ota_code_32 0.509287, sense_code_32 1.58936, out_code_63 0.0271533, accel_discharge_na_code_63 19821.9, accel_charge_na_code_63 0, cal_ota_code_63 0.0273556, sense_code_63 1.59596, sar_code 31, ota_at_sar_code 0.594889, dis_on_mv 1.033510e+01, chg_on_mv 1.003023e+01, charge_full_ua 37.1131, discharge_full_ua 19.8337, tail_vsd_1v55 2.5316486312e-01
+- ff_cold_low_rh: gain_db 4.741623e+01, gain_lf 2.348613e+02, pole_hz 1.417898e+05, ugf_hz 9.341473e+06, gain_lf_1p5 2.348613e+02, pole_1p5p_hz 2.443726e+04, icore_ua 1.3221610000e+01, offset_code_0 -9.46479, offset_code_8 -6.64643, offset_code_16 -3.83898, offset_code_24 -1.03679, offset_code_31 1.41463, offset_code_32 1.76333, offset_code_33 2.1138, offset_code_40 4.56916, offset_code_48 7.38395, offset_code_56 10.2135, offset_code_63 12.7055, out_code_0 1.56074, accel_discharge_na_code_0 0.00040061, accel_charge_na_code_0 0, cal_ota_code_0 1.56153, sense_code_0 1.48891E-07, out_code_32 0.467096, accel_discharge_na_code_32 0.000400596, accel_charge_na_code_32 0, cal_ota_code_32 0.509286, sense_code_32 1.58936, out_code_63 0.0271531, accel_discharge_na_code_63 19821.4, accel_charge_na_code_63 0, cal_ota_code_63 0.0273553, sense_code_63 1.59595, sar_code 31, ota_at_sar_code 0.594887, dis_on_mv 1.048907e+01, chg_on_mv 1.017589e+01, charge_full_ua 38.9489, discharge_full_ua 19.8334, tail_vsd_1v55 2.5316210159e-01
 
 ### buffer_block
 
@@ -201,42 +201,42 @@ figures only.
 
 ### softstart_block
 
-- ff_cold_low_rh: vref_final 5.993365e-01, ref_final 2.996486e-01, t10 1.030503e-05, t90 2.589153e-05, vref_current -6.634513e-07, rise_10_90_us 15.5865, ref_error_uv -19.65, vref_load_ua 0.663451, slope_max_mv_us 17.111, slope_mean_mv_us 15.3799, vrefh_final 2.996487e-01, vrefh_error_uv -19.55
+- ff_cold_low_rh: vref_final 5.993365e-01, ref_final 2.996487e-01, t10 1.030795e-05, t90 2.589382e-05, vref_current -6.634511e-07, rise_10_90_us 15.5859, ref_error_uv -19.55, vref_load_ua 0.663451, slope_max_mv_us 17.111, slope_mean_mv_us 15.3805, vrefh_final 2.996487e-01, vrefh_error_uv -19.55
 
 ### loop
 
-- ff_cold_low_rh_esr_0.1_iload_0.0001: dc_gain_db 6.850495e+01, ugf_hz 22990.6, crossings 1, pm_deg 62.1921, gain_10k_db 9.46748, gm_db 55.9434, gm_hz 2.06239e+06
-- ff_cold_low_rh_esr_0.1_iload_0.001: dc_gain_db 6.822195e+01, ugf_hz 104855, crossings 1, pm_deg 52.017, gain_10k_db 27.0918, gm_db 42.406, gm_hz 2.98845e+06
-- ff_cold_low_rh_esr_0.1_iload_0.02: dc_gain_db 6.704504e+01, ugf_hz 564627, crossings 1, pm_deg 50.3968, gain_10k_db 49.4069, gm_db 29.3643, gm_hz 6.73315e+06
-- ff_cold_low_rh_esr_1.0_iload_0.0001: dc_gain_db 6.850475e+01, ugf_hz 23181.7, crossings 1, pm_deg 69.6497, gain_10k_db 9.48342, gm_db 44.7762, gm_hz 3.23885e+06
-- ff_cold_low_rh_esr_1.0_iload_0.001: dc_gain_db 6.822192e+01, ugf_hz 123445, crossings 1, pm_deg 84.0997, gain_10k_db 27.0999, gm_db 28.5619, gm_hz 4.10117e+06
-- ff_cold_low_rh_esr_1.0_iload_0.02: dc_gain_db 6.704504e+01, ugf_hz 3.26049e+06, crossings 1, pm_deg 56.1393, gain_10k_db 49.2962, gm_db 12.9521, gm_hz 8.15032e+06
+- ff_cold_low_rh_esr_0.1_iload_0.0001: dc_gain_db 6.850496e+01, ugf_hz 22989.4, crossings 1, pm_deg 61.8814, gain_10k_db 9.46866, gm_db 56.2419, gm_hz 2.06145e+06
+- ff_cold_low_rh_esr_0.1_iload_0.001: dc_gain_db 6.822196e+01, ugf_hz 104003, crossings 1, pm_deg 51.0128, gain_10k_db 27.0923, gm_db 42.6454, gm_hz 2.97504e+06
+- ff_cold_low_rh_esr_0.1_iload_0.02: dc_gain_db 6.704505e+01, ugf_hz 551420, crossings 1, pm_deg 49.637, gain_10k_db 49.4067, gm_db 29.5039, gm_hz 6.63866e+06
+- ff_cold_low_rh_esr_1.0_iload_0.0001: dc_gain_db 6.850476e+01, ugf_hz 23180.3, crossings 1, pm_deg 69.3357, gain_10k_db 9.4846, gm_db 45.0176, gm_hz 3.22934e+06
+- ff_cold_low_rh_esr_1.0_iload_0.001: dc_gain_db 6.822193e+01, ugf_hz 121794, crossings 1, pm_deg 82.7685, gain_10k_db 27.1004, gm_db 28.7901, gm_hz 4.08268e+06
+- ff_cold_low_rh_esr_1.0_iload_0.02: dc_gain_db 6.704505e+01, ugf_hz 3.16132e+06, crossings 1, pm_deg 57.3911, gain_10k_db 49.296, gm_db 13.1302, gm_hz 8.05306e+06
 
 ### psr
 
-- ff_cold_low_rh_iload_0.02: psr_10k_db 4.710270e+01, psr_100k_db 3.339406e+01, psr_1m_db 2.653170e+01, gate_ripple_10k_db 4.801996e-01
+- ff_cold_low_rh_iload_0.02: psr_10k_db 4.692107e+01, psr_100k_db 3.310272e+01, psr_1m_db 2.655496e+01, gate_ripple_10k_db 4.803769e-01
 
 ### loop_blocks
 
-- ff_cold_low_rh: ota_gain_db 47.3956, ota_pole_hz 163167, ota_second_hz 2.24799e+06, step_low 2.50793, step_high 0.605287, step_start_hz 2418.15, step_end_hz 88315, gate_pole_hz 4.69643e+06, gm_pass_s 0.0198523, g_10k_s 1.42501, g_100k_s 0.671925
+- ff_cold_low_rh: ota_gain_db 47.3956, ota_pole_hz 156141, ota_second_hz 2.23681e+06, step_low 2.50793, step_high 0.605233, step_start_hz 2418.24, step_end_hz 88337.7, gate_pole_hz 4.69973e+06, gm_pass_s 0.0198523, g_10k_s 1.4251, g_100k_s 0.664679
 
 ## ss_passives_low
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 54.265 | deg | ss_passives_low esr=1.0 iload=0.02 | 54.265 | 101.15 | met on the schematic |
-| Supply rejection at 10 kHz, 20 mA | at least 40 | 46.821 | dB | ss_passives_low iload=0.02 | 46.821 | 46.821 | met on the schematic |
-| Bias current 5 us after a fast or slow VIN ramp, share of its final value | at least 90 | 99.984 | % | ss_passives_low ramp=1e-05 | 99.984 | 100 | met on the schematic |
-| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 35.285 | dB | ss_passives_low iload=0.02 | 35.285 | 35.285 | met on the schematic (stretch) |
+| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 55.464 | deg | ss_passives_low esr=1.0 iload=0.02 | 55.464 | 99.825 | met on the schematic |
+| Supply rejection at 10 kHz, 20 mA | at least 40 | 46.729 | dB | ss_passives_low iload=0.02 | 46.729 | 46.729 | met on the schematic |
+| Bias current 5 us after a fast or slow VIN ramp, share of its final value | at least 90 | 100 | % | ss_passives_low ramp=1e-05 | 100 | 100 | met on the schematic |
+| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 34.992 | dB | ss_passives_low iload=0.02 | 34.992 | 34.992 | met on the schematic (stretch) |
 
 ### bias_start
 
-- ss_passives_low_ramp_0.001: ip_check 1.285716e-06, ip_final 1.285716e-06, in_check 1.290944e-06, in_final 1.290944e-06, unit_p_ua 1.28572, unit_n_ua 1.29094, ibias_pct 100
-- ss_passives_low_ramp_1e-05: ip_check 1.285557e-06, ip_final 1.285716e-06, in_check 1.290740e-06, in_final 1.290944e-06, unit_p_ua 1.28572, unit_n_ua 1.29094, ibias_pct 99.9842
+- ss_passives_low_ramp_0.001: ip_check 1.285673e-06, ip_final 1.285673e-06, in_check 1.290860e-06, in_final 1.290860e-06, unit_p_ua 1.28567, unit_n_ua 1.29086, ibias_pct 100
+- ss_passives_low_ramp_1e-05: ip_check 1.285673e-06, ip_final 1.285673e-06, in_check 1.290860e-06, in_final 1.290860e-06, unit_p_ua 1.28567, unit_n_ua 1.29086, ibias_pct 100
 
 ### core_block
 
-- ss_passives_low: gain_db 4.824954e+01, gain_lf 2.585098e+02, pole_hz 2.354121e+05, ugf_hz 9.846502e+06, gain_lf_1p5 2.585098e+02, pole_1p5p_hz 2.874063e+04, icore_ua 2.3717610000e+01, offset_code_0 -7.32169, offset_code_8 -5.03152, offset_code_16 -2.75018, offset_code_24 -5.00301, offset_code_31 1.5327, offset_code_32 1.8004, offset_code_33 -10.8487, offset_code_40 4.08757, offset_code_48 6.37678, offset_code_56 8.67888, offset_code_63 10.7042, out_code_0 1.54188, accel_discharge_na_code_0 0.000400457, accel_charge_na_code_0 0, cal_ota_code_0 1.54285, sense_code_0 8.31946E-08, out_code_32 0.414304, accel_discharge_na_code_32 37.828, accel_charge_na_code_32 0, cal_ota_code_32 0.45198, sense_code_32 0.0122034, out_code_63 0.0384545, accel_discharge_na_code_63 0.000400388, accel_charge_na_code_63 0, cal_ota_code_63 0.0387145, sense_code_63 1.59673, sar_code 32, ota_at_sar_code 0.45198, dis_on_mv 8.945454e+00, chg_on_mv 8.677814e+00, charge_full_ua 32.8256, discharge_full_ua 14.2084, tail_vsd_1v55 1.9790354373e-01
+- ss_passives_low: gain_db 4.824953e+01, gain_lf 2.585096e+02, pole_hz 2.276414e+05, ugf_hz 9.497000e+06, gain_lf_1p5 2.585096e+02, pole_1p5p_hz 2.863179e+04, icore_ua 2.4374170000e+01, offset_code_0 -7.32167, offset_code_8 -5.0315, offset_code_16 -2.75016, offset_code_24 -0.466913, offset_code_31 1.53272, offset_code_32 1.80043, offset_code_33 2.08639, offset_code_40 4.08759, offset_code_48 6.37681, offset_code_56 8.67891, offset_code_63 10.7042, out_code_0 1.54187, accel_discharge_na_code_0 0.000400471, accel_charge_na_code_0 0, cal_ota_code_0 1.54285, sense_code_0 8.31942E-08, out_code_32 0.414727, accel_discharge_na_code_32 0.000400457, accel_charge_na_code_32 0, cal_ota_code_32 0.451976, sense_code_32 0.0122029, out_code_63 0.0384543, accel_discharge_na_code_63 0.000400402, accel_charge_na_code_63 0, cal_ota_code_63 0.0387143, sense_code_63 1.59672, sar_code 32, ota_at_sar_code 0.451976, dis_on_mv 9.187095e+00, chg_on_mv 8.878024e+00, charge_full_ua 32.6693, discharge_full_ua 14.2259, tail_vsd_1v55 1.9789155595e-01
 
 ### buffer_block
 
@@ -244,42 +244,42 @@ figures only.
 
 ### softstart_block
 
-- ss_passives_low: vref_final 5.990733e-01, ref_final 2.995052e-01, t10 8.519952e-06, t90 1.837709e-05, vref_current -9.267251e-07, rise_10_90_us 9.85714, ref_error_uv -31.45, vref_load_ua 0.926725, slope_max_mv_us 27.7095, slope_mean_mv_us 24.3077, vrefh_final 2.995053e-01, vrefh_error_uv -31.35
+- ss_passives_low: vref_final 5.990733e-01, ref_final 2.995051e-01, t10 8.537921e-06, t90 1.839501e-05, vref_current -9.267256e-07, rise_10_90_us 9.85709, ref_error_uv -31.55, vref_load_ua 0.926726, slope_max_mv_us 27.7089, slope_mean_mv_us 24.3078, vrefh_final 2.995051e-01, vrefh_error_uv -31.55
 
 ### loop
 
-- ss_passives_low_esr_0.1_iload_0.0001: dc_gain_db 6.991025e+01, ugf_hz 27333.5, crossings 1, pm_deg 63.0168, gain_10k_db 11.9612, gm_db 60.3559, gm_hz 4.76756e+06
-- ss_passives_low_esr_0.1_iload_0.001: dc_gain_db 7.045249e+01, ugf_hz 134230, crossings 1, pm_deg 59.6583, gain_10k_db 29.8501, gm_db 44.8503, gm_hz 5.96276e+06
-- ss_passives_low_esr_0.1_iload_0.02: dc_gain_db 6.835466e+01, ugf_hz 756010, crossings 1, pm_deg 62.9357, gain_10k_db 50.9659, gm_db 30.0961, gm_hz 1.32883e+07
-- ss_passives_low_esr_1.0_iload_0.0001: dc_gain_db 6.991005e+01, ugf_hz 27652, crossings 1, pm_deg 71.9254, gain_10k_db 11.9772, gm_db 45.239, gm_hz 6.17743e+06
-- ss_passives_low_esr_1.0_iload_0.001: dc_gain_db 7.045246e+01, ugf_hz 183471, crossings 1, pm_deg 101.15, gain_10k_db 29.8591, gm_db 28.7316, gm_hz 7.33252e+06
-- ss_passives_low_esr_1.0_iload_0.02: dc_gain_db 6.835465e+01, ugf_hz 6.10731e+06, crossings 1, pm_deg 54.2653, gain_10k_db 50.8705, gm_db 11.7147, gm_hz 1.44656e+07
+- ss_passives_low_esr_0.1_iload_0.0001: dc_gain_db 6.991026e+01, ugf_hz 27334.4, crossings 1, pm_deg 62.824, gain_10k_db 11.9614, gm_db 60.602, gm_hz 4.75178e+06
+- ss_passives_low_esr_0.1_iload_0.001: dc_gain_db 7.045250e+01, ugf_hz 133620, crossings 1, pm_deg 58.7681, gain_10k_db 29.8501, gm_db 45.0558, gm_hz 5.92713e+06
+- ss_passives_low_esr_0.1_iload_0.02: dc_gain_db 6.835466e+01, ugf_hz 737537, crossings 1, pm_deg 61.8544, gain_10k_db 50.9653, gm_db 30.2947, gm_hz 1.31288e+07
+- ss_passives_low_esr_1.0_iload_0.0001: dc_gain_db 6.991006e+01, ugf_hz 27653, crossings 1, pm_deg 71.7306, gain_10k_db 11.9774, gm_db 45.4457, gm_hz 6.14594e+06
+- ss_passives_low_esr_1.0_iload_0.001: dc_gain_db 7.045247e+01, ugf_hz 181060, crossings 1, pm_deg 99.8245, gain_10k_db 29.859, gm_db 28.9153, gm_hz 7.28246e+06
+- ss_passives_low_esr_1.0_iload_0.02: dc_gain_db 6.835466e+01, ugf_hz 5.91609e+06, crossings 1, pm_deg 55.4637, gain_10k_db 50.8699, gm_db 11.9285, gm_hz 1.43083e+07
 
 ### psr
 
-- ss_passives_low_iload_0.02: psr_10k_db 4.682149e+01, psr_100k_db 3.528451e+01, psr_1m_db 2.813007e+01, gate_ripple_10k_db 4.238056e-01
+- ss_passives_low_iload_0.02: psr_10k_db 4.672922e+01, psr_100k_db 3.499219e+01, psr_1m_db 2.812811e+01, gate_ripple_10k_db 4.239348e-01
 
 ### loop_blocks
 
-- ss_passives_low: ota_gain_db 47.9128, ota_pole_hz 286439, ota_second_hz 4.49233e+06, step_low 2.73364, step_high 0.67134, step_start_hz 3420.34, step_end_hz 115011, gate_pole_hz 6.17287e+06, gm_pass_s 0.0200688, g_10k_s 1.95761, g_100k_s 0.928659
+- ss_passives_low: ota_gain_db 47.9128, ota_pole_hz 274675, ota_second_hz 4.45917e+06, step_low 2.73364, step_high 0.671266, step_start_hz 3420.5, step_end_hz 115049, gate_pole_hz 6.17595e+06, gm_pass_s 0.0200688, g_10k_s 1.9576, g_100k_s 0.925626
 
 ## ff_passives_high
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 55.566 | deg | ff_passives_high esr=0.1 iload=0.02 | 55.566 | 89.257 | met on the schematic |
-| Supply rejection at 10 kHz, 20 mA | at least 40 | 47.107 | dB | ff_passives_high iload=0.02 | 47.107 | 47.107 | met on the schematic |
+| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 54.724 | deg | ff_passives_high esr=0.1 iload=0.02 | 54.724 | 88.565 | met on the schematic |
+| Supply rejection at 10 kHz, 20 mA | at least 40 | 46.905 | dB | ff_passives_high iload=0.02 | 46.905 | 46.905 | met on the schematic |
 | Bias current 5 us after a fast or slow VIN ramp, share of its final value | at least 90 | 100 | % | ff_passives_high ramp=1e-05 | 100 | 100 | met on the schematic |
-| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 34.161 | dB | ff_passives_high iload=0.02 | 34.161 | 34.161 | met on the schematic (stretch) |
+| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 33.91 | dB | ff_passives_high iload=0.02 | 33.91 | 33.91 | met on the schematic (stretch) |
 
 ### bias_start
 
-- ff_passives_high_ramp_0.001: ip_check 1.017155e-06, ip_final 1.017155e-06, in_check 1.164840e-06, in_final 1.164840e-06, unit_p_ua 1.01716, unit_n_ua 1.16484, ibias_pct 100
-- ff_passives_high_ramp_1e-05: ip_check 1.017155e-06, ip_final 1.017155e-06, in_check 1.164840e-06, in_final 1.164840e-06, unit_p_ua 1.01716, unit_n_ua 1.16484, ibias_pct 100
+- ff_passives_high_ramp_0.001: ip_check 1.017210e-06, ip_final 1.017210e-06, in_check 1.164895e-06, in_final 1.164895e-06, unit_p_ua 1.01721, unit_n_ua 1.1649, ibias_pct 100
+- ff_passives_high_ramp_1e-05: ip_check 1.017210e-06, ip_final 1.017210e-06, in_check 1.164895e-06, in_final 1.164895e-06, unit_p_ua 1.01721, unit_n_ua 1.1649, ibias_pct 100
 
 ### core_block
 
-- ff_passives_high: gain_db 4.799743e+01, gain_lf 2.511142e+02, pole_hz 1.304319e+05, ugf_hz 9.160451e+06, gain_lf_1p5 2.511142e+02, pole_1p5p_hz 2.226907e+04, icore_ua 1.7409680000e+01, offset_code_0 -14.7735, offset_code_8 -11.2928, offset_code_16 -7.82607, offset_code_24 -4.367, offset_code_31 -1.3423, offset_code_32 -0.914954, offset_code_33 -0.482462, offset_code_40 2.5387, offset_code_48 5.99464, offset_code_56 9.45892, offset_code_63 12.5014, out_code_0 1.92474, accel_discharge_na_code_0 0, accel_charge_na_code_0 96691.7, cal_ota_code_0 1.92695, sense_code_0 0.000738721, out_code_32 1.13644, accel_discharge_na_code_32 0.000541553, accel_charge_na_code_32 0, cal_ota_code_32 1.30729, sense_code_32 1.97399, out_code_63 0.055175, accel_discharge_na_code_63 0.000566908, accel_charge_na_code_63 0, cal_ota_code_63 0.0827156, sense_code_63 1.97341, sar_code 30, ota_at_sar_code 1.47677, dis_on_mv 1.443954e+01, chg_on_mv 1.482624e+01, charge_full_ua 96.7689, discharge_full_ua 17.8643, tail_vsd_1v55 5.9247414858e-01
+- ff_passives_high: gain_db 4.799752e+01, gain_lf 2.511169e+02, pole_hz 1.260260e+05, ugf_hz 8.945988e+06, gain_lf_1p5 2.511169e+02, pole_1p5p_hz 2.214150e+04, icore_ua 1.8014420000e+01, offset_code_0 -14.7735, offset_code_8 -11.2929, offset_code_16 -7.82606, offset_code_24 -4.36697, offset_code_31 -1.34224, offset_code_32 -0.914897, offset_code_33 -0.482402, offset_code_40 2.53878, offset_code_48 5.99474, offset_code_56 9.45905, offset_code_63 12.5016, out_code_0 1.92454, accel_discharge_na_code_0 0, accel_charge_na_code_0 95819.4, cal_ota_code_0 1.92695, sense_code_0 0.000738681, out_code_32 1.13643, accel_discharge_na_code_32 0.000541428, accel_charge_na_code_32 0, cal_ota_code_32 1.30727, sense_code_32 1.97399, out_code_63 0.0551719, accel_discharge_na_code_63 0.00664899, accel_charge_na_code_63 0, cal_ota_code_63 0.0827111, sense_code_63 1.97338, sar_code 30, ota_at_sar_code 1.47676, dis_on_mv 1.427728e+01, chg_on_mv 1.472732e+01, charge_full_ua 96.7684, discharge_full_ua 17.8667, tail_vsd_1v55 5.9246562271e-01
 
 ### buffer_block
 
@@ -287,21 +287,21 @@ figures only.
 
 ### softstart_block
 
-- ff_passives_high: vref_final 5.993925e-01, ref_final 2.996135e-01, t10 1.161301e-05, t90 3.466812e-05, vref_current -6.075355e-07, rise_10_90_us 23.0551, ref_error_uv -82.75, vref_load_ua 0.607535, slope_max_mv_us 12.1344, slope_mean_mv_us 10.3964, vrefh_final 2.996139e-01, vrefh_error_uv -82.35
+- ff_passives_high: vref_final 5.993925e-01, ref_final 2.996135e-01, t10 1.161253e-05, t90 3.466707e-05, vref_current -6.075355e-07, rise_10_90_us 23.0545, ref_error_uv -82.75, vref_load_ua 0.607535, slope_max_mv_us 12.1345, slope_mean_mv_us 10.3967, vrefh_final 2.996139e-01, vrefh_error_uv -82.35
 
 ### loop
 
-- ff_passives_high_esr_0.1_iload_0.0001: dc_gain_db 5.959241e+01, ugf_hz 10281.7, crossings 1, pm_deg 75.6736, gain_10k_db 0.273987, gm_db 57.7698, gm_hz 1.98604e+06
-- ff_passives_high_esr_0.1_iload_0.001: dc_gain_db 6.373335e+01, ugf_hz 62234.9, crossings 1, pm_deg 69.2098, gain_10k_db 18.7291, gm_db 42.4116, gm_hz 2.36584e+06
-- ff_passives_high_esr_0.1_iload_0.02: dc_gain_db 6.485290e+01, ugf_hz 439282, crossings 1, pm_deg 55.5661, gain_10k_db 42.7258, gm_db 29.759, gm_hz 5.0754e+06
-- ff_passives_high_esr_1.0_iload_0.0001: dc_gain_db 5.959218e+01, ugf_hz 10299.7, crossings 1, pm_deg 79.0118, gain_10k_db 0.29019, gm_db 46.4923, gm_hz 3.05215e+06
-- ff_passives_high_esr_1.0_iload_0.001: dc_gain_db 6.373331e+01, ugf_hz 66479.5, crossings 1, pm_deg 89.2567, gain_10k_db 18.7407, gm_db 29.963, gm_hz 3.44752e+06
-- ff_passives_high_esr_1.0_iload_0.02: dc_gain_db 6.485290e+01, ugf_hz 2.23167e+06, crossings 1, pm_deg 66.0477, gain_10k_db 42.6589, gm_db 14.2468, gm_hz 6.46652e+06
+- ff_passives_high_esr_0.1_iload_0.0001: dc_gain_db 5.959256e+01, ugf_hz 10281.7, crossings 1, pm_deg 75.5939, gain_10k_db 0.273976, gm_db 57.9896, gm_hz 1.97561e+06
+- ff_passives_high_esr_0.1_iload_0.001: dc_gain_db 6.373361e+01, ugf_hz 62129.6, crossings 1, pm_deg 68.5941, gain_10k_db 18.7292, gm_db 42.6454, gm_hz 2.35271e+06
+- ff_passives_high_esr_0.1_iload_0.02: dc_gain_db 6.485312e+01, ugf_hz 429723, crossings 1, pm_deg 54.7245, gain_10k_db 42.7254, gm_db 29.8946, gm_hz 5.00506e+06
+- ff_passives_high_esr_1.0_iload_0.0001: dc_gain_db 5.959234e+01, ugf_hz 10299.8, crossings 1, pm_deg 78.932, gain_10k_db 0.290179, gm_db 46.7103, gm_hz 3.03698e+06
+- ff_passives_high_esr_1.0_iload_0.001: dc_gain_db 6.373356e+01, ugf_hz 66326.7, crossings 1, pm_deg 88.5654, gain_10k_db 18.7408, gm_db 30.2, gm_hz 3.43116e+06
+- ff_passives_high_esr_1.0_iload_0.02: dc_gain_db 6.485312e+01, ugf_hz 2.15555e+06, crossings 1, pm_deg 67.4212, gain_10k_db 42.6586, gm_db 14.4328, gm_hz 6.39454e+06
 
 ### psr
 
-- ff_passives_high_iload_0.02: psr_10k_db 4.710703e+01, psr_100k_db 3.416108e+01, psr_1m_db 2.818953e+01, gate_ripple_10k_db 4.494836e-01
+- ff_passives_high_iload_0.02: psr_10k_db 4.690496e+01, psr_100k_db 3.391029e+01, psr_1m_db 2.821705e+01, gate_ripple_10k_db 4.497553e-01
 
 ### loop_blocks
 
-- ff_passives_high: ota_gain_db 45.3343, ota_pole_hz 212313, ota_second_hz 2.0336e+06, step_low 1.82496, step_high 0.666097, step_start_hz 1544.33, step_end_hz 53629.3, gate_pole_hz 4.02305e+06, gm_pass_s 0.0122573, g_10k_s 0.543616, g_100k_s 0.356338
+- ff_passives_high: ota_gain_db 45.3344, ota_pole_hz 203835, ota_second_hz 2.01939e+06, step_low 1.82499, step_high 0.666049, step_start_hz 1544.41, step_end_hz 53647.5, gate_pole_hz 4.02634e+06, gm_pass_s 0.0122573, g_10k_s 0.543622, g_100k_s 0.354163
