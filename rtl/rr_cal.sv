@@ -12,6 +12,9 @@ module rr_cal (
 );
 
     localparam logic [6:0] SETTLE_LAST    = 7'd9;   // 10 cycles
+    // 3 cycles a bit: from a rail, the OTA output needs about 1.1 us to reach the inverter's trip on a
+    // residual of one LSB at ss_cold, which a 2-cycle bit did not give it
+    localparam logic [6:0] BIT_LAST       = 7'd2;
     localparam logic [6:0] SOFTSTART_LAST = 7'd63;  // 64 cycles
 
     typedef enum logic [1:0] {
@@ -26,8 +29,8 @@ module rr_cal (
     logic [2:0] bit_index;
     logic       compare_edge;
 
-    // SEARCH uses count[0] as the slot phase
-    assign compare_edge = count[0];
+    // SEARCH counts the cycles of each bit and reads the inverter on the last
+    assign compare_edge = (count == BIT_LAST);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -54,7 +57,7 @@ module rr_cal (
 
                 SEARCH: begin
                     if (!compare_edge) begin
-                        count <= 7'd1;
+                        count <= count + 7'd1;
                     end else begin
                         count           <= '0;
                         trim[bit_index] <= cmp;

@@ -17,10 +17,11 @@ ren en_src en 100
 xdut vin 0 vout vref clk en ready rowan_rail_cosim
 
 * LOAD
-* 1 mA held first for the trimmed-error reading, then 20 mA and back.
+* 1 mA held first for the trimmed-error reading, then 20 mA and back. The load starts at 60 us, the start-up
+* row's limit, so the regulation is judged once start-up has had its time.
 cout vout vesr 1u
 resr vesr 0 0.1
-iload vout 0 pwl(0 0 55u 0 56u 1m 66u 1m 76u 20m 81u 20m 91u 0)
+iload vout 0 pwl(0 0 60u 0 61u 1m 71u 1m 81u 20m 86u 20m 96u 0)
 
 * SEARCH REFERENCE
 * A second regulator with the logic held by sources, whose code the deck finds from operating points. Without
@@ -77,10 +78,10 @@ alter vtrip dc = 0
 tran 5n 100u 0 20n
 meas tran t_ready when v(ready)=0.9 rise=1
 meas tran t_release when v(xdut.cal)=0.9 fall=1
-meas tran v_1ma find v(vout) at=65u
-meas tran ota_level_v find v(xdut.xrail.xopen.ota_core) at=65u
-meas tran v_20ma find v(vout) at=80u
-meas tran ota_20ma_v find v(xdut.xrail.xopen.ota_core) at=80u
+meas tran v_1ma find v(vout) at=70u
+meas tran ota_level_v find v(xdut.xrail.xopen.ota_core) at=70u
+meas tran v_20ma find v(vout) at=85u
+meas tran ota_20ma_v find v(xdut.xrail.xopen.ota_core) at=85u
 let t_cal = t_release - 0.1e-6
 meas tran ota_cal_v find v(xdut.xrail.xopen.ota_core) at=$&t_cal
 let code = 0

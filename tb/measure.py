@@ -24,8 +24,8 @@ RESTART_EDGE = 71e-6
 RESTART_SPAN = 60e-6
 
 # FUNCTION WINDOW
-# From the first 1 mA load of tb/function.spice to the end of its run.
-ERROR_WINDOW = (55e-6, 100e-6)
+# From the first 1 mA load of tb/function.spice, at the start-up row's 60 us, to the end of its run.
+ERROR_WINDOW = (60e-6, 100e-6)
 
 
 class MeasureError(Exception):

@@ -35,13 +35,13 @@ set num_threads=1
 save ss_rel ready cal dac
 
 * MAIN RUN
-* The 22nd and 86th rising edges after reset release are at 12.75 us and 44.75 us.
+* The 28th and 92nd rising edges after reset release are at 15.75 us and 47.75 us.
 tran 5n 60u
 meas tran code_settle find v(dac) at=4u
 meas tran t_ss_rel when v(ss_rel)=0.9 rise=1
 meas tran t_cal_fall when v(cal)=0.9 fall=1
 meas tran t_ready when v(ready)=0.9 rise=1
-meas tran code_at_ready find v(dac) at=45u
+meas tran code_at_ready find v(dac) at=48u
 let code = floor(dac[length(dac) - 1] + 0.5)
 let code_drift = code - floor(code_at_ready + 0.5)
 echo "code = $&code"
