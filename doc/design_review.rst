@@ -87,12 +87,14 @@ First review
      - SAR timing. The OTA output recovers too slowly for a 1 us bit, and the MSB is read before the bias
        has started.
      - moderate
-     - Isolation brings the OTA output's time constant down. Ten settle cycles before the MSB and two cycles a
-       bit.
+     - Isolation brings the OTA output's time constant down. Ten settle cycles before the MSB and three cycles
+       a bit. Two cycles a bit left a one-LSB residual unresolved from a rail at ss_cold with mismatch (design
+       failures).
      - function bench prints the co-simulated code beside the code that the deck finds from operating points on
-       a second instance (project row function_code, at most 1 LSB): equal at every corner (30, 31 and 29).
-       It also prints the kit inverter's trip point (0.798 V at tt) and the OTA output at the end of the
-       search (0.793 V) beside its regulating level at 1 mA (0.878 V).
+       a second instance (project row function_code, at most 1 LSB): equal at every corner, 30, 32 and 30 at tt, ss_cold and ff_hot (CI run). It also prints the
+       kit inverter's trip point (0.798 V at tt) and the OTA output at the end of the search (0.882 V) beside
+       its regulating level at 1 mA (0.851 V). function_mismatch_code on the samples with the largest raw
+       offset of each sign: equal on both samples at every corner (19 and 54 at tt, 17 and 63 at ss_cold, 22 and 48 at ff_hot) (CI run).
    * - DR-9
      - Trim range. A 24 mV span called four sigma is two sigma each side, and the MSB unit's DNL is near
        0.4 LSB.
@@ -249,7 +251,8 @@ Review of the first build
 The first build met every row but stability. Its review (BR-1 to BR-4) and the review of the revised loop plan
 (RR-1 to RR-5) asked for the changes below. Each row names its bench or project row, which CI's sign-off
 run judges at every corner, and gives figures from the runs it names, with rr_core simulated from its extracted
-layout unless it says otherwise.
+layout. "CI run" is the whole sign-off run of the regulator's configuration in ``.ci/run`` on a clean clone of the
+present revision.
 
 .. list-table::
    :header-rows: 1
@@ -267,14 +270,16 @@ layout unless it says otherwise.
      - Follower of 250 um with a 1:3 load-proportional pull-up, the level shift steered by the OTA output with
        four fifths of its current through a 4 kHz filter, OTA output mirrors at B = 2, and a 3.1 pF
        feed-forward capacitor across the divider's top. No capacitor on the OTA. The plan's window is met in
-       part: the gate pole is 24.5 to 31.2 MHz at 20 mA, G above 100 kHz is 5.9 to 9.1 S at 20 mA (under 7 S
-       at ff_hot), the OTA pole inside the loop is 165 to 226 kHz at 20 mA against a crossover of 484 to 695
-       kHz, and the shift's step ends at 69 to 106 kHz. The margin comes from the ESR and feed-forward zeros, which
-       the stability bench sees at every locked point. Three attempts at the window itself are in the design
-       failures (follower gate charge, OTA bandwidth against the 1 ohm crossover, level-shift step).
-     - stability bench, every corner and locked point: 53.6 deg worst at the locked points (ss_cold, 20 mA, 1 ohm) and 51.3 deg at tt, 5 mA, 0.1 ohm (the table's run). The table of loop blocks below, at 0.1 to
-       20 mA. stability_trimmed (project row, 5 samples, 5 and 20 mA, 0.1 ohm): 46.7 to 55.0 deg over 20 samples at tt, 5 mA, 0.1 ohm (loop_trim bench, signoff sim with 20 samples).
-       Crossings: every corner met (below).
+       part: the gate pole is 24.6 to 31.2 MHz at 20 mA, G above 100 kHz is 5.8 to 9.0 S at 20 mA (under 7 S
+       at ff_hot), the OTA pole inside the loop is 160 to 219 kHz at 20 mA against a crossover of 475 to 677
+       kHz, and the shift's step ends at 69 to 106 kHz (table below). The margin comes from the ESR and
+       feed-forward zeros, which the stability bench sees at every locked point. Three attempts at the window
+       itself are in the design failures (follower gate charge, OTA bandwidth against the 1 ohm crossover,
+       level-shift step).
+     - stability bench, every corner and locked point: 53.5 deg worst (tt, 20 mA, 0.1 ohm) with a gain margin of
+       12.2 dB or more (CI run). The table below at 0.1 to 20 mA, 50.3 deg worst (tt, 5 mA, 0.1 ohm).
+       stability_trimmed (project row, 5 samples a corner, 5 and 20 mA, 0.1 ohm): 49.2 deg worst (tt, 5 mA,
+       sample 3, CI run). Crossings: every one met (below).
    * - BR-2
      - The accelerator never acted: after trim its turn-on points lay 40 to 268 mV from VOUT.
      - serious
@@ -283,31 +288,34 @@ layout unless it says otherwise.
        gates with acc_en, an arming timer after ready, MDIS (about 20 uA) and MCHG (about 60 uA) on the pass
        gate.
      - trim bench, after trim, every sample: rows accel_on_min, accel_on_max and accel_idle at VIN 1.8 V
-       (20 samples), and the same at each corner's own VIN and at 1.55 V (5 samples). On the final circuit
-       with 5 samples a corner (``signoff sim signoff/rowan_rail.toml trim --samples 5``, three corners): turn-on
-       9.5 to 14.0 mV at 1.8 V, 9.5 to 14.1 mV at the corners' own VIN and 9.5 to 14.0 mV at 1.55 V, idle at
-       most 0.0075 nA. load_step prints the peak currents of both devices.
+       (20 samples a corner), and the same at each corner's own VIN and at 1.55 V (5 samples). In the CI run
+       turn-on lies at 8.98 to 14.03 mV at 1.8 V, 9.52 to 14.13 mV at the corners' own VIN and 9.48 to
+       13.98 mV at 1.55 V, and the idle current is at most 0.0077 nA. load_step prints the peak currents of
+       both devices: MDIS 13.0 to 19.3 uA on the 0 to 20 mA edge, MCHG up to 57.9 uA on the 20 to 0 mA edge
+       (CI run).
    * - BR-3
      - Start-up inrush: 298 mA at tt, 533 mA at ff_hot and 682 mA at ss_cold, 1.2 to 1.5 us after release.
      - serious
      - A linear ramp from vrefh over 1 Mohm into 3.8 pF, parked just below the follower's conduction and
        kicked 60 to 80 mV lower at release, so ref waits about 3 us while the loop closes at VOUT = 0.
-     - startup bench, every corner, 0 and 20 mA: rows startup_peak, startup and startup_overshoot. At tt
-       82.8 mA, 48.3 us and 1.7 mV (startup bench, tt, before rr_bias and the accelerator were last changed). restart row (EN low for 1 us at zero load): VOUT stays within 1 % through the
-       restart (restart bench, ss_cold).
+     - startup bench, every corner, 0 and 20 mA: rows startup_peak, startup and startup_overshoot. In the CI
+       run the peak VIN current after release is at most 99.6 mA (ff_hot, 20 mA), start-up takes at most 55.6 us (ss_cold, 20 mA) and
+       the overshoot is at most 4.4 mV (ff_hot, zero load). restart row (EN low for 1 us at zero load): VOUT stays within
+       1 % through the restart at every corner (CI run).
    * - BR-4
      - Slow tail after release, its node not named.
      - moderate
      - After the 20 to 0 mA edge the pass device is off and VOUT itself is the slow node: the divider drains
        it at 10 uA (about 100 us per mV at zero load). After the 0 to 20 mA edge at ff_hot the slow node is
        the level shift's filter (2.5 Mohm and 16 pF, about 40 us).
-     - load_step prints the time to return within 1 % after each edge: 1.1 and 1.4 us after the 0 to 20 mA edge at tt, 0.1 and 1 ohm (load_step, tt, before the
-       accelerator was last changed), and 25 us at ff_hot at both ESR ends (reviewer's run, AR-4).
+     - load_step prints the time to return within 1 % after each edge. In the CI run VOUT is back within 1 %
+       0.3 to 1.6 us after the 0 to 20 mA edge and stays within it after the 20 to 0 mA edge. At ff_hot the
+       filter's tail leaves VOUT 10.2 mV low at the end of the bench's window.
    * - RR-1
      - A shift steered by the sensed load current closes a positive loop through the pass device.
      - serious
      - The shift is steered by the OTA output, through 7 kohm of degeneration, and its step lies between
-       about 2 and 105 kHz.
+       about 2 and 106 kHz.
      - loop_blocks table below (step start 1.9 to 2.8 kHz, end 66 to 106 kHz); buffer_block bench.
    * - RR-2
      - A load-following OTA bias would move each sample's trimmed offset with load.
@@ -315,14 +323,14 @@ layout unless it says otherwise.
      - The OTA's bias is fixed (tail and split sinks from rr_bias), and rr_bias was rebuilt from 4 by 4 unit
        stacks so that its spread no longer moves the loop (LR-1). VOUT between 1 and 20 mA still moves more
        than 2 mV at ff_hot, from the OTA's DC gain, not from a load-following bias.
-     - load_move (project row, 20 samples): 3.03 to 4.42 mV at ff_hot (LR-3). Listed in signoff/pending with one attempt in the
-       design failures.
+     - load_move (project row, 20 samples a corner): 1.01 to 2.94 mV over the three corners, the worst at
+       ff_hot on sample 19 (CI run). Listed in signoff/pending with three attempts in the design failures.
    * - RR-3
      - PSR at 10 kHz would fall to about 38 dB at ss_cold with G of 10 S and no shift step.
      - serious
      - The level shift's step doubles G at 10 kHz against G above 100 kHz (G at 10 kHz 11.6 to 17.7 S at 20 mA).
-     - psr bench at every corner: 50.0 dB at tt (psr, tt, before rr_bias and the accelerator were last
-       changed), 46.3 dB at ss_cold on the schematic (reviewer's run). Crossings: 46.1 dB or more.
+     - psr bench at every corner: 49.1 dB at tt, 45.5 dB at ss_cold and 49.2 dB at ff_hot (CI run). Crossings:
+       46.7 dB or more.
    * - RR-4
      - Fixed accelerator thresholds leave no window at ff_hot.
      - serious
@@ -331,17 +339,17 @@ layout unless it says otherwise.
    * - RR-5
      - Middle loads at ss_cold: about 40 degrees at 5 mA forecast, 7 degrees at tt, 5 mA in the first build.
      - moderate
-     - As BR-1. The OTA pole at tt with no load is 240 kHz, not the 0.5 MHz the fix asked for. The margin
+     - As BR-1. The OTA pole at tt with no load is 228 kHz, not the 0.5 MHz the fix asked for. The margin
        at mid loads comes from the zeros, as at 20 mA.
-     - loop bench at 2, 5 and 10 mA (table below): 51.3 deg worst (tt, 5 mA, 0.1 ohm) without mismatch;
-       stability_trimmed at 5 mA with mismatch. Crossings.
+     - loop bench at 2, 5 and 10 mA (table below): 50.3 deg worst (tt, 5 mA, 0.1 ohm) without mismatch;
+       stability_trimmed at 5 mA with mismatch (49.2 deg worst, CI run). Crossings.
 
 Loop blocks by corner and load
 ------------------------------
 
 The loop_blocks and loop benches at six loads, both run by ``signoff sim signoff/rowan_rail.toml loop_blocks loop
---corner tt,ss_cold,ff_hot --samples 0 --at iload=0.0001,0.001,0.002,0.005,0.01,0.02``, with rr_core extracted
-and the output mirrors at B = 2, after rr_bias became unit stacks and before the integrator's second stage and the comparator loads were last resized. The OTA pole is the one inside the loop, with the follower as its load. G is beta A_OTA A_buffer
+--corner tt,ss_cold,ff_hot --samples 0 --at iload=0.0001,0.001,0.002,0.005,0.01,0.02`` on the present circuit, with
+rr_core extracted. The OTA pole is the one inside the loop, with the follower as its load. G is beta A_OTA A_buffer
 gm_pass.
 
 .. list-table::
@@ -361,203 +369,202 @@ gm_pass.
      - Margin, 1 ohm
    * - tt
      - 0.1 mA
-     - 240 kHz
-     - 2.3 MHz
-     - 3.47 MHz
+     - 228 kHz
+     - 2.25 MHz
+     - 3.48 MHz
      - 77.7 kHz
      - 0.149 S
-     - 0.0835 S
+     - 0.0829 S
      - 19.6 kHz
-     - 66.0 deg
-     - 72.3 deg
+     - 65.8 deg
+     - 72.2 deg
    * - tt
      - 1 mA
-     - 202 kHz
-     - 2.5 MHz
+     - 194 kHz
+     - 2.53 MHz
      - 4.87 MHz
      - 82 kHz
      - 1.19 S
-     - 0.619 S
-     - 98.9 kHz
-     - 58.9 deg
-     - 89.9 deg
+     - 0.615 S
+     - 98.4 kHz
+     - 58.0 deg
+     - 88.7 deg
    * - tt
      - 2 mA
-     - 187 kHz
-     - 2.7 MHz
+     - 180 kHz
+     - 2.71 MHz
      - 6.53 MHz
-     - 83.4 kHz
+     - 83.5 kHz
      - 2.21 S
-     - 1.12 S
-     - 153 kHz
-     - 55.1 deg
-     - 99.0 deg
+     - 1.11 S
+     - 151 kHz
+     - 54.1 deg
+     - 97.5 deg
    * - tt
      - 5 mA
-     - 173 kHz
-     - 3 MHz
+     - 167 kHz
+     - 2.97 MHz
      - 11.1 MHz
      - 85.1 kHz
      - 5 S
-     - 2.46 S
-     - 260 kHz
-     - 51.3 deg
-     - 106.8 deg
+     - 2.44 S
+     - 256 kHz
+     - 50.3 deg
+     - 106.3 deg
    * - tt
      - 10 mA
-     - 167 kHz
-     - 3.2 MHz
+     - 161 kHz
+     - 3.14 MHz
      - 17.6 MHz
      - 86.2 kHz
      - 9.32 S
-     - 4.5 S
-     - 383 kHz
-     - 51.4 deg
-     - 84.5 deg
+     - 4.47 S
+     - 375 kHz
+     - 50.4 deg
+     - 86.3 deg
    * - tt
      - 20 mA
-     - 165 kHz
-     - 3.3 MHz
-     - 28.4 MHz
+     - 160 kHz
+     - 3.26 MHz
+     - 28.5 MHz
      - 87 kHz
      - 17.2 S
-     - 8.17 S
-     - 570 kHz
-     - 54.4 deg
-     - 55.5 deg
+     - 8.11 S
+     - 557 kHz
+     - 53.5 deg
+     - 56.8 deg
    * - ss_cold
      - 0.1 mA
-     - 245 kHz
-     - 2.6 MHz
+     - 233 kHz
+     - 2.59 MHz
      - 3.21 MHz
      - 66.3 kHz
      - 0.18 S
-     - 0.099 S
+     - 0.0983 S
      - 22.7 kHz
-     - 65.0 deg
-     - 72.4 deg
+     - 64.8 deg
+     - 72.1 deg
    * - ss_cold
      - 1 mA
-     - 205 kHz
-     - 3 MHz
+     - 196 kHz
+     - 3.01 MHz
      - 4.85 MHz
-     - 68.1 kHz
+     - 68.2 kHz
      - 1.39 S
-     - 0.733 S
-     - 113 kHz
-     - 61.3 deg
-     - 96.7 deg
+     - 0.728 S
+     - 112 kHz
+     - 60.3 deg
+     - 95.3 deg
    * - ss_cold
      - 2 mA
-     - 191 kHz
-     - 3.3 MHz
+     - 184 kHz
+     - 3.28 MHz
      - 6.78 MHz
      - 68.8 kHz
      - 2.53 S
-     - 1.31 S
-     - 175 kHz
-     - 58.4 deg
-     - 107.0 deg
+     - 1.3 S
+     - 173 kHz
+     - 57.4 deg
+     - 105.5 deg
    * - ss_cold
      - 5 mA
-     - 180 kHz
-     - 3.8 MHz
+     - 174 kHz
+     - 3.7 MHz
      - 12 MHz
      - 69.4 kHz
      - 5.56 S
-     - 2.85 S
-     - 301 kHz
-     - 56.2 deg
-     - 100.4 deg
+     - 2.83 S
+     - 296 kHz
+     - 55.2 deg
+     - 101.8 deg
    * - ss_cold
      - 10 mA
-     - 178 kHz
-     - 4.1 MHz
+     - 171 kHz
+     - 3.99 MHz
      - 19.3 MHz
      - 69.6 kHz
      - 10.1 S
-     - 5.14 S
-     - 453 kHz
-     - 57.5 deg
-     - 73.0 deg
+     - 5.11 S
+     - 443 kHz
+     - 56.6 deg
+     - 74.3 deg
    * - ss_cold
      - 20 mA
-     - 180 kHz
-     - 4.3 MHz
+     - 174 kHz
+     - 4.24 MHz
      - 31.2 MHz
      - 69.4 kHz
      - 17.7 S
-     - 9.09 S
-     - 695 kHz
-     - 60.4 deg
-     - 53.6 deg
+     - 9.03 S
+     - 677 kHz
+     - 59.7 deg
+     - 54.5 deg
    * - ff_hot
      - 0.1 mA
-     - 317 kHz
-     - 2.8 MHz
+     - 304 kHz
+     - 2.79 MHz
      - 4.21 MHz
      - 87 kHz
      - 0.075 S
-     - 0.0516 S
+     - 0.0514 S
      - 11.6 kHz
-     - 72.9 deg
+     - 72.8 deg
      - 76.6 deg
    * - ff_hot
      - 1 mA
-     - 290 kHz
-     - 2.8 MHz
+     - 278 kHz
+     - 2.77 MHz
      - 5.15 MHz
-     - 92.6 kHz
+     - 92.7 kHz
      - 0.691 S
-     - 0.42 S
+     - 0.419 S
      - 72.2 kHz
-     - 67.5 deg
-     - 90.7 deg
+     - 67.0 deg
+     - 90.1 deg
    * - ff_hot
      - 2 mA
-     - 269 kHz
-     - 2.9 MHz
-     - 6.48 MHz
+     - 259 kHz
+     - 2.91 MHz
+     - 6.49 MHz
      - 95.5 kHz
      - 1.33 S
-     - 0.775 S
+     - 0.773 S
      - 118 kHz
-     - 63.8 deg
-     - 100.6 deg
+     - 63.0 deg
+     - 99.5 deg
    * - ff_hot
      - 5 mA
-     - 244 kHz
-     - 3.2 MHz
+     - 236 kHz
+     - 3.16 MHz
      - 10.2 MHz
      - 99.3 kHz
      - 3.16 S
      - 1.73 S
-     - 215 kHz
-     - 58.4 deg
-     - 110.0 deg
+     - 213 kHz
+     - 57.4 deg
+     - 108.8 deg
    * - ff_hot
      - 10 mA
-     - 232 kHz
-     - 3.4 MHz
-     - 15.6 MHz
+     - 225 kHz
+     - 3.34 MHz
+     - 15.7 MHz
      - 102 kHz
      - 6.07 S
-     - 3.2 S
-     - 326 kHz
-     - 55.6 deg
-     - 101.7 deg
+     - 3.19 S
+     - 322 kHz
+     - 54.5 deg
+     - 102.9 deg
    * - ff_hot
      - 20 mA
-     - 226 kHz
-     - 3.5 MHz
-     - 24.5 MHz
+     - 219 kHz
+     - 3.47 MHz
+     - 24.6 MHz
      - 106 kHz
      - 11.6 S
-     - 5.87 S
-     - 484 kHz
-     - 55.6 deg
-     - 69.9 deg
-
+     - 5.85 S
+     - 475 kHz
+     - 54.5 deg
+     - 71.6 deg
 
 Review of the loop and accelerator changes
 ------------------------------------------
@@ -583,25 +590,27 @@ used in the benches and before the output mirrors went to B = 2.
      - rr_bias from 4 by 4 stacks of W 1 um, L 1 um units (sigma of its degeneration voltage 6.3 to 2.0 mV),
        R1 at 64 um, so the OTA's own mismatch is what is left (design failures).
      - stability_trimmed (project row, loop_trim bench: trim by the shared search, then the loop's AC response
-       on the same sample, 5 samples, tt, ss_cold and ff_hot, 5 and 20 mA, 0.1 ohm): 46.7 to 55.0 deg over 20 samples at tt, 5 mA, 0.1 ohm (loop_trim bench, signoff sim with 20 samples).
+       on the same sample, 5 samples, tt, ss_cold and ff_hot, 5 and 20 mA, 0.1 ohm): 49.2 to 63.6 deg (CI
+       run).
    * - LR-2
      - ff, -40 C, VIN 1.6 V lies inside the ranges, and the crossings did not visit it: 46.2 deg at 5 mA
        nominal, 39.3 deg with mismatch; with res high and cap low 44.0 deg nominal.
      - moderate
      - As LR-1. Two crossings added: ff_cold_low (ff, -40 C, 1.6 V, res and cap low) and ff_cold_low_rh (res
        high, cap low). Not closed with mismatch at ff_cold_low_rh, 5 mA: there the bias follows the resistor
-       corner (units near 0.79 uA against 1.12 uA at tt), and the OTA pole (151 kHz) lies under the crossover
-       (267 kHz), so the pole must rise in rr_core. Listed in signoff/pending.
-     - crossings (below), without mismatch: 50.0 and 50.4 deg worst. loop_trim with 5 samples at the two
-       corners (``signoff sim tb/crossings.toml loop_trim``, after rr_bias's unit stacks): ff_cold_low 48.3 to
-       50.5 deg at 5 mA and 53.4 to 55.2 deg at 20 mA; ff_cold_low_rh 43.1 to 46.5 deg at 5 mA and 47.2 to
-       49.8 deg at 20 mA.
+       corner (units near 0.79 uA against 1.12 uA at tt), and the OTA pole (156 kHz at 1 mA) lies under the
+       crossover (242 to 274 kHz at 5 mA), so the pole must rise in rr_core. Listed in signoff/pending.
+     - crossings (below), without mismatch: 51.3 and 49.6 deg worst. loop_trim with 5 samples at the two
+       corners (``signoff sim tb/crossings.toml loop_trim --corner ff_cold_low,ff_cold_low_rh`` on the present
+       circuit): ff_cold_low 47.5 to 51.7 deg at 5 mA and 52.8 to 58.3 deg at 20 mA; ff_cold_low_rh 43.4 to
+       48.2 deg at 5 mA (2 of 5 samples under 45 deg) and 47.6 to 53.7 deg at 20 mA.
    * - LR-3
      - load_move missed at ff_hot in every sample (3.03 to 4.42 mV), from 44.4 dB of OTA gain.
      - serious
-     - Not fixed. One attempt is recorded in the design failures; the row is listed in signoff/pending with
-       its figure.
-     - trim bench, load_move: 3.03 to 4.42 mV at ff_hot over 20 samples (reviewer's run).
+     - Not fixed. Three attempts are recorded in the design failures, and the row is listed in
+       signoff/pending with its figure.
+     - trim bench, load_move: 3.03 to 4.42 mV at ff_hot over 20 samples (reviewer's run), 1.01 to 2.94 mV
+       over the three corners on the present circuit (CI run).
    * - LR-4
      - Dropout after trim at ss_cold, 1.55 V, 20 mA: one sample of 20 at 2.03 %, with 21 uA through the
        accelerator's charge device.
@@ -630,8 +639,8 @@ used in the benches and before the output mirrors went to B = 2.
      - serious
      - The devices are armed only once acc_en is high and z has stayed between the thresholds for 5 to 10 us
        (a timer on a 0.3 pF MIM, reset while z is outside), and the integrator keeps its fast tail until then.
-     - restart (project row, restart bench, every corner): VOUT within 1 % through the restart at
-       ss_cold.
+     - restart (project row, restart bench, every corner): VOUT within 1 % through the restart at every
+       corner, with a peak deviation of 1.0 to 4.8 mV (CI run).
    * - AR-3
      - With the drawn core MDIS crossed 1 uA after the VOUT minimum on the 0 to 20 mA edge, and MCHG never
        fired on release.
@@ -651,7 +660,7 @@ used in the benches and before the output mirrors went to B = 2.
      - serious
      - Integrator output stage as an NMOS on avg with a PMOS bias from vbp, referred to ground.
      - line_step (project row, VIN 1.6 to 1.98 V and back in 1 us at 20 mA, every corner, at most
-       11 mV): 8.9 mV at tt, 1 ohm, with the accelerator idle (line_step bench, tt).
+       11 mV): 8.8 to 9.0 mV at the three corners (CI run).
    * - AR-6
      - A restart at 20 mA with VOUT partly discharged brought the release peak at ff_hot to 138 to 142 mA,
        44 % above the first start.
@@ -693,48 +702,50 @@ low res and cap), ff_passives_high (ff devices, high res and cap), ff_cold_low a
      - Bias start
      - Status
    * - ss_hot
-     - 54.5 deg (0.1 ohm, 20 mA)
-     - 48.2 dB
-     - 34.7 dB
+     - 53.7 deg (0.1 ohm, 20 mA)
+     - 48.0 dB
+     - 34.4 dB
      - 100 %
      - met
    * - ff_cold
-     - 45.3 deg (1.0 ohm, 20 mA)
-     - 50.8 dB
-     - 35.8 dB
+     - 46.6 deg (1.0 ohm, 20 mA)
+     - 50.6 dB
+     - 35.5 dB
      - 100 %
      - met
    * - ff_hot_low
-     - 54.8 deg (0.1 ohm, 20 mA)
-     - 48.6 dB
-     - 34.6 dB
+     - 53.8 deg (0.1 ohm, 20 mA)
+     - 48.4 dB
+     - 34.3 dB
      - 100 %
      - met
    * - ff_cold_low
-     - 50.0 deg (1.0 ohm, 20 mA)
-     - 49.0 dB
-     - 35.2 dB
+     - 51.3 deg (1.0 ohm, 20 mA)
+     - 48.8 dB
+     - 34.9 dB
      - 100 %
      - met
    * - ff_cold_low_rh
-     - 50.4 deg (0.1 ohm, 20 mA)
-     - 47.1 dB
-     - 33.4 dB
+     - 49.6 deg (0.1 ohm, 20 mA)
+     - 46.9 dB
+     - 33.1 dB
      - 100 %
      - met
    * - ss_passives_low
-     - 54.3 deg (1.0 ohm, 20 mA)
-     - 46.8 dB
-     - 35.3 dB
+     - 55.5 deg (1.0 ohm, 20 mA)
+     - 46.7 dB
+     - 35.0 dB
      - 100 %
      - met
    * - ff_passives_high
-     - 55.6 deg (0.1 ohm, 20 mA)
-     - 47.1 dB
-     - 34.2 dB
+     - 54.7 deg (0.1 ohm, 20 mA)
+     - 46.9 dB
+     - 33.9 dB
      - 100 %
      - met
 
 Every crossing meets the stability, psr and bias_start rows and the psr_100k stretch. The thinnest is ff_cold at
-20 mA and 1 ohm, 45.3 deg, with the crossover at 5.3 MHz and a gain margin of 10.0 dB. The crossings were run
-once, on the same revision as the table of loop blocks, by ``tb/crossings.py 2`` (the script of ``make crossings``, on two cores).
+20 mA and 1 ohm, 46.6 deg, with the crossover at 5.2 MHz and a gain margin of 10.2 dB. The crossings were run
+once on the present circuit, after the bias start-up change, by ``tb/crossings.py 2`` (the script of ``make
+crossings``, on two cores). The change to three-cycle calibration bits came after it and touches none of these
+benches.

@@ -46,31 +46,43 @@ doc/rr_core_layout.md describes it, and every bench simulates it from its extrac
 ## Results
 
 Every row is judged by `signoff run signoff/rowan_rail.toml` in CI at tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C)
-and ff_hot (1.98 V, 125 C), with rr_core simulated from its extracted layout and the other blocks from their
-schematics with estimated wire loads between blocks. A full run of that command on the present revision has not
-been recorded yet, so the table gives, for each row, the run that made its figure. "Extracted core" marks a run
-on the drawn core, "schematic" one before it.
+and ff_hot (1.98 V, 125 C), with rr_core simulated from its extracted layout (capacitance only) and the other
+blocks from their schematics with estimated wire loads between blocks. The figures below are the worst of that
+run in `.ci/run` on a clean clone of the present revision, so each comes from the extracted core. Mismatch rows
+use fixed seeds (20 samples a corner for trim and its accelerator rows at 1.8 V, 5 for the others).
 
-| Row | Limit | Figure | Run | Source | Status |
-|---|---|---|---|---|---|
-| function_tt, function | at most 2 % | 1.83 % at ss_cold | function, ss_cold, present revision (co-simulated code 48 against 32, function_code missed and listed) | extracted core | met at ss_cold |
-| load_step | at most 50 mV | 25.97 mV (ff_hot, 1 ohm) | signoff/rr_core.toml, every corner and ESR end, before the accelerator's last changes | extracted core | met |
-| startup | at most 60 us | 48.3 us at tt | startup, tt, B = 2 | extracted core | met at tt |
-| stability | at least 45 deg | 53.5 deg (tt, 20 mA, 0.1 ohm) | loop, every corner and locked point, present revision | extracted core | met |
-| psr | at least 40 dB | 50.0 dB at tt, 46.3 dB at ss_cold | psr, tt, B = 2; design review's run at ss_cold | extracted core, schematic | met |
-| dropout | at most 1 % | 0.041 % at tt | dropout, tt, B = 2 | extracted core | met at tt |
-| iq | at most 60 uA | 52.8 uA | iq, tt, after rr_bias's unit stacks | extracted core | met |
-| bias_start | at least 90 % | 100 % | bias_start, tt, both ramps | extracted core | met at tt |
-| load_step_30mv (stretch) | at most 30 mV | 25.97 mV (ff_hot, 1 ohm) | as load_step | extracted core | met |
-| psr_100k (stretch) | at least 30 dB | 36.1 dB at tt | psr, tt, B = 2 | extracted core | met at tt |
-| stability_trimmed (project) | at least 45 deg | 46.7 deg (tt, 5 mA, 0.1 ohm) | loop_trim, 20 samples at tt | extracted core | met at tt |
-| line_step (project) | at most 11 mV | 8.9 mV (tt, 1 ohm) | line_step, tt | extracted core | met at tt |
-| accel_on_min, accel_on_max (project, at 1.8 V, own VIN and 1.55 V) | 8 to 15 mV | 9.5 to 14.1 mV | trim, every corner, 5 samples, present revision | extracted core | met on 5 samples |
-| accel_idle (project, same VIN sets) | at most 10 nA | 0.0075 nA (ff_hot) | as above | extracted core | met on 5 samples |
-| trim | at most 6 mV | 2.80 mV (ss_cold) | as above | extracted core | met on 5 samples |
-| load_move (project) | at most 2 mV | 2.85 mV at ff_hot | trim, every corner, 5 samples, present revision | extracted core | missed, listed in signoff/pending |
-| function_mismatch_code (project) | at most 1 LSB | 3 LSB at ss_cold | function_mismatch, ss_cold, before the accelerator's last change | extracted core | missed, listed in signoff/pending |
-| model_agree, logic_bench, flow_* | | | | | not built |
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| function_tt, function | at most 2 % | 0.44 % | ff_hot (0.42 % at tt) | met |
+| load_step | at most 50 mV | 22.94 mV | ff_hot, ESR 1 ohm | met |
+| startup | at most 60 us | 55.6 us | ss_cold, 20 mA | met |
+| trim (after trim) | at most 6 mV | 3.36 mV | ff_hot, sample 9 | met |
+| trim_raw (before trim) | reported | -32.7 to 21.5 mV | 60 samples | reported |
+| stability | at least 45 deg | 53.5 deg | tt, 20 mA, ESR 0.1 ohm | met |
+| psr | at least 40 dB | 45.5 dB | ss_cold | met |
+| dropout | at most 1 % | 0.055 % | ss_cold, 1.55 V | met |
+| iq | at most 60 uA | 56.5 uA | tt | met |
+| bias_start | at least 90 % | 100 % | every corner, both ramps | met |
+| logic_reset | no unknown output | 0 | Icarus | met |
+| load_step_30mv (stretch) | at most 30 mV | 22.94 mV | ff_hot, ESR 1 ohm | met |
+| psr_100k (stretch) | at least 30 dB | 34.1 dB | ss_cold | met |
+| function_code (project) | at most 1 LSB | 0 LSB | every corner | met |
+| function_mismatch_code (project) | at most 1 LSB | 0 LSB | every corner, both samples | met |
+| function_mismatch_error (project) | at most 6 mV | 1.79 mV | ff_hot | met |
+| load_step_trimmed (project) | at most 50 mV | 23.15 mV | ff_hot, ESR 1 ohm, sample 3 | met |
+| stability_trimmed (project) | at least 45 deg | 49.2 deg | tt, 5 mA, sample 3 | met |
+| startup_peak (project) | at most 150 mA | 99.6 mA | ff_hot, 20 mA | met |
+| startup_overshoot (project) | within 12 mV | 4.4 mV | ff_hot, zero load | met |
+| restart (project) | at most 60 us | 0 us | VOUT stays within 1 % | met |
+| line_step (project) | at most 11 mV | 9.02 mV | ss_cold | met |
+| en_low (project) | at most 60 uA | 45.1 uA | ff_hot | met |
+| accel_on_min, accel_on_max (project, 1.8 V, own VIN, 1.55 V) | 8 to 15 mV | 8.98 to 14.13 mV | ss_cold and ff_hot | met |
+| accel_idle (project, same VIN sets) | at most 10 nA | 0.0077 nA | ff_hot | met |
+| load_move (project) | at most 2 mV | 2.94 mV | ff_hot, sample 19 | missed, in signoff/pending |
+| model_agree, logic_bench, flow_* | | | | not built, in signoff/pending |
+
+signoff/rr_core.toml passes in the same run: DRC, LVS, extraction and its load step with the extracted core at
+every corner and both ESR ends (22.94 mV worst, ff_hot, 1 ohm).
 
 The trim row is taken after trim and trim_raw before it. Every open item is listed, with its figure and reason,
 in signoff/pending. doc/design_review.rst keeps the review findings and the runs that cover them, with the loop's
@@ -100,11 +112,9 @@ make test       # unit tests of tb/measure.py, then signoff run, whole, on each 
 ```
 
 Single benches run with `signoff sim signoff/rowan_rail.toml BENCH --corner tt`. CI runs `.ci/run`, which
-installs what it uses, builds everything from source and calls `make test`. Its time on a clean clone has not
-been measured on the present revision: one run, started from a clean clone with an empty HOME on this 8-core
-machine while other simulations shared it, was stopped after 75 minutes with the trim and load-step rows done and
-the loop_trim, restart, line_step, function_mismatch and block benches still to run, far over the 30 minutes that
-CI aims at. Its verdict is SIGNOFF OPEN while rows stand in the pending list.
+installs what it uses, builds everything from source and calls `make test`. On a clean clone with an empty HOME on
+this 8-core machine it took 25 minutes 40 seconds (wall time, 193 CPU-minutes), within the 30 minutes that CI aims
+at. Its verdict is SIGNOFF OPEN while rows stand in the pending list.
 
 | Folder | Contents |
 |---|---|

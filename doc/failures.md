@@ -327,6 +327,28 @@ whole start node, and MS2 still turns it off once vbn is up. The bias start benc
 45 um2, summed from the cells' netlists, and reads 100 % at all three corners and both ramps; the startup bench at
 ss_cold reads 52.7 us with 2.0 mV of overshoot.
 
+## Calibration bit too short for a small residual
+With mismatch at ss_cold, the co-simulated search on the sample with the largest positive raw offset (seed 14)
+found code 15 where the operating-point search found 17 (function_mismatch bench, whole sign-off run on a clean
+clone). Its waveforms show the cause. At code 32 the residual was 13 LSB, so the OTA output went to 0.058 V, near
+its low rail. At code 16 the residual was about one LSB, and the output climbed at about 0.35 V/us toward the
+inverter's trip at 0.56 V. The decision came 1 us after the DAC step, with the output at 0.40 V, so bit 4 was
+cleared and the search could not reach 17. The same deck with 5, 20 and 2 ns time steps gave code 15 each time.
+rr_cal now decides each bit on the third clock edge (1.5 us), and the co-simulated search on the same sample
+finds 17, as the operating-point search does (function_mismatch, ss_cold, signoff sim). The search takes 3 us
+more, and the startup bench reads 55.6 us at ss_cold with 20 mA against 60 us (startup, ss_cold, signoff sim).
+The function bench now applies its load from 60 us, the start-up row's limit, because its regulation window had
+begun at 55 us, before the soft-start ends at ss_cold. A residual under about one LSB that follows a decision
+with a large residual of the other sign can still be decided wrongly.
+
+## Co-simulated search off once at tt (open)
+One whole sign-off run on a clean clone of an earlier revision (after the bias start-up change, with two-cycle
+bits) found code 45 at tt on seed 14, where the operating-point search found 19. VOUT stood at 28 mV during the
+search and the bench saw no release edge. The same deck gave 19 in three reruns in separate folders, in a
+`signoff sim` run of the bench and in the next whole run. The cause is not known. Reading ngspice's Verilator
+shim as installed (verilator_shim.cpp) shows that Cosim_setup deletes its VerilatedContext on return while the
+model keeps a pointer to it, but whether that bears on this run was not tested. The run folder was not kept.
+
 ## Saves cleared by the shared search
 The trim bench listed its saved vectors before sourcing the shared search (tb/sar_search.ctl). The `source`
 command clears the save list, so the vectors that the later analyses read were missing. The saves now follow the

@@ -99,25 +99,19 @@ gain, halved the OTA's second pole in the loop (doc/failures.md, "Wiring on the 
 
 ## Results
 
-The core is 242.1 um by 293.6 um (make layout), 70,501 um2, with 4,523 fF of wiring capacitance (`signoff run
-signoff/rr_core.toml --only drc,lvs,pex` on the present circuit, which passes DRC and LVS). The DAC rows and the
-trunks set the width. Most nets of the OTA and the accelerator reach more than one shelf, and the channels of the
-upper shelves, with their shields, take about a third of the height.
+The core is 242.1 um by 293.6 um (make layout), 70,501 um2. The DAC rows and the trunks set the width. Most nets
+of the OTA and the accelerator reach more than one shelf, and the channels of the upper shelves, with their
+shields, take about a third of the height.
 
-The figures below come from a whole `signoff run signoff/rr_core.toml -j 2` on the extracted layout, with
-capacitance only, on the circuit before the output mirrors went to B = 2, the channel rule and the accelerator's
-last changes.
+The figures below come from the whole `signoff run signoff/rr_core.toml` in `.ci/run` on a clean clone of the
+present revision, on the extracted layout with capacitance only.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck on one thread and Magic's full rules | no violation |
-| LVS, Magic and netgen | 152 devices and 26 ports match |
-| Area | 52,086 um2 |
-| Wiring capacitance | 3,515 fF |
-
-Summed from the coupling and ground capacitors in the same extracted netlist (a coupling counts on both of its
-nets), vss carries 1,435 fF, vdac 776 fF (mostly the DAC gate straps), w 205 fF, avg 184 fF, d1 143 fF, d2
-150 fF and z 90 fF.
+| LVS, Magic and netgen | 169 devices and 26 ports match |
+| Area | 70,501 um2 |
+| Wiring capacitance | 4,523 fF |
 
 The load step runs the whole regulator with rr_core extracted and the other blocks as schematics, with the
 estimated wire loads of the top level left in place. It is the `load_step` bench of the same run, and the table
@@ -125,9 +119,9 @@ gives its peak VOUT deviation.
 
 | Corner | ESR 0.1 ohm | ESR 1 ohm |
 |---|---|---|
-| tt | 19.92 mV | 25.50 mV |
-| ss_cold | 20.94 mV | 25.03 mV |
-| ff_hot | 23.07 mV | 25.97 mV |
+| tt | 14.20 mV | 22.45 mV |
+| ss_cold | 14.45 mV | 22.01 mV |
+| ff_hot | 17.27 mV | 22.94 mV |
 
 The limit is 50 mV. The planted fault `tests/faults/short_drain_bar.patch` fails LVS in the same run.
 
