@@ -683,6 +683,67 @@ current and turn-on points at VIN 1.8 V, the first start at every corner, an EN 
 ff_hot, and steps from 1 and 10 mA. It did not check the crossings, mismatch in the soft-start, the extracted
 core at 0.1 ohm or in start-up, or VIN steps at other corners.
 
+Review of the start-up and calibration changes
+----------------------------------------------
+
+Two changes came after the review of the loop and accelerator: the bias start-up kick MS3 now pulls vbp to vss,
+and rr_cal decides each bit on the third clock edge instead of the second (design failures, "Start-up kick too
+weak for the gate area on vbp" and "Calibration bit too short for a small residual"). A reviewer who had no part
+in either reviewed both with its own decks, on the regulator's netlists with rr_core extracted. In its
+calibration decks the logic is held by sources and a set current at the OTA output gives the residual.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - RV-1
+     - At ss, 125 C and VIN 1.6 V without mismatch, the OTA output needs 1.55 us to resolve 1.08 LSB from the
+       low rail, so a residual under about 1.2 LSB that follows a rejected trial is lost in a 1.5 us bit and
+       can leave the code 2 LSB below the operating-point search.
+     - moderate
+     - Not fixed. A fourth cycle would bring start-up at ss_hot from 56.6 to about 59.6 us. The fix is to start
+       each bit near the trip, by equalizing the OTA output to the replica's trip level when the code
+       changes. Listed in signoff/pending.
+     - reviewer's decks at ss_hot. The co-simulated runs at ss_hot found the deck's code on both function_mismatch
+       samples (20 and 53) and in the function bench (30), and start-up took 56.6 us (``signoff sim
+       tb/crossings.toml function_mismatch``, and ``function startup``, at ss_hot).
+   * - RV-2
+     - The comment on the three-cycle bit gave about 1.1 us for one LSB at ss_cold. That time was for a residual
+       of 1.8 LSB, and one LSB takes 1.27 to 1.35 us.
+     - low
+     - Comment and design failure corrected with the reviewer's figures.
+     - reviewer's decks at ss_cold, with and without seed 14.
+   * - RV-3
+     - The pending row of function_mismatch_code stayed after the row was met, so the sign-off run failed.
+     - serious
+     - Row removed from signoff/pending, README's figure updated.
+     - CI run.
+   * - RV-4
+     - The review table, the README and the pending reason still described two cycles a bit and the old
+       start-up figure.
+     - low
+     - Updated (DR-8, README results, design failures).
+     - reading.
+   * - RV-5
+     - The regulation-error unit test gave the same result with the window from 55 us and from 60 us.
+     - low
+     - tests/cases/function_vout.txt holds a 0.83 % dip at 57 us that the 60 us window leaves out.
+     - tests/test_measure.py, ErrorPercent.
+
+The reviewer also found sound, with its own runs: MS3 turns off at tt, ss, ff, sf and fs at -40, 27 and 125 C and
+VIN 1.55 and 1.98 V (34 points), with the start node at 26 mV or less and at most 37 pA of leakage, which moves
+the unit currents by at most 0.0056 %; the bias start reads 100 % with 10 us and 1 ms ramps at the three corners,
+six crossings and four more supply and temperature points; start-up settles at 56.6 us at ss_hot and 55.6 us at
+ss_cold; the restart bench, tb/rr_cal_cosim_tb.spice and the reset test fit the longer sequence; read from ready
+instead of 60 us, the regulation error would be 0.92 % at ss_cold. It did not check the calibration timing with
+other mismatch samples, at ff_hot or at VIN 1.98 V, the kick's transient current during the VIN ramp, charge
+injection at code changes, or the rows left to the CI run.
+
 Crossings
 ---------
 

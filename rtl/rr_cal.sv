@@ -12,7 +12,7 @@ module rr_cal (
 );
 
     localparam logic [6:0] SETTLE_LAST    = 7'd9;   // 10 cycles
-    // 3 cycles a bit: from a rail, the OTA output needs about 1.1 us to reach the inverter's trip on a
+    // 3 cycles a bit: from a rail, the OTA output needs 1.3 to 1.4 us to reach the inverter's trip on a
     // residual of one LSB at ss_cold, which a 2-cycle bit did not give it
     localparam logic [6:0] BIT_LAST       = 7'd2;
     localparam logic [6:0] SOFTSTART_LAST = 7'd63;  // 64 cycles

@@ -495,7 +495,7 @@ class LoopBlocks(unittest.TestCase):
 
 class ErrorPercent(unittest.TestCase):
     def test_high_worst(self):
-        # 1.206 V is 0.5 % high and 1.1976 V 0.2 % low; 1 V at 50 us is outside the window
+        # 1.206 V is 0.5 % high and 1.1976 V 0.2 % low; 1.19 V at 57 us lies before the window, which opens at 60 us
         time, vout = read_vout("function_vout.txt")
         self.assertAlmostEqual(measure.error_percent(time, vout), 0.5, places=9)
 

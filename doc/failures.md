@@ -331,9 +331,11 @@ ss_cold reads 52.7 us with 2.0 mV of overshoot.
 With mismatch at ss_cold, the co-simulated search on the sample with the largest positive raw offset (seed 14)
 found code 15 where the operating-point search found 17 (function_mismatch bench, whole sign-off run on a clean
 clone). Its waveforms show the cause. At code 32 the residual was 13 LSB, so the OTA output went to 0.058 V, near
-its low rail. At code 16 the residual was about one LSB, and the output climbed at about 0.35 V/us toward the
+its low rail. At code 16 the residual was 1.8 LSB, and the output climbed at about 0.35 V/us toward the
 inverter's trip at 0.56 V. The decision came 1 us after the DAC step, with the output at 0.40 V, so bit 4 was
-cleared and the search could not reach 17. The same deck with 5, 20 and 2 ns time steps gave code 15 each time.
+cleared and the search could not reach 17. Held by sources, with a set current at the OTA output, the output
+needs 1.27 us from the low rail and 1.34 us from the high rail to resolve one LSB at ss_cold, and 1.35 us on
+seed 14. The same deck with 5, 20 and 2 ns time steps gave code 15 each time.
 rr_cal now decides each bit on the third clock edge (1.5 us), and the co-simulated search on the same sample
 finds 17, as the operating-point search does (function_mismatch, ss_cold, signoff sim). The search takes 3 us
 more, and the startup bench reads 55.6 us at ss_cold with 20 mA against 60 us (startup, ss_cold, signoff sim).
