@@ -340,8 +340,9 @@ rr_cal now decides each bit on the third clock edge (1.5 us), and the co-simulat
 finds 17, as the operating-point search does (function_mismatch, ss_cold, signoff sim). The search takes 3 us
 more, and the startup bench reads 55.6 us at ss_cold with 20 mA against 60 us (startup, ss_cold, signoff sim).
 The function bench now applies its load from 60 us, the start-up row's limit, because its regulation window had
-begun at 55 us, before the soft-start ends at ss_cold. A residual under about one LSB that follows a decision
-with a large residual of the other sign can still be decided wrongly.
+begun at 55 us, before the soft-start ends at ss_cold. A residual that follows a decision with a large residual
+of the other sign can still be decided wrongly when it is under 0.6 to 0.7 LSB at ss_cold, or under about 1.2 LSB
+at ss, 125 C and VIN 1.6 V (design review, RV-1, listed in signoff/pending).
 
 ## Co-simulated search off once at tt (open)
 One whole sign-off run on a clean clone of an earlier revision (after the bias start-up change, with two-cycle
@@ -484,6 +485,6 @@ quarter of it comes from elsewhere.
   2.76 mV. That form was not finished or run over the trim samples, and was not taken into the design.
 The row stays open in signoff/pending with its figure on the present design: 2.94 mV at ff_hot, the worst of
 the trim row's 20 samples a corner (whole CI run of the regulator's configuration on a clean clone, 60 values
-from 1.01 to 2.94 mV over the three corners). The analysis above leaves one route: DC gain below the level shift's step that is fast enough for the
-function bench's settling, which the plan's DC accuracy section budgets at about 2.5 and the built buffer gives
-at 1.77.
+from 1.01 to 2.94 mV over the three corners). The analysis above leaves one route: DC gain below the level
+shift's step that is fast enough for the function bench's settling, which the plan's DC accuracy section budgets
+at about 2.5 and the built buffer gives at 1.77.
