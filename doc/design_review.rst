@@ -369,202 +369,202 @@ gm_pass.
      - Margin, 1 ohm
    * - tt
      - 0.1 mA
-     - 228 kHz
-     - 2.25 MHz
+     - 232 kHz
+     - 3.67 MHz
      - 3.48 MHz
      - 77.7 kHz
-     - 0.149 S
+     - 0.148 S
      - 0.0829 S
-     - 19.6 kHz
-     - 65.8 deg
-     - 72.2 deg
+     - 19.5 kHz
+     - 66.0 deg
+     - 72.3 deg
    * - tt
      - 1 mA
-     - 194 kHz
-     - 2.53 MHz
-     - 4.87 MHz
+     - 197 kHz
+     - 4 MHz
+     - 4.88 MHz
      - 82 kHz
-     - 1.19 S
+     - 1.18 S
      - 0.615 S
      - 98.4 kHz
-     - 58.0 deg
-     - 88.7 deg
+     - 59.0 deg
+     - 89.9 deg
    * - tt
      - 2 mA
-     - 180 kHz
-     - 2.71 MHz
-     - 6.53 MHz
-     - 83.5 kHz
-     - 2.21 S
+     - 183 kHz
+     - 4.23 MHz
+     - 6.54 MHz
+     - 83.4 kHz
+     - 2.19 S
      - 1.11 S
-     - 151 kHz
-     - 54.1 deg
-     - 97.5 deg
+     - 152 kHz
+     - 55.4 deg
+     - 99.3 deg
    * - tt
      - 5 mA
-     - 167 kHz
-     - 2.97 MHz
+     - 170 kHz
+     - 4.64 MHz
      - 11.1 MHz
      - 85.1 kHz
-     - 5 S
+     - 4.96 S
      - 2.44 S
-     - 256 kHz
-     - 50.3 deg
+     - 259 kHz
+     - 51.9 deg
      - 106.3 deg
    * - tt
      - 10 mA
-     - 161 kHz
-     - 3.14 MHz
+     - 164 kHz
+     - 4.96 MHz
      - 17.6 MHz
      - 86.2 kHz
-     - 9.32 S
+     - 9.25 S
      - 4.47 S
-     - 375 kHz
-     - 50.4 deg
-     - 86.3 deg
+     - 384 kHz
+     - 52.0 deg
+     - 87.4 deg
    * - tt
      - 20 mA
-     - 160 kHz
-     - 3.26 MHz
-     - 28.5 MHz
+     - 163 kHz
+     - 5.22 MHz
+     - 28.3 MHz
      - 87 kHz
-     - 17.2 S
-     - 8.11 S
-     - 557 kHz
-     - 53.5 deg
-     - 56.8 deg
+     - 17 S
+     - 8.12 S
+     - 576 kHz
+     - 54.5 deg
+     - 63.9 deg
    * - ss_cold
      - 0.1 mA
-     - 233 kHz
-     - 2.59 MHz
-     - 3.21 MHz
+     - 238 kHz
+     - 3.68 MHz
+     - 3.22 MHz
      - 66.3 kHz
-     - 0.18 S
-     - 0.0983 S
-     - 22.7 kHz
-     - 64.8 deg
-     - 72.1 deg
+     - 0.178 S
+     - 0.0982 S
+     - 22.5 kHz
+     - 65.0 deg
+     - 72.3 deg
    * - ss_cold
      - 1 mA
-     - 196 kHz
-     - 3.01 MHz
-     - 4.85 MHz
+     - 200 kHz
+     - 3.99 MHz
+     - 4.86 MHz
      - 68.2 kHz
-     - 1.39 S
-     - 0.728 S
+     - 1.38 S
+     - 0.727 S
      - 112 kHz
-     - 60.3 deg
-     - 95.3 deg
+     - 61.3 deg
+     - 96.5 deg
    * - ss_cold
      - 2 mA
-     - 184 kHz
-     - 3.28 MHz
+     - 188 kHz
+     - 4.21 MHz
      - 6.78 MHz
      - 68.8 kHz
-     - 2.53 S
+     - 2.5 S
      - 1.3 S
-     - 173 kHz
-     - 57.4 deg
-     - 105.5 deg
+     - 174 kHz
+     - 58.5 deg
+     - 106.8 deg
    * - ss_cold
      - 5 mA
-     - 174 kHz
-     - 3.7 MHz
+     - 177 kHz
+     - 4.6 MHz
      - 12 MHz
      - 69.4 kHz
-     - 5.56 S
+     - 5.5 S
      - 2.83 S
-     - 296 kHz
-     - 55.2 deg
-     - 101.8 deg
+     - 302 kHz
+     - 55.9 deg
+     - 97.5 deg
    * - ss_cold
      - 10 mA
-     - 171 kHz
-     - 3.99 MHz
+     - 175 kHz
+     - 4.89 MHz
      - 19.3 MHz
      - 69.6 kHz
-     - 10.1 S
-     - 5.11 S
-     - 443 kHz
-     - 56.6 deg
+     - 9.96 S
+     - 5.1 S
+     - 458 kHz
+     - 56.2 deg
      - 74.3 deg
    * - ss_cold
      - 20 mA
-     - 174 kHz
-     - 4.24 MHz
-     - 31.2 MHz
+     - 178 kHz
+     - 5.12 MHz
+     - 31.1 MHz
      - 69.4 kHz
-     - 17.7 S
+     - 17.5 S
      - 9.03 S
-     - 677 kHz
-     - 59.7 deg
-     - 54.5 deg
+     - 700 kHz
+     - 57.2 deg
+     - 53.5 deg
    * - ff_hot
      - 0.1 mA
-     - 304 kHz
-     - 2.79 MHz
-     - 4.21 MHz
+     - 308 kHz
+     - 4.46 MHz
+     - 4.22 MHz
      - 87 kHz
-     - 0.075 S
+     - 0.0747 S
      - 0.0514 S
-     - 11.6 kHz
-     - 72.8 deg
+     - 11.5 kHz
+     - 72.9 deg
      - 76.6 deg
    * - ff_hot
      - 1 mA
-     - 278 kHz
-     - 2.77 MHz
-     - 5.15 MHz
+     - 282 kHz
+     - 4.38 MHz
+     - 5.16 MHz
      - 92.7 kHz
-     - 0.691 S
+     - 0.688 S
      - 0.419 S
-     - 72.2 kHz
-     - 67.0 deg
-     - 90.1 deg
+     - 72.1 kHz
+     - 67.7 deg
+     - 90.8 deg
    * - ff_hot
      - 2 mA
-     - 259 kHz
-     - 2.91 MHz
+     - 262 kHz
+     - 4.54 MHz
      - 6.49 MHz
      - 95.5 kHz
      - 1.33 S
-     - 0.773 S
+     - 0.774 S
      - 118 kHz
-     - 63.0 deg
-     - 99.5 deg
+     - 64.1 deg
+     - 100.8 deg
    * - ff_hot
      - 5 mA
-     - 236 kHz
-     - 3.16 MHz
+     - 239 kHz
+     - 4.91 MHz
      - 10.2 MHz
-     - 99.3 kHz
-     - 3.16 S
+     - 99.2 kHz
+     - 3.14 S
      - 1.73 S
-     - 213 kHz
-     - 57.4 deg
-     - 108.8 deg
+     - 215 kHz
+     - 59.0 deg
+     - 111.0 deg
    * - ff_hot
      - 10 mA
-     - 225 kHz
-     - 3.34 MHz
-     - 15.7 MHz
+     - 227 kHz
+     - 5.23 MHz
+     - 15.6 MHz
      - 102 kHz
-     - 6.07 S
+     - 6.04 S
      - 3.19 S
-     - 322 kHz
-     - 54.5 deg
-     - 102.9 deg
+     - 327 kHz
+     - 56.5 deg
+     - 101.2 deg
    * - ff_hot
      - 20 mA
-     - 219 kHz
-     - 3.47 MHz
-     - 24.6 MHz
+     - 222 kHz
+     - 5.51 MHz
+     - 24.4 MHz
      - 106 kHz
      - 11.6 S
-     - 5.85 S
-     - 475 kHz
-     - 54.5 deg
-     - 71.6 deg
+     - 5.86 S
+     - 488 kHz
+     - 56.7 deg
+     - 75.1 deg
 
 Review of the loop and accelerator changes
 ------------------------------------------

@@ -42,7 +42,8 @@ foreach line $dac_map {
     lappend shelves [list [list ~MU0 {*}$units ~MU0]]
 }
 lappend shelves [list $dummy_row]
-lappend shelves {{MDD MDA5 MDC5 MDA4 MDC4 MDA3 MDC3 MDA2 MDC2 MDA1 MDC1 MDA0 MDC0 MDH
+lappend shelves {{MDD MDK5 MDA5 MDC5 MDK4 MDA4 MDC4 MDK3 MDA3 MDC3 MDK2 MDA2 MDC2 MDK1 MDA1 MDC1
+    MDK0 MDA0 MDC0 MDH
     MIDIV MIT MITF MITS MR1 MR2 MDN3 MDN4 MDIS MCI2 MCN3 MCN4
     MKI2 MTR0 MTR1 MTR2 MTR3 MAN3 MAN4 MAO2 MITD MITC MITB}}
 lappend shelves {{MS1A1 MS2A1 MS2A2 MS1A2 ~MN1 MN1 MN2 MN2 MN1 ~MN1 MS2B2 MS1B2 MS1B1 MS2B1
@@ -69,7 +70,7 @@ set cap_clear 2.5       ;# from the shelf's last ring to the bottom plate
 # Supplies, biases and logic that holds still while the loop runs. Two moving nets never share an edge in a
 # channel or among the trunks: a quiet net or a vss shield goes between them. Adjacent tracks of mid and ota
 # once put 19 fF between the mirror's gate and the OTA output, whose gain multiplied it into the second pole.
-# The DAC taps follow d1 or d2, so they are not quiet: next to a comparator output they delayed its edge.
+# The DAC taps sit at high impedance under their cascodes, so they are not quiet either.
 set quiet {vin vss vbp vbn vdac cal calb acc_en acc_enb armed armb tmr idiv itail imir trim5 trim4 trim3 trim2 trim1 trim0
     trimb5 trimb4 trimb3 trimb2 trimb1 trimb0}
 

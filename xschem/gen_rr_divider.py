@@ -17,6 +17,8 @@ for index, name in enumerate(names):
                             "30k from 2x2 units, 10 uA at 1.2 V; the area keeps\nits mismatch under 1 mV at VOUT")
 
 # FEED-FORWARD
-sheet.capacitor("CFF", 1000, 0, "vout", "fb", 38, 40, 1, "3.1 pF")
+sheet.capacitor("CFF", 1000, 0, "vout", "ff", 38, 40, 1, "3.1 pF")
+sheet.resistor("RFF", 1160, 0, "ff", "fb", width, 45,
+               "15k in series, so above 3 MHz the feed-forward lifts the loop\ngain only part of the way and the 1 ohm crossover stays\nbelow the OTA's second pole")
 
 sheet.write(__file__)

@@ -9,23 +9,24 @@ figures only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 53.663 | deg | ss_hot esr=0.1 iload=0.02 | 53.663 | 90.196 | met on the schematic |
-| Supply rejection at 10 kHz, 20 mA | at least 40 | 48.006 | dB | ss_hot iload=0.02 | 48.006 | 48.006 | met on the schematic |
+| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 53.561 | deg | ss_hot esr=0.1 iload=0.02 | 53.561 | 91.23 | met on the schematic |
+| Supply rejection at 10 kHz, 20 mA | at least 40 | 48.792 | dB | ss_hot iload=0.02 | 48.792 | 48.792 | met on the schematic |
 | Bias current 5 us after a fast or slow VIN ramp, share of its final value | at least 90 | 100 | % | ss_hot ramp=1e-05 | 100 | 100 | met on the schematic |
-| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 34.428 | dB | ss_hot iload=0.02 | 34.428 | 34.428 | met on the schematic (stretch) |
+| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 36.182 | dB | ss_hot iload=0.02 | 36.182 | 36.182 | met on the schematic (stretch) |
+| Loop phase margin at -40 C with VIN at 1.8 and 1.98 V, loads of 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 50.677 | deg | ss_hot esr=1.0 iload=0.02 temp=-40 vdd=1.98 | 50.677 | 98.257 | met on the schematic |
 
 ### bias_start
 
-- ss_hot_ramp_0.001: ip_check 1.122903e-06, ip_final 1.122903e-06, in_check 1.237971e-06, in_final 1.237971e-06, unit_p_ua 1.1229, unit_n_ua 1.23797, ibias_pct 100
-- ss_hot_ramp_1e-05: ip_check 1.122903e-06, ip_final 1.122903e-06, in_check 1.237971e-06, in_final 1.237971e-06, unit_p_ua 1.1229, unit_n_ua 1.23797, ibias_pct 100
+- ss_hot_ramp_0.001: ip_check 1.122893e-06, ip_final 1.122893e-06, in_check 1.237948e-06, in_final 1.237948e-06, unit_p_ua 1.12289, unit_n_ua 1.23795, ibias_pct 100
+- ss_hot_ramp_1e-05: ip_check 1.122893e-06, ip_final 1.122893e-06, in_check 1.237948e-06, in_final 1.237948e-06, unit_p_ua 1.12289, unit_n_ua 1.23795, ibias_pct 100
 
 ### core_block
 
-- ss_hot: gain_db 4.741335e+01, gain_lf 2.347834e+02, pole_hz 1.774983e+05, ugf_hz 1.071602e+07, gain_lf_1p5 2.347833e+02, pole_1p5p_hz 2.703897e+04, icore_ua 2.0613220000e+01, offset_code_0 -10.7136, offset_code_8 -7.83061, offset_code_16 -4.95337, offset_code_24 -2.07742, offset_code_31 0.440643, offset_code_32 0.794988, offset_code_33 1.15531, offset_code_40 3.67248, offset_code_48 6.55285, offset_code_56 9.44065, offset_code_63 11.9763, out_code_0 1.53248, accel_discharge_na_code_0 0, accel_charge_na_code_0 0.0042836, cal_ota_code_0 1.5334, sense_code_0 3.1974E-05, out_code_32 0.701674, accel_discharge_na_code_32 0, accel_charge_na_code_32 0.00428357, cal_ota_code_32 0.753851, sense_code_32 1.59552, out_code_63 0.0616122, accel_discharge_na_code_63 8621.57, accel_charge_na_code_63 0, cal_ota_code_63 0.0623926, sense_code_63 1.59624, sar_code 30, ota_at_sar_code 0.929647, dis_on_mv 1.350078e+01, chg_on_mv 1.367554e+01, charge_full_ua 41.7788, discharge_full_ua 8.64008, tail_vsd_1v55 5.4775554520e-01
+- ss_hot: gain_db 4.737799e+01, gain_lf 2.338297e+02, pole_hz 1.793388e+05, ugf_hz 1.436659e+07, gain_lf_1p5 2.338297e+02, pole_1p5p_hz 2.717553e+04, icore_ua 2.0657180000e+01, offset_code_0 -10.3733, offset_code_8 -7.5761, offset_code_16 -4.78575, offset_code_24 -1.99487, offset_code_31 0.453777, offset_code_32 0.790305, offset_code_33 1.14336, offset_code_40 3.5827, offset_code_48 6.37612, offset_code_56 9.17803, offset_code_63 11.643, out_code_0 1.53079, accel_discharge_na_code_0 0, accel_charge_na_code_0 0.0042836, cal_ota_code_0 1.53175, sense_code_0 3.19849E-05, out_code_32 0.703617, accel_discharge_na_code_32 0, accel_charge_na_code_32 0.0042836, cal_ota_code_32 0.755567, sense_code_32 1.59545, out_code_63 0.0631096, accel_discharge_na_code_63 0, accel_charge_na_code_63 0.00428331, cal_ota_code_63 0.0639246, sense_code_63 1.59624, sar_code 30, ota_at_sar_code 0.924627, dis_on_mv 1.322935e+01, chg_on_mv 1.342998e+01, charge_full_ua 40.7368, discharge_full_ua 8.62305, tail_vsd_1v55 5.4775323317e-01
 
 ### buffer_block
 
-- ss_hot: in_0ma 1.1008130000e+00, in_20ma 8.0240320000e-01, gate_0ma 1.4118570000e+00, gate_20ma 8.5473410000e-01, buffer_ua_0ma 1.396104e-05, follower_0ma 8.662576e-06, follower_20ma 7.055108e-05, gate_lowest 4.6170980000e-02, gate_highest 1.5998650000e+00, buffer_ua_zero_load 1.3961040000e+01, follower_ua_0ma 8.6625760000e+00, follower_ua_20ma 7.0551080000e+01, gate_pole_0ma_hz 3.3066550000e+06, gate_pole_20ma_hz 2.3608110000e+07, gate_90_time 1.115632e-04, gate_after_1us 1.1529740000e+00, gate_after_20us 1.0545580000e+00, gate_after_150us 8.8293390000e-01, shift_settle_us 1.1056320000e+02, gate_at_vin_155 4.6943931646e-02, load_ma_at_lowest_gate 5.0090660164e+02, vout_zero_load 4.6597244511e-02, gate_zero_load 1.5998652875e+00, hold_in 1.5999999963e+00, hold_gate 1.5999974084e+00, hold_load_ma -8.583792805e-03, hold_buffer_ua 2.0187149404e+00
+- ss_hot: in_0ma 1.1008130000e+00, in_20ma 8.0240320000e-01, gate_0ma 1.4118570000e+00, gate_20ma 8.5473410000e-01, buffer_ua_0ma 1.396104e-05, follower_0ma 8.662576e-06, follower_20ma 7.055108e-05, gate_lowest 4.6170980000e-02, gate_highest 1.5998650000e+00, buffer_ua_zero_load 1.3961040000e+01, follower_ua_0ma 8.6625760000e+00, follower_ua_20ma 7.0551080000e+01, gate_pole_0ma_hz 3.3066550000e+06, gate_pole_20ma_hz 2.3608110000e+07, gate_90_time 1.115632e-04, gate_after_1us 1.1529740000e+00, gate_after_20us 1.0545580000e+00, gate_after_150us 8.8293390000e-01, shift_settle_us 1.1056320000e+02, gate_at_vin_155 4.6943931646e-02, load_ma_at_lowest_gate 5.0090660164e+02, vout_zero_load 4.6597244529e-02, gate_zero_load 1.5998652874e+00, hold_in 1.5999999963e+00, hold_gate 1.5999974084e+00, hold_load_ma -8.583792578e-03, hold_buffer_ua 2.0187149400e+00
 
 ### softstart_block
 
@@ -33,42 +34,55 @@ figures only.
 
 ### loop
 
-- ss_hot_esr_0.1_iload_0.0001: dc_gain_db 6.426060e+01, ugf_hz 15312.7, crossings 1, pm_deg 72.9891, gain_10k_db 4.31154, gm_db 55.8502, gm_hz 2.13895e+06
-- ss_hot_esr_0.1_iload_0.001: dc_gain_db 6.665908e+01, ugf_hz 79546.5, crossings 1, pm_deg 64.9273, gain_10k_db 21.7812, gm_db 41.7107, gm_hz 2.57893e+06
-- ss_hot_esr_0.1_iload_0.02: dc_gain_db 6.621754e+01, ugf_hz 477377, crossings 1, pm_deg 53.6631, gain_10k_db 44.6765, gm_db 29.1661, gm_hz 5.32644e+06
-- ss_hot_esr_1.0_iload_0.0001: dc_gain_db 6.426037e+01, ugf_hz 15373.3, crossings 1, pm_deg 77.961, gain_10k_db 4.32774, gm_db 44.1558, gm_hz 3.22861e+06
-- ss_hot_esr_1.0_iload_0.001: dc_gain_db 6.665904e+01, ugf_hz 88559.8, crossings 1, pm_deg 90.1961, gain_10k_db 21.7926, gm_db 28.8112, gm_hz 3.6885e+06
-- ss_hot_esr_1.0_iload_0.02: dc_gain_db 6.621754e+01, ugf_hz 2.50831e+06, crossings 1, pm_deg 61.3142, gain_10k_db 44.6058, gm_db 13.4346, gm_hz 6.71317e+06
+- ss_hot_esr_0.1_iload_0.0001: dc_gain_db 6.422498e+01, ugf_hz 15258, crossings 1, pm_deg 73.1858, gain_10k_db 4.2756, gm_db 57.1246, gm_hz 2.2659e+06
+- ss_hot_esr_0.1_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 7.030935e+01, ugf_hz 23697.1, crossings 1, pm_deg 64.8077, gain_10k_db 9.61999, gm_db 55.3043, gm_hz 2.5082e+06
+- ss_hot_esr_0.1_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.089248e+01, ugf_hz 24353.7, crossings 1, pm_deg 64.6868, gain_10k_db 9.93377, gm_db 55.289, gm_hz 2.57793e+06
+- ss_hot_esr_0.1_iload_0.001: dc_gain_db 6.662409e+01, ugf_hz 79733.4, crossings 1, pm_deg 65.8202, gain_10k_db 21.7462, gm_db 43.632, gm_hz 2.86333e+06
+- ss_hot_esr_0.1_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.071504e+01, ugf_hz 117415, crossings 1, pm_deg 60.781, gain_10k_db 27.4379, gm_db 41.8837, gm_hz 3.5767e+06
+- ss_hot_esr_0.1_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.142346e+01, ugf_hz 120187, crossings 1, pm_deg 60.747, gain_10k_db 27.7644, gm_db 41.8468, gm_hz 3.66822e+06
+- ss_hot_esr_0.1_iload_0.02: dc_gain_db 6.618325e+01, ugf_hz 494330, crossings 1, pm_deg 53.5607, gain_10k_db 44.6435, gm_db 30.5636, gm_hz 6.27385e+06
+- ss_hot_esr_0.1_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.958908e+01, ugf_hz 733918, crossings 1, pm_deg 56.8164, gain_10k_db 49.4289, gm_db 28.7968, gm_hz 8.51775e+06
+- ss_hot_esr_0.1_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 7.049038e+01, ugf_hz 757241, crossings 1, pm_deg 56.971, gain_10k_db 49.9215, gm_db 28.6577, gm_hz 8.72628e+06
+- ss_hot_esr_1.0_iload_0.0001: dc_gain_db 6.422475e+01, ugf_hz 15318, crossings 1, pm_deg 78.1407, gain_10k_db 4.2918, gm_db 45.9242, gm_hz 3.57656e+06
+- ss_hot_esr_1.0_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 7.030914e+01, ugf_hz 23908.7, crossings 1, pm_deg 72.5053, gain_10k_db 9.63607, gm_db 43.8698, gm_hz 3.93192e+06
+- ss_hot_esr_1.0_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.089226e+01, ugf_hz 24583.4, crossings 1, pm_deg 72.5998, gain_10k_db 9.94988, gm_db 43.6704, gm_hz 4.00735e+06
+- ss_hot_esr_1.0_iload_0.001: dc_gain_db 6.662404e+01, ugf_hz 88918.4, crossings 1, pm_deg 91.2299, gain_10k_db 21.7576, gm_db 30.5346, gm_hz 4.13966e+06
+- ss_hot_esr_1.0_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.071500e+01, ugf_hz 149411, crossings 1, pm_deg 97.4665, gain_10k_db 27.4474, gm_db 27.6822, gm_hz 4.89579e+06
+- ss_hot_esr_1.0_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.142343e+01, ugf_hz 154992, crossings 1, pm_deg 98.2566, gain_10k_db 27.7742, gm_db 27.5205, gm_hz 4.99155e+06
+- ss_hot_esr_1.0_iload_0.02: dc_gain_db 6.618325e+01, ugf_hz 2.43046e+06, crossings 1, pm_deg 67.5601, gain_10k_db 44.5727, gm_db 13.6496, gm_hz 7.49043e+06
+- ss_hot_esr_1.0_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.958908e+01, ugf_hz 4.19025e+06, crossings 1, pm_deg 51.7233, gain_10k_db 49.3412, gm_db 11.2069, gm_hz 9.75633e+06
+- ss_hot_esr_1.0_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 7.049038e+01, ugf_hz 4.35681e+06, crossings 1, pm_deg 50.6774, gain_10k_db 49.8378, gm_db 11.0034, gm_hz 9.96379e+06
 
 ### psr
 
-- ss_hot_iload_0.02: psr_10k_db 4.800614e+01, psr_100k_db 3.442816e+01, psr_1m_db 2.876021e+01, gate_ripple_10k_db 4.784050e-01
+- ss_hot_iload_0.02: psr_10k_db 4.879249e+01, psr_100k_db 3.618183e+01, psr_1m_db 3.393691e+01, gate_ripple_10k_db 4.773621e-01
 
 ### loop_blocks
 
-- ss_hot: ota_gain_db 47.2329, ota_pole_hz 184764, ota_second_hz 2.14275e+06, step_low 2.0675, step_high 0.696452, step_start_hz 1688.38, step_end_hz 54935, gate_pole_hz 4.4378e+06, gm_pass_s 0.012791, g_10k_s 0.772524, g_100k_s 0.472944
+- ss_hot: ota_gain_db 47.1978, ota_pole_hz 186964, ota_second_hz 3.30237e+06, step_low 2.0675, step_high 0.696453, step_start_hz 1688.39, step_end_hz 54941.9, gate_pole_hz 4.44278e+06, gm_pass_s 0.012791, g_10k_s 0.769419, g_100k_s 0.475581
 
 ## ff_cold
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 46.556 | deg | ff_cold esr=1.0 iload=0.02 | 46.556 | 93.54 | met on the schematic |
-| Supply rejection at 10 kHz, 20 mA | at least 40 | 50.559 | dB | ff_cold iload=0.02 | 50.559 | 50.559 | met on the schematic |
+| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 53.883 | deg | ff_cold esr=1.0 iload=0.02 | 53.883 | 94.998 | met on the schematic |
+| Supply rejection at 10 kHz, 20 mA | at least 40 | 51.166 | dB | ff_cold iload=0.02 | 51.166 | 51.166 | met on the schematic |
 | Bias current 5 us after a fast or slow VIN ramp, share of its final value | at least 90 | 100 | % | ff_cold ramp=1e-05 | 100 | 100 | met on the schematic |
-| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 35.501 | dB | ff_cold iload=0.02 | 35.501 | 35.501 | met on the schematic (stretch) |
+| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 36.85 | dB | ff_cold iload=0.02 | 36.85 | 36.85 | met on the schematic (stretch) |
+| Loop phase margin at -40 C with VIN at 1.8 and 1.98 V, loads of 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 53.883 | deg | ff_cold esr=1.0 iload=0.02 temp=-40 vdd=1.98 | 53.883 | 94.998 | met on the schematic |
 
 ### bias_start
 
-- ff_cold_ramp_0.001: ip_check 1.184806e-06, ip_final 1.184806e-06, in_check 1.238898e-06, in_final 1.238898e-06, unit_p_ua 1.18481, unit_n_ua 1.2389, ibias_pct 100
-- ff_cold_ramp_1e-05: ip_check 1.184806e-06, ip_final 1.184806e-06, in_check 1.238898e-06, in_final 1.238898e-06, unit_p_ua 1.18481, unit_n_ua 1.2389, ibias_pct 100
+- ff_cold_ramp_0.001: ip_check 1.184795e-06, ip_final 1.184795e-06, in_check 1.238871e-06, in_final 1.238871e-06, unit_p_ua 1.1848, unit_n_ua 1.23887, ibias_pct 100
+- ff_cold_ramp_1e-05: ip_check 1.184795e-06, ip_final 1.184795e-06, in_check 1.238871e-06, in_final 1.238871e-06, unit_p_ua 1.1848, unit_n_ua 1.23887, ibias_pct 100
 
 ### core_block
 
-- ff_cold: gain_db 4.856808e+01, gain_lf 2.681662e+02, pole_hz 2.008832e+05, ugf_hz 1.526744e+07, gain_lf_1p5 2.681661e+02, pole_1p5p_hz 3.513503e+04, icore_ua 2.0658320000e+01, offset_code_0 -10.911, offset_code_8 -8.09046, offset_code_16 -5.2845, offset_code_24 -2.48764, offset_code_31 -0.043821, offset_code_32 0.304443, offset_code_33 0.653542, offset_code_40 3.09809, offset_code_48 5.89758, offset_code_56 8.70839, offset_code_63 11.1813, out_code_0 1.93436, accel_discharge_na_code_0 2.06224E-05, accel_charge_na_code_0 0, cal_ota_code_0 1.93521, sense_code_0 4.67316E-07, out_code_32 0.815317, accel_discharge_na_code_32 2.06224E-05, accel_charge_na_code_32 0, cal_ota_code_32 0.863396, sense_code_32 1.97453, out_code_63 0.0346484, accel_discharge_na_code_63 32729, accel_charge_na_code_63 0, cal_ota_code_63 0.0348969, sense_code_63 1.97295, sar_code 31, ota_at_sar_code 0.961043, dis_on_mv 9.271390e+00, chg_on_mv 9.275912e+00, charge_full_ua 98.5496, discharge_full_ua 33.5423, tail_vsd_1v55 2.3589731905e-01
+- ff_cold: gain_db 4.845870e+01, gain_lf 2.648103e+02, pole_hz 2.044123e+05, ugf_hz 2.079062e+07, gain_lf_1p5 2.648103e+02, pole_1p5p_hz 3.563622e+04, icore_ua 2.0799440000e+01, offset_code_0 -10.1801, offset_code_8 -7.54835, offset_code_16 -4.92836, offset_code_24 -2.31582, offset_code_31 -0.022734, offset_code_32 0.293278, offset_code_33 0.623205, offset_code_40 2.90328, offset_code_48 5.51816, offset_code_56 8.14221, offset_code_63 10.4592, out_code_0 1.93065, accel_discharge_na_code_0 2.06224E-05, accel_charge_na_code_0 0, cal_ota_code_0 1.93158, sense_code_0 4.67315E-07, out_code_32 0.819402, accel_discharge_na_code_32 2.06224E-05, accel_charge_na_code_32 0, cal_ota_code_32 0.866925, sense_code_32 1.97406, out_code_63 0.0373914, accel_discharge_na_code_63 2.05946E-05, accel_charge_na_code_63 0, cal_ota_code_63 0.0376846, sense_code_63 1.97319, sar_code 31, ota_at_sar_code 0.954466, dis_on_mv 9.081603e+00, chg_on_mv 9.127018e+00, charge_full_ua 98.0201, discharge_full_ua 33.5089, tail_vsd_1v55 2.4573220532e-01
 
 ### buffer_block
 
-- ff_cold: in_0ma 1.0248190000e+00, in_20ma 8.7749890000e-01, gate_0ma 1.4165110000e+00, gate_20ma 1.0204110000e+00, buffer_ua_0ma 3.377712e-05, follower_0ma 7.963241e-06, follower_20ma 7.457568e-05, gate_lowest 6.7935960000e-02, gate_highest 1.9799990000e+00, buffer_ua_zero_load 3.3777120000e+01, follower_ua_0ma 7.9632410000e+00, follower_ua_20ma 7.4575680000e+01, gate_pole_0ma_hz 3.6225170000e+06, gate_pole_20ma_hz 3.7147690000e+07, gate_90_time 5.805013e-05, gate_after_1us 1.2692880000e+00, gate_after_20us 1.1390170000e+00, gate_after_150us 1.0225550000e+00, shift_settle_us 5.7050130000e+01, gate_at_vin_155 7.1632590680e-02, load_ma_at_lowest_gate 5.0403428851e+02, vout_zero_load 6.1571260239e-04, gate_zero_load 1.9799988084e+00, hold_in 1.9799999969e+00, hold_gate 1.9799999784e+00, hold_load_ma -1.209425409e-02, hold_buffer_ua 2.0192601761e+00
+- ff_cold: in_0ma 1.0248190000e+00, in_20ma 8.7749890000e-01, gate_0ma 1.4165110000e+00, gate_20ma 1.0204110000e+00, buffer_ua_0ma 3.377712e-05, follower_0ma 7.963241e-06, follower_20ma 7.457568e-05, gate_lowest 6.7935960000e-02, gate_highest 1.9799990000e+00, buffer_ua_zero_load 3.3777120000e+01, follower_ua_0ma 7.9632410000e+00, follower_ua_20ma 7.4575680000e+01, gate_pole_0ma_hz 3.6225170000e+06, gate_pole_20ma_hz 3.7147690000e+07, gate_90_time 5.805013e-05, gate_after_1us 1.2692880000e+00, gate_after_20us 1.1390170000e+00, gate_after_150us 1.0225550000e+00, shift_settle_us 5.7050130000e+01, gate_at_vin_155 7.1632590680e-02, load_ma_at_lowest_gate 5.0403428851e+02, vout_zero_load 6.1571260224e-04, gate_zero_load 1.9799988084e+00, hold_in 1.9799999969e+00, hold_gate 1.9799999784e+00, hold_load_ma -1.209425409e-02, hold_buffer_ua 2.0192601760e+00
 
 ### softstart_block
 
@@ -76,42 +90,55 @@ figures only.
 
 ### loop
 
-- ff_cold_esr_0.1_iload_0.0001: dc_gain_db 7.039514e+01, ugf_hz 28162.5, crossings 1, pm_deg 62.3298, gain_10k_db 12.138, gm_db 57.7296, gm_hz 3.47374e+06
-- ff_cold_esr_0.1_iload_0.001: dc_gain_db 7.082695e+01, ugf_hz 131796, crossings 1, pm_deg 53.9262, gain_10k_db 30.0146, gm_db 42.4441, gm_hz 4.42994e+06
-- ff_cold_esr_0.1_iload_0.02: dc_gain_db 6.979429e+01, ugf_hz 713542, crossings 1, pm_deg 55.9528, gain_10k_db 52.3484, gm_db 27.7483, gm_hz 9.14869e+06
-- ff_cold_esr_1.0_iload_0.0001: dc_gain_db 7.039494e+01, ugf_hz 28515.3, crossings 1, pm_deg 71.4796, gain_10k_db 12.154, gm_db 43.1169, gm_hz 4.61695e+06
-- ff_cold_esr_1.0_iload_0.001: dc_gain_db 7.082692e+01, ugf_hz 172915, crossings 1, pm_deg 93.5405, gain_10k_db 30.0235, gm_db 26.6462, gm_hz 5.52604e+06
-- ff_cold_esr_1.0_iload_0.02: dc_gain_db 6.979429e+01, ugf_hz 5.16459e+06, crossings 1, pm_deg 46.5565, gain_10k_db 52.2495, gm_db 10.173, gm_hz 1.04006e+07
+- ff_cold_esr_0.1_iload_0.0001: dc_gain_db 7.028521e+01, ugf_hz 27883.5, crossings 1, pm_deg 62.6279, gain_10k_db 12.028, gm_db 59.1684, gm_hz 3.75512e+06
+- ff_cold_esr_0.1_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.978713e+01, ugf_hz 27296.8, crossings 1, pm_deg 62.7131, gain_10k_db 11.7736, gm_db 59.2044, gm_hz 3.66069e+06
+- ff_cold_esr_0.1_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.028521e+01, ugf_hz 27883.5, crossings 1, pm_deg 62.6279, gain_10k_db 12.028, gm_db 59.1684, gm_hz 3.75512e+06
+- ff_cold_esr_0.1_iload_0.001: dc_gain_db 7.071737e+01, ugf_hz 131525, crossings 1, pm_deg 55.1521, gain_10k_db 29.906, gm_db 44.4225, gm_hz 5.00171e+06
+- ff_cold_esr_0.1_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.011668e+01, ugf_hz 129307, crossings 1, pm_deg 55.1846, gain_10k_db 29.6394, gm_db 44.4579, gm_hz 4.88062e+06
+- ff_cold_esr_0.1_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.071737e+01, ugf_hz 131525, crossings 1, pm_deg 55.1521, gain_10k_db 29.906, gm_db 44.4225, gm_hz 5.00171e+06
+- ff_cold_esr_0.1_iload_0.02: dc_gain_db 6.968509e+01, ugf_hz 740420, crossings 1, pm_deg 57.7164, gain_10k_db 52.2424, gm_db 29.2986, gm_hz 1.09991e+07
+- ff_cold_esr_0.1_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.891463e+01, ugf_hz 720795, crossings 1, pm_deg 57.2139, gain_10k_db 51.8197, gm_db 29.418, gm_hz 1.07443e+07
+- ff_cold_esr_0.1_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.968509e+01, ugf_hz 740420, crossings 1, pm_deg 57.7164, gain_10k_db 52.2424, gm_db 29.2986, gm_hz 1.09991e+07
+- ff_cold_esr_1.0_iload_0.0001: dc_gain_db 7.028501e+01, ugf_hz 28224.5, crossings 1, pm_deg 71.6946, gain_10k_db 12.044, gm_db 44.974, gm_hz 5.13945e+06
+- ff_cold_esr_1.0_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.978694e+01, ugf_hz 27617.1, crossings 1, pm_deg 71.5912, gain_10k_db 11.7896, gm_db 45.1331, gm_hz 5.04295e+06
+- ff_cold_esr_1.0_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.028501e+01, ugf_hz 28224.5, crossings 1, pm_deg 71.6946, gain_10k_db 12.044, gm_db 44.974, gm_hz 5.13945e+06
+- ff_cold_esr_1.0_iload_0.001: dc_gain_db 7.071734e+01, ugf_hz 173131, crossings 1, pm_deg 94.9982, gain_10k_db 29.9149, gm_db 28.5771, gm_hz 6.27646e+06
+- ff_cold_esr_1.0_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.011665e+01, ugf_hz 168501, crossings 1, pm_deg 94.3862, gain_10k_db 29.648, gm_db 28.704, gm_hz 6.15334e+06
+- ff_cold_esr_1.0_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.071734e+01, ugf_hz 173131, crossings 1, pm_deg 94.9982, gain_10k_db 29.9149, gm_db 28.5771, gm_hz 6.27646e+06
+- ff_cold_esr_1.0_iload_0.02: dc_gain_db 6.968509e+01, ugf_hz 5.2335e+06, crossings 1, pm_deg 53.8825, gain_10k_db 52.1435, gm_db 11.1485, gm_hz 1.21646e+07
+- ff_cold_esr_1.0_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.891463e+01, ugf_hz 5.04322e+06, crossings 1, pm_deg 54.8987, gain_10k_db 51.7168, gm_db 11.313, gm_hz 1.19109e+07
+- ff_cold_esr_1.0_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.968509e+01, ugf_hz 5.2335e+06, crossings 1, pm_deg 53.8825, gain_10k_db 52.1435, gm_db 11.1485, gm_hz 1.21646e+07
 
 ### psr
 
-- ff_cold_iload_0.02: psr_10k_db 5.055921e+01, psr_100k_db 3.550089e+01, psr_1m_db 2.799039e+01, gate_ripple_10k_db 4.238227e-01
+- ff_cold_iload_0.02: psr_10k_db 5.116617e+01, psr_100k_db 3.685019e+01, psr_1m_db 3.282862e+01, gate_ripple_10k_db 4.233592e-01
 
 ### loop_blocks
 
-- ff_cold: ota_gain_db 48.56, ota_pole_hz 226415, ota_second_hz 3.11274e+06, step_low 2.72077, step_high 0.6432, step_start_hz 3253.48, step_end_hz 119308, gate_pole_hz 5.99159e+06, gm_pass_s 0.0197035, g_10k_s 1.99494, g_100k_s 0.923344
+- ff_cold: ota_gain_db 48.4503, ota_pole_hz 231461, ota_second_hz 4.99916e+06, step_low 2.72078, step_high 0.643283, step_start_hz 3253.31, step_end_hz 119249, gate_pole_hz 5.996e+06, gm_pass_s 0.0197035, g_10k_s 1.97015, g_100k_s 0.917836
 
 ## ff_hot_low
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 53.785 | deg | ff_hot_low esr=0.1 iload=0.02 | 53.785 | 89.337 | met on the schematic |
-| Supply rejection at 10 kHz, 20 mA | at least 40 | 48.444 | dB | ff_hot_low iload=0.02 | 48.444 | 48.444 | met on the schematic |
+| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 56.015 | deg | ff_hot_low esr=0.1 iload=0.02 | 56.015 | 90.122 | met on the schematic |
+| Supply rejection at 10 kHz, 20 mA | at least 40 | 48.99 | dB | ff_hot_low iload=0.02 | 48.99 | 48.99 | met on the schematic |
 | Bias current 5 us after a fast or slow VIN ramp, share of its final value | at least 90 | 100 | % | ff_hot_low ramp=1e-05 | 100 | 100 | met on the schematic |
-| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 34.277 | dB | ff_hot_low iload=0.02 | 34.277 | 34.277 | met on the schematic (stretch) |
+| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 35.625 | dB | ff_hot_low iload=0.02 | 35.625 | 35.625 | met on the schematic (stretch) |
+| Loop phase margin at -40 C with VIN at 1.8 and 1.98 V, loads of 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 53.883 | deg | ff_hot_low esr=1.0 iload=0.02 temp=-40 vdd=1.98 | 53.883 | 94.998 | met on the schematic |
 
 ### bias_start
 
-- ff_hot_low_ramp_0.001: ip_check 1.468092e-06, ip_final 1.468092e-06, in_check 1.605719e-06, in_final 1.605719e-06, unit_p_ua 1.46809, unit_n_ua 1.60572, ibias_pct 100
-- ff_hot_low_ramp_1e-05: ip_check 1.468092e-06, ip_final 1.468092e-06, in_check 1.605719e-06, in_final 1.605719e-06, unit_p_ua 1.46809, unit_n_ua 1.60572, ibias_pct 100
+- ff_hot_low_ramp_0.001: ip_check 1.468078e-06, ip_final 1.468078e-06, in_check 1.605689e-06, in_final 1.605689e-06, unit_p_ua 1.46808, unit_n_ua 1.60569, ibias_pct 100
+- ff_hot_low_ramp_1e-05: ip_check 1.468078e-06, ip_final 1.468078e-06, in_check 1.605689e-06, in_final 1.605689e-06, unit_p_ua 1.46808, unit_n_ua 1.60569, ibias_pct 100
 
 ### core_block
 
-- ff_hot_low: gain_db 4.742615e+01, gain_lf 2.351296e+02, pole_hz 1.833116e+05, ugf_hz 1.214827e+07, gain_lf_1p5 2.351296e+02, pole_1p5p_hz 3.218661e+04, icore_ua 2.5424840000e+01, offset_code_0 -13.6764, offset_code_8 -10.0695, offset_code_16 -6.47285, offset_code_24 -2.8807, offset_code_31 0.262704, offset_code_32 0.707716, offset_code_33 1.15728, offset_code_40 4.30135, offset_code_48 7.90104, offset_code_56 11.5128, offset_code_63 14.6872, out_code_0 1.54107, accel_discharge_na_code_0 0.000924816, accel_charge_na_code_0 0, cal_ota_code_0 1.54225, sense_code_0 0.000386129, out_code_32 0.723322, accel_discharge_na_code_32 0.000925732, accel_charge_na_code_32 0, cal_ota_code_32 0.874737, sense_code_32 1.59285, out_code_63 0.0552288, accel_discharge_na_code_63 11679, accel_charge_na_code_63 0, cal_ota_code_63 0.062927, sense_code_63 1.59491, sar_code 30, ota_at_sar_code 1.06004, dis_on_mv 1.267322e+01, chg_on_mv 1.298251e+01, charge_full_ua 47.7525, discharge_full_ua 11.695, tail_vsd_1v55 5.6640080773e-01
+- ff_hot_low: gain_db 4.738489e+01, gain_lf 2.340155e+02, pole_hz 1.850463e+05, ugf_hz 1.646010e+07, gain_lf_1p5 2.340155e+02, pole_1p5p_hz 3.238343e+04, icore_ua 2.5488190000e+01, offset_code_0 -13.2756, offset_code_8 -9.77079, offset_code_16 -6.27657, offset_code_24 -2.78511, offset_code_31 0.278938, offset_code_32 0.701003, offset_code_33 1.14219, offset_code_40 4.19399, offset_code_48 7.69135, offset_code_56 11.2012, offset_code_63 14.294, out_code_0 1.53947, accel_discharge_na_code_0 0.000925302, accel_charge_na_code_0 0, cal_ota_code_0 1.5407, sense_code_0 0.000386702, out_code_32 0.725803, accel_discharge_na_code_32 0.00092569, accel_charge_na_code_32 0, cal_ota_code_32 0.876112, sense_code_32 1.59272, out_code_63 0.0567083, accel_discharge_na_code_63 11678.9, accel_charge_na_code_63 0, cal_ota_code_63 0.064615, sense_code_63 1.59491, sar_code 30, ota_at_sar_code 1.05434, dis_on_mv 1.244424e+01, chg_on_mv 1.279141e+01, charge_full_ua 47.7662, discharge_full_ua 11.6784, tail_vsd_1v55 5.6639809522e-01
 
 ### buffer_block
 
-- ff_hot_low: in_0ma 1.2649520000e+00, in_20ma 9.0550340000e-01, gate_0ma 1.4938890000e+00, gate_20ma 9.3621610000e-01, buffer_ua_0ma 1.079298e-05, follower_0ma 6.900567e-06, follower_20ma 7.320731e-05, gate_lowest 5.4130820000e-02, gate_highest 1.5986710000e+00, buffer_ua_zero_load 1.0792980000e+01, follower_ua_0ma 6.9005670000e+00, follower_ua_20ma 7.3207310000e+01, gate_pole_0ma_hz 3.3392770000e+06, gate_pole_20ma_hz 2.4636780000e+07, gate_90_time 7.419013e-05, gate_after_1us 1.2029240000e+00, gate_after_20us 1.1070240000e+00, gate_after_150us 9.4279460000e-01, shift_settle_us 7.3190130000e+01, gate_at_vin_155 5.3630858761e-02, load_ma_at_lowest_gate 5.9513705075e+02, vout_zero_load 2.7445326378e-01, gate_zero_load 1.5986714478e+00, hold_in 1.5999999970e+00, hold_gate 1.5999729396e+00, hold_load_ma -1.164265495e-02, hold_buffer_ua 2.1627702059e+00
+- ff_hot_low: in_0ma 1.2649520000e+00, in_20ma 9.0550340000e-01, gate_0ma 1.4938890000e+00, gate_20ma 9.3621610000e-01, buffer_ua_0ma 1.079298e-05, follower_0ma 6.900567e-06, follower_20ma 7.320731e-05, gate_lowest 5.4130820000e-02, gate_highest 1.5986710000e+00, buffer_ua_zero_load 1.0792980000e+01, follower_ua_0ma 6.9005670000e+00, follower_ua_20ma 7.3207310000e+01, gate_pole_0ma_hz 3.3392770000e+06, gate_pole_20ma_hz 2.4636780000e+07, gate_90_time 7.419013e-05, gate_after_1us 1.2029240000e+00, gate_after_20us 1.1070240000e+00, gate_after_150us 9.4279460000e-01, shift_settle_us 7.3190130000e+01, gate_at_vin_155 5.3630858761e-02, load_ma_at_lowest_gate 5.9513705075e+02, vout_zero_load 2.7445326377e-01, gate_zero_load 1.5986714478e+00, hold_in 1.5999999970e+00, hold_gate 1.5999729396e+00, hold_load_ma -1.164265473e-02, hold_buffer_ua 2.1627702058e+00
 
 ### softstart_block
 
@@ -119,42 +146,55 @@ figures only.
 
 ### loop
 
-- ff_hot_low_esr_0.1_iload_0.0001: dc_gain_db 5.987048e+01, ugf_hz 12064.2, crossings 1, pm_deg 72.7192, gain_10k_db 1.98745, gm_db 62.5462, gm_hz 3.26558e+06
-- ff_hot_low_esr_0.1_iload_0.001: dc_gain_db 6.360304e+01, ugf_hz 72106.5, crossings 1, pm_deg 66.3339, gain_10k_db 20.8437, gm_db 45.9524, gm_hz 3.62336e+06
-- ff_hot_low_esr_0.1_iload_0.02: dc_gain_db 6.355899e+01, ugf_hz 459911, crossings 1, pm_deg 53.7855, gain_10k_db 44.5331, gm_db 30.9691, gm_hz 7.049e+06
-- ff_hot_low_esr_1.0_iload_0.0001: dc_gain_db 5.987026e+01, ugf_hz 12091.9, crossings 1, pm_deg 76.637, gain_10k_db 2.00356, gm_db 48.0581, gm_hz 4.34694e+06
-- ff_hot_low_esr_1.0_iload_0.001: dc_gain_db 6.360300e+01, ugf_hz 78602.3, crossings 1, pm_deg 89.3371, gain_10k_db 20.8547, gm_db 31.0161, gm_hz 4.71092e+06
-- ff_hot_low_esr_1.0_iload_0.02: dc_gain_db 6.355899e+01, ugf_hz 2.71078e+06, crossings 1, pm_deg 73.8695, gain_10k_db 44.4533, gm_db 13.9639, gm_hz 8.26831e+06
+- ff_hot_low_esr_0.1_iload_0.0001: dc_gain_db 5.983159e+01, ugf_hz 12018.9, crossings 1, pm_deg 72.829, gain_10k_db 1.9483, gm_db 63.6921, gm_hz 3.54064e+06
+- ff_hot_low_esr_0.1_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.978713e+01, ugf_hz 27296.8, crossings 1, pm_deg 62.7131, gain_10k_db 11.7736, gm_db 59.2044, gm_hz 3.66069e+06
+- ff_hot_low_esr_0.1_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.028521e+01, ugf_hz 27883.5, crossings 1, pm_deg 62.6279, gain_10k_db 12.028, gm_db 59.1684, gm_hz 3.75512e+06
+- ff_hot_low_esr_0.1_iload_0.001: dc_gain_db 6.356670e+01, ugf_hz 72026.4, crossings 1, pm_deg 67.0821, gain_10k_db 20.8072, gm_db 47.4764, gm_hz 4.03319e+06
+- ff_hot_low_esr_0.1_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.011668e+01, ugf_hz 129307, crossings 1, pm_deg 55.1846, gain_10k_db 29.6394, gm_db 44.4579, gm_hz 4.88062e+06
+- ff_hot_low_esr_0.1_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.071737e+01, ugf_hz 131525, crossings 1, pm_deg 55.1521, gain_10k_db 29.906, gm_db 44.4225, gm_hz 5.00171e+06
+- ff_hot_low_esr_0.1_iload_0.02: dc_gain_db 6.352568e+01, ugf_hz 472260, crossings 1, pm_deg 56.015, gain_10k_db 44.5005, gm_db 32.1854, gm_hz 8.28881e+06
+- ff_hot_low_esr_0.1_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.891463e+01, ugf_hz 720795, crossings 1, pm_deg 57.2139, gain_10k_db 51.8197, gm_db 29.418, gm_hz 1.07443e+07
+- ff_hot_low_esr_0.1_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.968509e+01, ugf_hz 740420, crossings 1, pm_deg 57.7164, gain_10k_db 52.2424, gm_db 29.2986, gm_hz 1.09991e+07
+- ff_hot_low_esr_1.0_iload_0.0001: dc_gain_db 5.983138e+01, ugf_hz 12046.3, crossings 1, pm_deg 76.732, gain_10k_db 1.96441, gm_db 49.4414, gm_hz 4.81017e+06
+- ff_hot_low_esr_1.0_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.978694e+01, ugf_hz 27617.1, crossings 1, pm_deg 71.5912, gain_10k_db 11.7896, gm_db 45.1331, gm_hz 5.04295e+06
+- ff_hot_low_esr_1.0_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.028501e+01, ugf_hz 28224.5, crossings 1, pm_deg 71.6946, gain_10k_db 12.044, gm_db 44.974, gm_hz 5.13945e+06
+- ff_hot_low_esr_1.0_iload_0.001: dc_gain_db 6.356666e+01, ugf_hz 78536.7, crossings 1, pm_deg 90.1221, gain_10k_db 20.8182, gm_db 32.495, gm_hz 5.28212e+06
+- ff_hot_low_esr_1.0_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.011665e+01, ugf_hz 168501, crossings 1, pm_deg 94.3862, gain_10k_db 29.648, gm_db 28.704, gm_hz 6.15334e+06
+- ff_hot_low_esr_1.0_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.071734e+01, ugf_hz 173131, crossings 1, pm_deg 94.9982, gain_10k_db 29.9149, gm_db 28.5771, gm_hz 6.27646e+06
+- ff_hot_low_esr_1.0_iload_0.02: dc_gain_db 6.352568e+01, ugf_hz 2.7456e+06, crossings 1, pm_deg 76.5298, gain_10k_db 44.4207, gm_db 14.5349, gm_hz 9.4423e+06
+- ff_hot_low_esr_1.0_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.891463e+01, ugf_hz 5.04322e+06, crossings 1, pm_deg 54.8987, gain_10k_db 51.7168, gm_db 11.313, gm_hz 1.19109e+07
+- ff_hot_low_esr_1.0_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.968509e+01, ugf_hz 5.2335e+06, crossings 1, pm_deg 53.8825, gain_10k_db 52.1435, gm_db 11.1485, gm_hz 1.21646e+07
 
 ### psr
 
-- ff_hot_low_iload_0.02: psr_10k_db 4.844353e+01, psr_100k_db 3.427706e+01, psr_1m_db 2.760584e+01, gate_ripple_10k_db 5.268974e-01
+- ff_hot_low_iload_0.02: psr_10k_db 4.899018e+01, psr_100k_db 3.562534e+01, psr_1m_db 3.212441e+01, gate_ripple_10k_db 5.260964e-01
 
 ### loop_blocks
 
-- ff_hot_low: ota_gain_db 45.8093, ota_pole_hz 266923, ota_second_hz 2.64667e+06, step_low 1.91554, step_high 0.679518, step_start_hz 2644.86, step_end_hz 92708.9, gate_pole_hz 5.01214e+06, gm_pass_s 0.0123028, g_10k_s 0.693492, g_100k_s 0.417441
+- ff_hot_low: ota_gain_db 45.7729, ota_pole_hz 270364, ota_second_hz 4.14757e+06, step_low 1.91554, step_high 0.679529, step_start_hz 2644.84, step_end_hz 92706.1, gate_pole_hz 5.0185e+06, gm_pass_s 0.0123028, g_10k_s 0.690585, g_100k_s 0.417767
 
 ## ff_cold_low
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 51.26 | deg | ff_cold_low esr=1.0 iload=0.02 | 51.26 | 92.05 | met on the schematic |
-| Supply rejection at 10 kHz, 20 mA | at least 40 | 48.823 | dB | ff_cold_low iload=0.02 | 48.823 | 48.823 | met on the schematic |
+| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 55.387 | deg | ff_cold_low esr=0.1 iload=0.001 | 55.387 | 93.495 | met on the schematic |
+| Supply rejection at 10 kHz, 20 mA | at least 40 | 49.307 | dB | ff_cold_low iload=0.02 | 49.307 | 49.307 | met on the schematic |
 | Bias current 5 us after a fast or slow VIN ramp, share of its final value | at least 90 | 100 | % | ff_cold_low ramp=1e-05 | 100 | 100 | met on the schematic |
-| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 34.896 | dB | ff_cold_low iload=0.02 | 34.896 | 34.896 | met on the schematic (stretch) |
+| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 36.186 | dB | ff_cold_low iload=0.02 | 36.186 | 36.186 | met on the schematic (stretch) |
+| Loop phase margin at -40 C with VIN at 1.8 and 1.98 V, loads of 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 53.883 | deg | ff_cold_low esr=1.0 iload=0.02 temp=-40 vdd=1.98 | 53.883 | 94.998 | met on the schematic |
 
 ### bias_start
 
-- ff_cold_low_ramp_0.001: ip_check 1.143298e-06, ip_final 1.143298e-06, in_check 1.147931e-06, in_final 1.147931e-06, unit_p_ua 1.1433, unit_n_ua 1.14793, ibias_pct 100
-- ff_cold_low_ramp_1e-05: ip_check 1.143298e-06, ip_final 1.143298e-06, in_check 1.147931e-06, in_final 1.147931e-06, unit_p_ua 1.1433, unit_n_ua 1.14793, ibias_pct 100
+- ff_cold_low_ramp_0.001: ip_check 1.143283e-06, ip_final 1.143283e-06, in_check 1.147902e-06, in_final 1.147902e-06, unit_p_ua 1.14328, unit_n_ua 1.1479, ibias_pct 100
+- ff_cold_low_ramp_1e-05: ip_check 1.143283e-06, ip_final 1.143283e-06, in_check 1.147902e-06, in_final 1.147902e-06, unit_p_ua 1.14328, unit_n_ua 1.1479, ibias_pct 100
 
 ### core_block
 
-- ff_cold_low: gain_db 4.801923e+01, gain_lf 2.517454e+02, pole_hz 1.934252e+05, ugf_hz 1.265823e+07, gain_lf_1p5 2.517454e+02, pole_1p5p_hz 3.314659e+04, icore_ua 1.9447240000e+01, offset_code_0 -30.8231, offset_code_8 -6.74065, offset_code_16 -3.91259, offset_code_24 -22.3897, offset_code_31 1.37962, offset_code_32 1.73025, offset_code_33 2.0833, offset_code_40 4.55694, offset_code_48 7.39293, offset_code_56 10.2445, offset_code_63 12.7564, out_code_0 1.55715, accel_discharge_na_code_0 0.000400679, accel_charge_na_code_0 0, cal_ota_code_0 1.55798, sense_code_0 1.15147E-07, out_code_32 0.444945, accel_discharge_na_code_32 0.000400666, accel_charge_na_code_32 0, cal_ota_code_32 0.490249, sense_code_32 1.5858, out_code_63 0.0295546, accel_discharge_na_code_63 0.000400624, accel_charge_na_code_63 0, cal_ota_code_63 0.0297551, sense_code_63 1.59557, sar_code 31, ota_at_sar_code 0.582466, dis_on_mv 9.238857e+00, chg_on_mv 8.928366e+00, charge_full_ua 39.8472, discharge_full_ua 19.8412, tail_vsd_1v55 2.3589731905e-01
+- ff_cold_low: gain_db 4.790209e+01, gain_lf 2.483731e+02, pole_hz 1.968832e+05, ugf_hz 1.636713e+07, gain_lf_1p5 2.483731e+02, pole_1p5p_hz 3.363772e+04, icore_ua 1.9580630000e+01, offset_code_0 -8.82512, offset_code_8 -6.17547, offset_code_16 -3.53449, offset_code_24 -0.897848, offset_code_31 1.41903, offset_code_32 1.73843, offset_code_33 2.07204, offset_code_40 4.37884, offset_code_48 7.02742, offset_code_56 9.68861, offset_code_63 12.0413, out_code_0 1.5535, accel_discharge_na_code_0 0.000400679, accel_charge_na_code_0 0, cal_ota_code_0 1.55442, sense_code_0 1.15147E-07, out_code_32 0.448512, accel_discharge_na_code_32 0.000400666, accel_charge_na_code_32 0, cal_ota_code_32 0.493283, sense_code_32 1.58388, out_code_63 0.0318446, accel_discharge_na_code_63 19819.6, accel_charge_na_code_63 0, cal_ota_code_63 0.032076, sense_code_63 1.59556, sar_code 31, ota_at_sar_code 0.576207, dis_on_mv 9.050275e+00, chg_on_mv 8.779543e+00, charge_full_ua 39.2873, discharge_full_ua 19.8221, tail_vsd_1v55 2.4573220532e-01
 
 ### buffer_block
 
-- ff_cold_low: in_0ma 6.1299200000e-01, in_20ma 4.6163880000e-01, gate_0ma 1.0147550000e+00, gate_20ma 6.2029590000e-01, buffer_ua_0ma 3.460114e-05, follower_0ma 7.884122e-06, follower_20ma 7.219979e-05, gate_lowest 6.9275040000e-02, gate_highest 1.6000000000e+00, buffer_ua_zero_load 3.4601140000e+01, follower_ua_0ma 7.8841220000e+00, follower_ua_20ma 7.2199790000e+01, gate_pole_0ma_hz 3.5868120000e+06, gate_pole_20ma_hz 3.5809300000e+07, gate_90_time 5.742135e-05, gate_after_1us 8.6479670000e-01, gate_after_20us 7.3642950000e-01, gate_after_150us 6.2236650000e-01, shift_settle_us 5.6421350000e+01, gate_at_vin_155 7.1632590680e-02, load_ma_at_lowest_gate 5.0403428851e+02, vout_zero_load 6.8473328627e-05, gate_zero_load 1.5999996793e+00, hold_in 1.5999999970e+00, hold_gate 1.5999999929e+00, hold_load_ma -1.209361903e-02, hold_buffer_ua 1.9570614376e+00
+- ff_cold_low: in_0ma 6.1299200000e-01, in_20ma 4.6163880000e-01, gate_0ma 1.0147550000e+00, gate_20ma 6.2029590000e-01, buffer_ua_0ma 3.460114e-05, follower_0ma 7.884122e-06, follower_20ma 7.219979e-05, gate_lowest 6.9275040000e-02, gate_highest 1.6000000000e+00, buffer_ua_zero_load 3.4601140000e+01, follower_ua_0ma 7.8841220000e+00, follower_ua_20ma 7.2199790000e+01, gate_pole_0ma_hz 3.5868120000e+06, gate_pole_20ma_hz 3.5809300000e+07, gate_90_time 5.742135e-05, gate_after_1us 8.6479670000e-01, gate_after_20us 7.3642950000e-01, gate_after_150us 6.2236650000e-01, shift_settle_us 5.6421350000e+01, gate_at_vin_155 7.1632590680e-02, load_ma_at_lowest_gate 5.0403428851e+02, vout_zero_load 6.8473328633e-05, gate_zero_load 1.5999996793e+00, hold_in 1.5999999970e+00, hold_gate 1.5999999929e+00, hold_load_ma -1.209361903e-02, hold_buffer_ua 1.9570614377e+00
 
 ### softstart_block
 
@@ -162,42 +202,55 @@ figures only.
 
 ### loop
 
-- ff_cold_low_esr_0.1_iload_0.0001: dc_gain_db 6.907513e+01, ugf_hz 26631.2, crossings 1, pm_deg 62.5392, gain_10k_db 11.4771, gm_db 58.1551, gm_hz 3.30024e+06
-- ff_cold_low_esr_0.1_iload_0.001: dc_gain_db 6.920881e+01, ugf_hz 125736, crossings 1, pm_deg 54.1299, gain_10k_db 29.2872, gm_db 42.9754, gm_hz 4.24211e+06
-- ff_cold_low_esr_0.1_iload_0.02: dc_gain_db 6.761724e+01, ugf_hz 667594, crossings 1, pm_deg 54.6074, gain_10k_db 51.1671, gm_db 28.8854, gm_hz 9.00854e+06
-- ff_cold_low_esr_1.0_iload_0.0001: dc_gain_db 6.907494e+01, ugf_hz 26928.7, crossings 1, pm_deg 71.1944, gain_10k_db 11.493, gm_db 43.9167, gm_hz 4.46588e+06
-- ff_cold_low_esr_1.0_iload_0.001: dc_gain_db 6.920878e+01, ugf_hz 160781, crossings 1, pm_deg 92.0502, gain_10k_db 29.2952, gm_db 27.4625, gm_hz 5.36162e+06
-- ff_cold_low_esr_1.0_iload_0.02: dc_gain_db 6.761724e+01, ugf_hz 4.65496e+06, crossings 1, pm_deg 51.2603, gain_10k_db 51.0564, gm_db 11.48, gm_hz 1.03167e+07
+- ff_cold_low_esr_0.1_iload_0.0001: dc_gain_db 6.896004e+01, ugf_hz 26354.6, crossings 1, pm_deg 62.8282, gain_10k_db 11.3619, gm_db 59.2742, gm_hz 3.53318e+06
+- ff_cold_low_esr_0.1_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.978713e+01, ugf_hz 27296.8, crossings 1, pm_deg 62.7131, gain_10k_db 11.7736, gm_db 59.2044, gm_hz 3.66069e+06
+- ff_cold_low_esr_0.1_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.028521e+01, ugf_hz 27883.5, crossings 1, pm_deg 62.6279, gain_10k_db 12.028, gm_db 59.1684, gm_hz 3.75512e+06
+- ff_cold_low_esr_0.1_iload_0.001: dc_gain_db 6.909370e+01, ugf_hz 125386, crossings 1, pm_deg 55.3874, gain_10k_db 29.1731, gm_db 44.5433, gm_hz 4.71838e+06
+- ff_cold_low_esr_0.1_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.011668e+01, ugf_hz 129307, crossings 1, pm_deg 55.1846, gain_10k_db 29.6394, gm_db 44.4579, gm_hz 4.88062e+06
+- ff_cold_low_esr_0.1_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.071737e+01, ugf_hz 131525, crossings 1, pm_deg 55.1521, gain_10k_db 29.906, gm_db 44.4225, gm_hz 5.00171e+06
+- ff_cold_low_esr_0.1_iload_0.02: dc_gain_db 6.750159e+01, ugf_hz 692044, crossings 1, pm_deg 56.6813, gain_10k_db 51.0547, gm_db 29.5884, gm_hz 1.03603e+07
+- ff_cold_low_esr_0.1_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.891463e+01, ugf_hz 720795, crossings 1, pm_deg 57.2139, gain_10k_db 51.8197, gm_db 29.418, gm_hz 1.07443e+07
+- ff_cold_low_esr_0.1_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.968509e+01, ugf_hz 740420, crossings 1, pm_deg 57.7164, gain_10k_db 52.2424, gm_db 29.2986, gm_hz 1.09991e+07
+- ff_cold_low_esr_1.0_iload_0.0001: dc_gain_db 6.895985e+01, ugf_hz 26641.4, crossings 1, pm_deg 71.4, gain_10k_db 11.3778, gm_db 45.373, gm_hz 4.90829e+06
+- ff_cold_low_esr_1.0_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.978694e+01, ugf_hz 27617.1, crossings 1, pm_deg 71.5912, gain_10k_db 11.7896, gm_db 45.1331, gm_hz 5.04295e+06
+- ff_cold_low_esr_1.0_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.028501e+01, ugf_hz 28224.5, crossings 1, pm_deg 71.6946, gain_10k_db 12.044, gm_db 44.974, gm_hz 5.13945e+06
+- ff_cold_low_esr_1.0_iload_0.001: dc_gain_db 6.909367e+01, ugf_hz 160721, crossings 1, pm_deg 93.4952, gain_10k_db 29.1811, gm_db 28.9046, gm_hz 5.98342e+06
+- ff_cold_low_esr_1.0_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.011665e+01, ugf_hz 168501, crossings 1, pm_deg 94.3862, gain_10k_db 29.648, gm_db 28.704, gm_hz 6.15334e+06
+- ff_cold_low_esr_1.0_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.071734e+01, ugf_hz 173131, crossings 1, pm_deg 94.9982, gain_10k_db 29.9149, gm_db 28.5771, gm_hz 6.27646e+06
+- ff_cold_low_esr_1.0_iload_0.02: dc_gain_db 6.750159e+01, ugf_hz 4.76464e+06, crossings 1, pm_deg 56.4634, gain_10k_db 50.9439, gm_db 11.5612, gm_hz 1.15269e+07
+- ff_cold_low_esr_1.0_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.891463e+01, ugf_hz 5.04322e+06, crossings 1, pm_deg 54.8987, gain_10k_db 51.7168, gm_db 11.313, gm_hz 1.19109e+07
+- ff_cold_low_esr_1.0_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.968509e+01, ugf_hz 5.2335e+06, crossings 1, pm_deg 53.8825, gain_10k_db 52.1435, gm_db 11.1485, gm_hz 1.21646e+07
 
 ### psr
 
-- ff_cold_low_iload_0.02: psr_10k_db 4.882339e+01, psr_100k_db 3.489622e+01, psr_1m_db 2.747499e+01, gate_ripple_10k_db 4.792961e-01
+- ff_cold_low_iload_0.02: psr_10k_db 4.930705e+01, psr_100k_db 3.618552e+01, psr_1m_db 3.212754e+01, gate_ripple_10k_db 4.788140e-01
 
 ### loop_blocks
 
-- ff_cold_low: ota_gain_db 48.015, ota_pole_hz 221850, ota_second_hz 2.96884e+06, step_low 2.62179, step_high 0.641723, step_start_hz 3217.07, step_end_hz 116743, gate_pole_hz 5.72573e+06, gm_pass_s 0.0199141, g_10k_s 1.83481, g_100k_s 0.863644
+- ff_cold_low: ota_gain_db 47.8997, ota_pole_hz 227035, ota_second_hz 4.699e+06, step_low 2.6218, step_high 0.641799, step_start_hz 3216.92, step_end_hz 116691, gate_pole_hz 5.72952e+06, gm_pass_s 0.0199141, g_10k_s 1.81087, g_100k_s 0.858089
 
 ## ff_cold_low_rh
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 49.637 | deg | ff_cold_low_rh esr=0.1 iload=0.02 | 49.637 | 82.769 | met on the schematic |
-| Supply rejection at 10 kHz, 20 mA | at least 40 | 46.921 | dB | ff_cold_low_rh iload=0.02 | 46.921 | 46.921 | met on the schematic |
+| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 51.648 | deg | ff_cold_low_rh esr=0.1 iload=0.02 | 51.648 | 84.308 | met on the schematic |
+| Supply rejection at 10 kHz, 20 mA | at least 40 | 47.503 | dB | ff_cold_low_rh iload=0.02 | 47.503 | 47.503 | met on the schematic |
 | Bias current 5 us after a fast or slow VIN ramp, share of its final value | at least 90 | 100 | % | ff_cold_low_rh ramp=1e-05 | 100 | 100 | met on the schematic |
-| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 33.103 | dB | ff_cold_low_rh iload=0.02 | 33.103 | 33.103 | met on the schematic (stretch) |
+| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 34.642 | dB | ff_cold_low_rh iload=0.02 | 34.642 | 34.642 | met on the schematic (stretch) |
+| Loop phase margin at -40 C with VIN at 1.8 and 1.98 V, loads of 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 52.168 | deg | ff_cold_low_rh esr=0.1 iload=0.02 temp=-40 vdd=1.8 | 52.168 | 85.756 | met on the schematic |
 
 ### bias_start
 
-- ff_cold_low_rh_ramp_0.001: ip_check 7.870705e-07, ip_final 7.870705e-07, in_check 7.978374e-07, in_final 7.978374e-07, unit_p_ua 0.787071, unit_n_ua 0.797837, ibias_pct 100
-- ff_cold_low_rh_ramp_1e-05: ip_check 7.870705e-07, ip_final 7.870705e-07, in_check 7.978374e-07, in_final 7.978374e-07, unit_p_ua 0.787071, unit_n_ua 0.797837, ibias_pct 100
+- ff_cold_low_rh_ramp_0.001: ip_check 7.870634e-07, ip_final 7.870634e-07, in_check 7.978223e-07, in_final 7.978223e-07, unit_p_ua 0.787063, unit_n_ua 0.797822, ibias_pct 100
+- ff_cold_low_rh_ramp_1e-05: ip_check 7.870634e-07, ip_final 7.870634e-07, in_check 7.978223e-07, in_final 7.978223e-07, unit_p_ua 0.787063, unit_n_ua 0.797822, ibias_pct 100
 
 ### core_block
 
-- ff_cold_low_rh: gain_db 4.741623e+01, gain_lf 2.348613e+02, pole_hz 1.417898e+05, ugf_hz 9.341473e+06, gain_lf_1p5 2.348613e+02, pole_1p5p_hz 2.443726e+04, icore_ua 1.3221610000e+01, offset_code_0 -9.46479, offset_code_8 -6.64643, offset_code_16 -3.83898, offset_code_24 -1.03679, offset_code_31 1.41463, offset_code_32 1.76333, offset_code_33 2.1138, offset_code_40 4.56916, offset_code_48 7.38395, offset_code_56 10.2135, offset_code_63 12.7055, out_code_0 1.56074, accel_discharge_na_code_0 0.00040061, accel_charge_na_code_0 0, cal_ota_code_0 1.56153, sense_code_0 1.48891E-07, out_code_32 0.467096, accel_discharge_na_code_32 0.000400596, accel_charge_na_code_32 0, cal_ota_code_32 0.509286, sense_code_32 1.58936, out_code_63 0.0271531, accel_discharge_na_code_63 19821.4, accel_charge_na_code_63 0, cal_ota_code_63 0.0273553, sense_code_63 1.59595, sar_code 31, ota_at_sar_code 0.594887, dis_on_mv 1.048907e+01, chg_on_mv 1.017589e+01, charge_full_ua 38.9489, discharge_full_ua 19.8334, tail_vsd_1v55 2.5316210159e-01
+- ff_cold_low_rh: gain_db 4.728929e+01, gain_lf 2.314539e+02, pole_hz 1.446297e+05, ugf_hz 1.227534e+07, gain_lf_1p5 2.314539e+02, pole_1p5p_hz 2.482588e+04, icore_ua 1.3317010000e+01, offset_code_0 -8.67143, offset_code_8 -6.05201, offset_code_16 -3.44089, offset_code_24 -0.833912, offset_code_31 1.45773, offset_code_32 1.77265, offset_code_33 2.10275, offset_code_40 4.38311, offset_code_48 7.00126, offset_code_56 9.63135, offset_code_63 11.9568, out_code_0 1.55705, accel_discharge_na_code_0 0.00040061, accel_charge_na_code_0 0, cal_ota_code_0 1.55795, sense_code_0 1.48891E-07, out_code_32 0.470656, accel_discharge_na_code_32 0.000400596, accel_charge_na_code_32 0, cal_ota_code_32 0.512356, sense_code_32 1.58797, out_code_63 0.0294328, accel_discharge_na_code_63 0.000400596, accel_charge_na_code_63 0, cal_ota_code_63 0.0296683, sense_code_63 1.59594, sar_code 31, ota_at_sar_code 0.588589, dis_on_mv 1.022791e+01, chg_on_mv 9.971590e+00, charge_full_ua 38.5196, discharge_full_ua 19.8248, tail_vsd_1v55 2.5314882666e-01
 
 ### buffer_block
 
-- ff_cold_low_rh: in_0ma 6.3242620000e-01, in_20ma 4.8520650000e-01, gate_0ma 1.0301170000e+00, gate_20ma 6.2072220000e-01, buffer_ua_0ma 2.890453e-05, follower_0ma 8.173769e-06, follower_20ma 7.223337e-05, gate_lowest 4.9829010000e-02, gate_highest 1.6000000000e+00, buffer_ua_zero_load 2.8904530000e+01, follower_ua_0ma 8.1737690000e+00, follower_ua_20ma 7.2233370000e+01, gate_pole_0ma_hz 3.7509280000e+06, gate_pole_20ma_hz 3.5596280000e+07, gate_90_time 7.741512e-05, gate_after_1us 8.8718000000e-01, gate_after_20us 7.6398900000e-01, gate_after_150us 6.2806850000e-01, shift_settle_us 7.6415120000e+01, gate_at_vin_155 5.3144773535e-02, load_ma_at_lowest_gate 5.2464750509e+02, vout_zero_load 9.1363115650e-05, gate_zero_load 1.5999996236e+00, hold_in 1.5999999970e+00, hold_gate 1.5999999935e+00, hold_load_ma -9.057614534e-03, hold_buffer_ua 1.9570614375e+00
+- ff_cold_low_rh: in_0ma 6.3242620000e-01, in_20ma 4.8520650000e-01, gate_0ma 1.0301170000e+00, gate_20ma 6.2072220000e-01, buffer_ua_0ma 2.890453e-05, follower_0ma 8.173769e-06, follower_20ma 7.223337e-05, gate_lowest 4.9829010000e-02, gate_highest 1.6000000000e+00, buffer_ua_zero_load 2.8904530000e+01, follower_ua_0ma 8.1737690000e+00, follower_ua_20ma 7.2233370000e+01, gate_pole_0ma_hz 3.7509280000e+06, gate_pole_20ma_hz 3.5596280000e+07, gate_90_time 7.741512e-05, gate_after_1us 8.8718000000e-01, gate_after_20us 7.6398900000e-01, gate_after_150us 6.2806850000e-01, shift_settle_us 7.6415120000e+01, gate_at_vin_155 5.3144773535e-02, load_ma_at_lowest_gate 5.2464750509e+02, vout_zero_load 9.1363115656e-05, gate_zero_load 1.5999996236e+00, hold_in 1.5999999970e+00, hold_gate 1.5999999935e+00, hold_load_ma -9.057614534e-03, hold_buffer_ua 1.9570614375e+00
 
 ### softstart_block
 
@@ -205,42 +258,55 @@ figures only.
 
 ### loop
 
-- ff_cold_low_rh_esr_0.1_iload_0.0001: dc_gain_db 6.850496e+01, ugf_hz 22989.4, crossings 1, pm_deg 61.8814, gain_10k_db 9.46866, gm_db 56.2419, gm_hz 2.06145e+06
-- ff_cold_low_rh_esr_0.1_iload_0.001: dc_gain_db 6.822196e+01, ugf_hz 104003, crossings 1, pm_deg 51.0128, gain_10k_db 27.0923, gm_db 42.6454, gm_hz 2.97504e+06
-- ff_cold_low_rh_esr_0.1_iload_0.02: dc_gain_db 6.704505e+01, ugf_hz 551420, crossings 1, pm_deg 49.637, gain_10k_db 49.4067, gm_db 29.5039, gm_hz 6.63866e+06
-- ff_cold_low_rh_esr_1.0_iload_0.0001: dc_gain_db 6.850476e+01, ugf_hz 23180.3, crossings 1, pm_deg 69.3357, gain_10k_db 9.4846, gm_db 45.0176, gm_hz 3.22934e+06
-- ff_cold_low_rh_esr_1.0_iload_0.001: dc_gain_db 6.822193e+01, ugf_hz 121794, crossings 1, pm_deg 82.7685, gain_10k_db 27.1004, gm_db 28.7901, gm_hz 4.08268e+06
-- ff_cold_low_rh_esr_1.0_iload_0.02: dc_gain_db 6.704505e+01, ugf_hz 3.16132e+06, crossings 1, pm_deg 57.3911, gain_10k_db 49.296, gm_db 13.1302, gm_hz 8.05306e+06
+- ff_cold_low_rh_esr_0.1_iload_0.0001: dc_gain_db 6.838028e+01, ugf_hz 22732.2, crossings 1, pm_deg 62.268, gain_10k_db 9.34406, gm_db 57.092, gm_hz 2.17984e+06
+- ff_cold_low_rh_esr_0.1_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.918645e+01, ugf_hz 23494, crossings 1, pm_deg 62.1198, gain_10k_db 9.72593, gm_db 57.1228, gm_hz 2.27057e+06
+- ff_cold_low_rh_esr_0.1_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 6.968278e+01, ugf_hz 23990.3, crossings 1, pm_deg 62.016, gain_10k_db 9.97173, gm_db 57.1664, gm_hz 2.34094e+06
+- ff_cold_low_rh_esr_0.1_iload_0.001: dc_gain_db 6.809741e+01, ugf_hz 103775, crossings 1, pm_deg 52.4297, gain_10k_db 26.9697, gm_db 44.3632, gm_hz 3.35098e+06
+- ff_cold_low_rh_esr_0.1_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 6.909725e+01, ugf_hz 106809, crossings 1, pm_deg 52.3504, gain_10k_db 27.3996, gm_db 44.3245, gm_hz 3.47678e+06
+- ff_cold_low_rh_esr_0.1_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 6.970039e+01, ugf_hz 108658, crossings 1, pm_deg 52.3954, gain_10k_db 27.6589, gm_db 44.3257, gm_hz 3.57502e+06
+- ff_cold_low_rh_esr_0.1_iload_0.02: dc_gain_db 6.692033e+01, ugf_hz 572512, crossings 1, pm_deg 51.6482, gain_10k_db 49.2862, gm_db 30.7453, gm_hz 7.95739e+06
+- ff_cold_low_rh_esr_0.1_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.829094e+01, ugf_hz 595684, crossings 1, pm_deg 52.168, gain_10k_db 49.9894, gm_db 30.607, gm_hz 8.27262e+06
+- ff_cold_low_rh_esr_0.1_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.906177e+01, ugf_hz 612344, crossings 1, pm_deg 52.6348, gain_10k_db 50.3987, gm_db 30.4994, gm_hz 8.48963e+06
+- ff_cold_low_rh_esr_1.0_iload_0.0001: dc_gain_db 6.838008e+01, ugf_hz 22916.8, crossings 1, pm_deg 69.6423, gain_10k_db 9.36001, gm_db 46.5823, gm_hz 3.58213e+06
+- ff_cold_low_rh_esr_1.0_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.918625e+01, ugf_hz 23697.5, crossings 1, pm_deg 69.7396, gain_10k_db 9.74193, gm_db 46.3405, gm_hz 3.68318e+06
+- ff_cold_low_rh_esr_1.0_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 6.968257e+01, ugf_hz 24207.5, crossings 1, pm_deg 69.7949, gain_10k_db 9.98776, gm_db 46.1694, gm_hz 3.75876e+06
+- ff_cold_low_rh_esr_1.0_iload_0.001: dc_gain_db 6.809739e+01, ugf_hz 121721, crossings 1, pm_deg 84.3084, gain_10k_db 26.9777, gm_db 30.3105, gm_hz 4.61278e+06
+- ff_cold_low_rh_esr_1.0_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 6.909722e+01, ugf_hz 126529, crossings 1, pm_deg 85.1372, gain_10k_db 27.4083, gm_db 30.0964, gm_hz 4.74644e+06
+- ff_cold_low_rh_esr_1.0_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 6.970036e+01, ugf_hz 129572, crossings 1, pm_deg 85.7561, gain_10k_db 27.6678, gm_db 29.9654, gm_hz 4.84771e+06
+- ff_cold_low_rh_esr_1.0_iload_0.02: dc_gain_db 6.692033e+01, ugf_hz 3.22943e+06, crossings 1, pm_deg 62.7455, gain_10k_db 49.1755, gm_db 13.4184, gm_hz 9.22384e+06
+- ff_cold_low_rh_esr_1.0_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.829093e+01, ugf_hz 3.42741e+06, crossings 1, pm_deg 61.1973, gain_10k_db 49.8866, gm_db 13.1705, gm_hz 9.53887e+06
+- ff_cold_low_rh_esr_1.0_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.906177e+01, ugf_hz 3.56908e+06, crossings 1, pm_deg 60.1431, gain_10k_db 50.2999, gm_db 12.9944, gm_hz 9.75376e+06
 
 ### psr
 
-- ff_cold_low_rh_iload_0.02: psr_10k_db 4.692107e+01, psr_100k_db 3.310272e+01, psr_1m_db 2.655496e+01, gate_ripple_10k_db 4.803769e-01
+- ff_cold_low_rh_iload_0.02: psr_10k_db 4.750253e+01, psr_100k_db 3.464239e+01, psr_1m_db 3.157049e+01, gate_ripple_10k_db 4.796650e-01
 
 ### loop_blocks
 
-- ff_cold_low_rh: ota_gain_db 47.3956, ota_pole_hz 156141, ota_second_hz 2.23681e+06, step_low 2.50793, step_high 0.605233, step_start_hz 2418.24, step_end_hz 88337.7, gate_pole_hz 4.69973e+06, gm_pass_s 0.0198523, g_10k_s 1.4251, g_100k_s 0.664679
+- ff_cold_low_rh: ota_gain_db 47.2708, ota_pole_hz 159978, ota_second_hz 3.56066e+06, step_low 2.50795, step_high 0.6053, step_start_hz 2418.13, step_end_hz 88302.7, gate_pole_hz 4.70097e+06, gm_pass_s 0.0198522, g_10k_s 1.40511, g_100k_s 0.662251
 
 ## ss_passives_low
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 55.464 | deg | ss_passives_low esr=1.0 iload=0.02 | 55.464 | 99.825 | met on the schematic |
-| Supply rejection at 10 kHz, 20 mA | at least 40 | 46.729 | dB | ss_passives_low iload=0.02 | 46.729 | 46.729 | met on the schematic |
+| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 51.381 | deg | ss_passives_low esr=1.0 iload=0.02 | 51.381 | 100.82 | met on the schematic |
+| Supply rejection at 10 kHz, 20 mA | at least 40 | 47.729 | dB | ss_passives_low iload=0.02 | 47.729 | 47.729 | met on the schematic |
 | Bias current 5 us after a fast or slow VIN ramp, share of its final value | at least 90 | 100 | % | ss_passives_low ramp=1e-05 | 100 | 100 | met on the schematic |
-| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 34.992 | dB | ss_passives_low iload=0.02 | 34.992 | 34.992 | met on the schematic (stretch) |
+| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 36.231 | dB | ss_passives_low iload=0.02 | 36.231 | 36.231 | met on the schematic (stretch) |
+| Loop phase margin at -40 C with VIN at 1.8 and 1.98 V, loads of 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 47.964 | deg | ss_passives_low esr=1.0 iload=0.02 temp=-40 vdd=1.98 | 47.964 | 102.42 | met on the schematic |
 
 ### bias_start
 
-- ss_passives_low_ramp_0.001: ip_check 1.285673e-06, ip_final 1.285673e-06, in_check 1.290860e-06, in_final 1.290860e-06, unit_p_ua 1.28567, unit_n_ua 1.29086, ibias_pct 100
-- ss_passives_low_ramp_1e-05: ip_check 1.285673e-06, ip_final 1.285673e-06, in_check 1.290860e-06, in_final 1.290860e-06, unit_p_ua 1.28567, unit_n_ua 1.29086, ibias_pct 100
+- ss_passives_low_ramp_0.001: ip_check 1.285649e-06, ip_final 1.285649e-06, in_check 1.290813e-06, in_final 1.290813e-06, unit_p_ua 1.28565, unit_n_ua 1.29081, ibias_pct 100
+- ss_passives_low_ramp_1e-05: ip_check 1.285649e-06, ip_final 1.285649e-06, in_check 1.290813e-06, in_final 1.290813e-06, unit_p_ua 1.28565, unit_n_ua 1.29081, ibias_pct 100
 
 ### core_block
 
-- ss_passives_low: gain_db 4.824953e+01, gain_lf 2.585096e+02, pole_hz 2.276414e+05, ugf_hz 9.497000e+06, gain_lf_1p5 2.585096e+02, pole_1p5p_hz 2.863179e+04, icore_ua 2.4374170000e+01, offset_code_0 -7.32167, offset_code_8 -5.0315, offset_code_16 -2.75016, offset_code_24 -0.466913, offset_code_31 1.53272, offset_code_32 1.80043, offset_code_33 2.08639, offset_code_40 4.08759, offset_code_48 6.37681, offset_code_56 8.67891, offset_code_63 10.7042, out_code_0 1.54187, accel_discharge_na_code_0 0.000400471, accel_charge_na_code_0 0, cal_ota_code_0 1.54285, sense_code_0 8.31942E-08, out_code_32 0.414727, accel_discharge_na_code_32 0.000400457, accel_charge_na_code_32 0, cal_ota_code_32 0.451976, sense_code_32 0.0122029, out_code_63 0.0384543, accel_discharge_na_code_63 0.000400402, accel_charge_na_code_63 0, cal_ota_code_63 0.0387143, sense_code_63 1.59672, sar_code 32, ota_at_sar_code 0.451976, dis_on_mv 9.187095e+00, chg_on_mv 8.878024e+00, charge_full_ua 32.6693, discharge_full_ua 14.2259, tail_vsd_1v55 1.9789155595e-01
+- ss_passives_low: gain_db 4.815925e+01, gain_lf 2.558366e+02, pole_hz 2.305141e+05, ugf_hz 1.038573e+07, gain_lf_1p5 2.558366e+02, pole_1p5p_hz 2.883707e+04, icore_ua 2.4499690000e+01, offset_code_0 -6.72616, offset_code_8 -18.6655, offset_code_16 -2.45102, offset_code_24 -0.316796, offset_code_31 1.55437, offset_code_32 1.81778, offset_code_33 2.08699, offset_code_40 3.95563, offset_code_48 6.09854, offset_code_56 8.24902, offset_code_63 10.1419, out_code_0 1.53761, accel_discharge_na_code_0 0.000400471, accel_charge_na_code_0 0, cal_ota_code_0 1.53871, sense_code_0 8.31941E-08, out_code_32 0.414884, accel_discharge_na_code_32 0.000400457, accel_charge_na_code_32 0, cal_ota_code_32 0.451747, sense_code_32 0.0123745, out_code_63 0.0407776, accel_discharge_na_code_63 14172.4, accel_charge_na_code_63 0, cal_ota_code_63 0.04107, sense_code_63 1.59671, sar_code 32, ota_at_sar_code 0.451747, dis_on_mv 9.078674e+00, chg_on_mv 8.827561e+00, charge_full_ua 32.2556, discharge_full_ua 14.2068, tail_vsd_1v55 1.9787393286e-01
 
 ### buffer_block
 
-- ss_passives_low: in_0ma 4.8970920000e-01, in_20ma 3.3989870000e-01, gate_0ma 9.2771630000e-01, gate_20ma 5.3818950000e-01, buffer_ua_0ma 4.010157e-05, follower_0ma 8.152303e-06, follower_20ma 6.848153e-05, gate_lowest 9.2080150000e-02, gate_highest 1.6000000000e+00, buffer_ua_zero_load 4.0101570000e+01, follower_ua_0ma 8.1523030000e+00, follower_ua_20ma 6.8481530000e+01, gate_pole_0ma_hz 3.8473980000e+06, gate_pole_20ma_hz 3.3962770000e+07, gate_90_time 5.283931e-05, gate_after_1us 7.7854370000e-01, gate_after_20us 6.4703630000e-01, gate_after_150us 5.3957720000e-01, shift_settle_us 5.1839310000e+01, gate_at_vin_155 1.0803422330e-01, load_ma_at_lowest_gate 3.3855016181e+02, vout_zero_load 2.3296233645e-05, gate_zero_load 1.5999997566e+00, hold_in 1.5999999962e+00, hold_gate 1.5999999933e+00, hold_load_ma -1.236268758e-02, hold_buffer_ua 1.9475016531e+00
+- ss_passives_low: in_0ma 4.8970920000e-01, in_20ma 3.3989870000e-01, gate_0ma 9.2771630000e-01, gate_20ma 5.3818950000e-01, buffer_ua_0ma 4.010157e-05, follower_0ma 8.152303e-06, follower_20ma 6.848153e-05, gate_lowest 9.2080150000e-02, gate_highest 1.6000000000e+00, buffer_ua_zero_load 4.0101570000e+01, follower_ua_0ma 8.1523030000e+00, follower_ua_20ma 6.8481530000e+01, gate_pole_0ma_hz 3.8473980000e+06, gate_pole_20ma_hz 3.3962770000e+07, gate_90_time 5.283931e-05, gate_after_1us 7.7854370000e-01, gate_after_20us 6.4703630000e-01, gate_after_150us 5.3957720000e-01, shift_settle_us 5.1839310000e+01, gate_at_vin_155 1.0803422330e-01, load_ma_at_lowest_gate 3.3855016181e+02, vout_zero_load 2.3296233663e-05, gate_zero_load 1.5999997566e+00, hold_in 1.5999999962e+00, hold_gate 1.5999999933e+00, hold_load_ma -1.236268736e-02, hold_buffer_ua 1.9475016532e+00
 
 ### softstart_block
 
@@ -248,42 +314,55 @@ figures only.
 
 ### loop
 
-- ss_passives_low_esr_0.1_iload_0.0001: dc_gain_db 6.991026e+01, ugf_hz 27334.4, crossings 1, pm_deg 62.824, gain_10k_db 11.9614, gm_db 60.602, gm_hz 4.75178e+06
-- ss_passives_low_esr_0.1_iload_0.001: dc_gain_db 7.045250e+01, ugf_hz 133620, crossings 1, pm_deg 58.7681, gain_10k_db 29.8501, gm_db 45.0558, gm_hz 5.92713e+06
-- ss_passives_low_esr_0.1_iload_0.02: dc_gain_db 6.835466e+01, ugf_hz 737537, crossings 1, pm_deg 61.8544, gain_10k_db 50.9653, gm_db 30.2947, gm_hz 1.31288e+07
-- ss_passives_low_esr_1.0_iload_0.0001: dc_gain_db 6.991006e+01, ugf_hz 27653, crossings 1, pm_deg 71.7306, gain_10k_db 11.9774, gm_db 45.4457, gm_hz 6.14594e+06
-- ss_passives_low_esr_1.0_iload_0.001: dc_gain_db 7.045247e+01, ugf_hz 181060, crossings 1, pm_deg 99.8245, gain_10k_db 29.859, gm_db 28.9153, gm_hz 7.28246e+06
-- ss_passives_low_esr_1.0_iload_0.02: dc_gain_db 6.835466e+01, ugf_hz 5.91609e+06, crossings 1, pm_deg 55.4637, gain_10k_db 50.8699, gm_db 11.9285, gm_hz 1.43083e+07
+- ss_passives_low_esr_0.1_iload_0.0001: dc_gain_db 6.982021e+01, ugf_hz 27112.9, crossings 1, pm_deg 63.0043, gain_10k_db 11.8712, gm_db 58.9851, gm_hz 4.18954e+06
+- ss_passives_low_esr_0.1_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 7.090408e+01, ugf_hz 28685.8, crossings 1, pm_deg 62.8833, gain_10k_db 12.5233, gm_db 58.704, gm_hz 4.2945e+06
+- ss_passives_low_esr_0.1_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.150537e+01, ugf_hz 29532.4, crossings 1, pm_deg 62.8025, gain_10k_db 12.8666, gm_db 58.5988, gm_hz 4.39219e+06
+- ss_passives_low_esr_0.1_iload_0.001: dc_gain_db 7.036176e+01, ugf_hz 133397, crossings 1, pm_deg 59.5869, gain_10k_db 29.7602, gm_db 43.5712, gm_hz 5.24872e+06
+- ss_passives_low_esr_0.1_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.172662e+01, ugf_hz 140587, crossings 1, pm_deg 58.758, gain_10k_db 30.5251, gm_db 43.2906, gm_hz 5.3678e+06
+- ss_passives_low_esr_0.1_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.245362e+01, ugf_hz 144002, crossings 1, pm_deg 58.5681, gain_10k_db 30.8863, gm_db 43.2041, gm_hz 5.48554e+06
+- ss_passives_low_esr_0.1_iload_0.02: dc_gain_db 6.826175e+01, ugf_hz 766853, crossings 1, pm_deg 61.7407, gain_10k_db 50.8786, gm_db 28.6551, gm_hz 1.1123e+07
+- ss_passives_low_esr_0.1_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 7.025483e+01, ugf_hz 807645, crossings 1, pm_deg 61.3629, gain_10k_db 52.1472, gm_db 28.308, gm_hz 1.13829e+07
+- ss_passives_low_esr_0.1_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 7.118751e+01, ugf_hz 833010, crossings 1, pm_deg 61.6894, gain_10k_db 52.6929, gm_db 28.1525, gm_hz 1.16344e+07
+- ss_passives_low_esr_1.0_iload_0.0001: dc_gain_db 6.982001e+01, ugf_hz 27423.9, crossings 1, pm_deg 71.8413, gain_10k_db 11.8872, gm_db 44.137, gm_hz 5.53576e+06
+- ss_passives_low_esr_1.0_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 7.090388e+01, ugf_hz 29056.2, crossings 1, pm_deg 72.2301, gain_10k_db 12.5394, gm_db 43.739, gm_hz 5.64258e+06
+- ss_passives_low_esr_1.0_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.150516e+01, ugf_hz 29936.4, crossings 1, pm_deg 72.4225, gain_10k_db 12.8826, gm_db 43.5408, gm_hz 5.74325e+06
+- ss_passives_low_esr_1.0_iload_0.001: dc_gain_db 7.036173e+01, ugf_hz 181495, crossings 1, pm_deg 100.819, gain_10k_db 29.7691, gm_db 27.559, gm_hz 6.52391e+06
+- ss_passives_low_esr_1.0_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.172659e+01, ugf_hz 197942, crossings 1, pm_deg 101.732, gain_10k_db 30.5346, gm_db 27.1973, gm_hz 6.6467e+06
+- ss_passives_low_esr_1.0_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.245359e+01, ugf_hz 206480, crossings 1, pm_deg 102.424, gain_10k_db 30.8961, gm_db 27.0405, gm_hz 6.76842e+06
+- ss_passives_low_esr_1.0_iload_0.02: dc_gain_db 6.826175e+01, ugf_hz 5.6137e+06, crossings 1, pm_deg 51.3812, gain_10k_db 50.7831, gm_db 10.4574, gm_hz 1.22608e+07
+- ss_passives_low_esr_1.0_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 7.025483e+01, ugf_hz 5.93867e+06, crossings 1, pm_deg 49.1094, gain_10k_db 52.0596, gm_db 10.0567, gm_hz 1.25221e+07
+- ss_passives_low_esr_1.0_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 7.118751e+01, ugf_hz 6.16448e+06, crossings 1, pm_deg 47.9644, gain_10k_db 52.6093, gm_db 9.86122, gm_hz 1.2773e+07
 
 ### psr
 
-- ss_passives_low_iload_0.02: psr_10k_db 4.672922e+01, psr_100k_db 3.499219e+01, psr_1m_db 2.812811e+01, gate_ripple_10k_db 4.239348e-01
+- ss_passives_low_iload_0.02: psr_10k_db 4.772872e+01, psr_100k_db 3.623108e+01, psr_1m_db 3.281210e+01, gate_ripple_10k_db 4.237272e-01
 
 ### loop_blocks
 
-- ss_passives_low: ota_gain_db 47.9128, ota_pole_hz 274675, ota_second_hz 4.45917e+06, step_low 2.73364, step_high 0.671266, step_start_hz 3420.5, step_end_hz 115049, gate_pole_hz 6.17595e+06, gm_pass_s 0.0200688, g_10k_s 1.9576, g_100k_s 0.925626
+- ss_passives_low: ota_gain_db 47.822, ota_pole_hz 280205, ota_second_hz 5.24987e+06, step_low 2.73364, step_high 0.671316, step_start_hz 3420.39, step_end_hz 115017, gate_pole_hz 6.18406e+06, gm_pass_s 0.0200688, g_10k_s 1.93744, g_100k_s 0.92093
 
 ## ff_passives_high
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 54.724 | deg | ff_passives_high esr=0.1 iload=0.02 | 54.724 | 88.565 | met on the schematic |
-| Supply rejection at 10 kHz, 20 mA | at least 40 | 46.905 | dB | ff_passives_high iload=0.02 | 46.905 | 46.905 | met on the schematic |
+| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 55.284 | deg | ff_passives_high esr=0.1 iload=0.02 | 55.284 | 89.448 | met on the schematic |
+| Supply rejection at 10 kHz, 20 mA | at least 40 | 47.579 | dB | ff_passives_high iload=0.02 | 47.579 | 47.579 | met on the schematic |
 | Bias current 5 us after a fast or slow VIN ramp, share of its final value | at least 90 | 100 | % | ff_passives_high ramp=1e-05 | 100 | 100 | met on the schematic |
-| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 33.91 | dB | ff_passives_high iload=0.02 | 33.91 | 33.91 | met on the schematic (stretch) |
+| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 35.731 | dB | ff_passives_high iload=0.02 | 35.731 | 35.731 | met on the schematic (stretch) |
+| Loop phase margin at -40 C with VIN at 1.8 and 1.98 V, loads of 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 53.825 | deg | ff_passives_high esr=0.1 iload=0.02 temp=-40 vdd=1.8 | 53.825 | 90.674 | met on the schematic |
 
 ### bias_start
 
-- ff_passives_high_ramp_0.001: ip_check 1.017210e-06, ip_final 1.017210e-06, in_check 1.164895e-06, in_final 1.164895e-06, unit_p_ua 1.01721, unit_n_ua 1.1649, ibias_pct 100
-- ff_passives_high_ramp_1e-05: ip_check 1.017210e-06, ip_final 1.017210e-06, in_check 1.164895e-06, in_final 1.164895e-06, unit_p_ua 1.01721, unit_n_ua 1.1649, ibias_pct 100
+- ff_passives_high_ramp_0.001: ip_check 1.017204e-06, ip_final 1.017204e-06, in_check 1.164881e-06, in_final 1.164881e-06, unit_p_ua 1.0172, unit_n_ua 1.16488, ibias_pct 100
+- ff_passives_high_ramp_1e-05: ip_check 1.017204e-06, ip_final 1.017204e-06, in_check 1.164881e-06, in_final 1.164881e-06, unit_p_ua 1.0172, unit_n_ua 1.16488, ibias_pct 100
 
 ### core_block
 
-- ff_passives_high: gain_db 4.799752e+01, gain_lf 2.511169e+02, pole_hz 1.260260e+05, ugf_hz 8.945988e+06, gain_lf_1p5 2.511169e+02, pole_1p5p_hz 2.214150e+04, icore_ua 1.8014420000e+01, offset_code_0 -14.7735, offset_code_8 -11.2929, offset_code_16 -7.82606, offset_code_24 -4.36697, offset_code_31 -1.34224, offset_code_32 -0.914897, offset_code_33 -0.482402, offset_code_40 2.53878, offset_code_48 5.99474, offset_code_56 9.45905, offset_code_63 12.5016, out_code_0 1.92454, accel_discharge_na_code_0 0, accel_charge_na_code_0 95819.4, cal_ota_code_0 1.92695, sense_code_0 0.000738681, out_code_32 1.13643, accel_discharge_na_code_32 0.000541428, accel_charge_na_code_32 0, cal_ota_code_32 1.30727, sense_code_32 1.97399, out_code_63 0.0551719, accel_discharge_na_code_63 0.00664899, accel_charge_na_code_63 0, cal_ota_code_63 0.0827111, sense_code_63 1.97338, sar_code 30, ota_at_sar_code 1.47676, dis_on_mv 1.427728e+01, chg_on_mv 1.472732e+01, charge_full_ua 96.7684, discharge_full_ua 17.8667, tail_vsd_1v55 5.9246562271e-01
+- ff_passives_high: gain_db 4.795752e+01, gain_lf 2.499632e+02, pole_hz 1.271713e+05, ugf_hz 1.220203e+07, gain_lf_1p5 2.499632e+02, pole_1p5p_hz 2.226780e+04, icore_ua 1.8059320000e+01, offset_code_0 -14.3867, offset_code_8 -11.0064, offset_code_16 -7.6408, offset_code_24 -4.2803, offset_code_31 -1.33204, offset_code_32 -0.930048, offset_code_33 -0.505227, offset_code_40 2.42545, offset_code_48 5.78102, offset_code_56 9.1462, offset_code_63 12.1107, out_code_0 1.92417, accel_discharge_na_code_0 0.00053893, accel_charge_na_code_0 0, cal_ota_code_0 1.92512, sense_code_0 0.00073993, out_code_32 1.13923, accel_discharge_na_code_32 0.000541428, accel_charge_na_code_32 0, cal_ota_code_32 1.30871, sense_code_32 1.97387, out_code_63 0.0567866, accel_discharge_na_code_63 0.000612496, accel_charge_na_code_63 0, cal_ota_code_63 0.0857591, sense_code_63 1.9734, sar_code 30, ota_at_sar_code 1.47117, dis_on_mv 1.395732e+01, chg_on_mv 1.447697e+01, charge_full_ua 96.7678, discharge_full_ua 17.8506, tail_vsd_1v55 5.9246407815e-01
 
 ### buffer_block
 
-- ff_passives_high: in_0ma 1.7080670000e+00, in_20ma 1.3420970000e+00, gate_0ma 1.9018070000e+00, gate_20ma 1.3374690000e+00, buffer_ua_0ma 8.650369e-06, follower_0ma 5.367407e-06, follower_20ma 7.249202e-05, gate_lowest 4.2895430000e-02, gate_highest 1.9780160000e+00, buffer_ua_zero_load 8.6503690000e+00, follower_ua_0ma 5.3674070000e+00, follower_ua_20ma 7.2492020000e+01, gate_pole_0ma_hz 3.3863180000e+06, gate_pole_20ma_hz 2.4288430000e+07, gate_90_time 1.304034e-04, gate_after_1us 1.6234040000e+00, gate_after_20us 1.5383760000e+00, gate_after_150us 1.3785280000e+00, shift_settle_us 1.2940340000e+02, gate_at_vin_155 4.0013958859e-02, load_ma_at_lowest_gate 6.0459408529e+02, vout_zero_load 4.0901155148e-01, gate_zero_load 1.9780161010e+00, hold_in 1.9799999968e+00, hold_gate 1.9799728669e+00, hold_load_ma -8.954327996e-03, hold_buffer_ua 2.2672258052e+00
+- ff_passives_high: in_0ma 1.7080670000e+00, in_20ma 1.3420970000e+00, gate_0ma 1.9018070000e+00, gate_20ma 1.3374690000e+00, buffer_ua_0ma 8.650369e-06, follower_0ma 5.367407e-06, follower_20ma 7.249202e-05, gate_lowest 4.2895430000e-02, gate_highest 1.9780160000e+00, buffer_ua_zero_load 8.6503690000e+00, follower_ua_0ma 5.3674070000e+00, follower_ua_20ma 7.2492020000e+01, gate_pole_0ma_hz 3.3863180000e+06, gate_pole_20ma_hz 2.4288430000e+07, gate_90_time 1.304034e-04, gate_after_1us 1.6234040000e+00, gate_after_20us 1.5383760000e+00, gate_after_150us 1.3785280000e+00, shift_settle_us 1.2940340000e+02, gate_at_vin_155 4.0013958859e-02, load_ma_at_lowest_gate 6.0459408529e+02, vout_zero_load 4.0901155147e-01, gate_zero_load 1.9780161010e+00, hold_in 1.9799999968e+00, hold_gate 1.9799728669e+00, hold_load_ma -8.954327996e-03, hold_buffer_ua 2.2672258052e+00
 
 ### softstart_block
 
@@ -291,17 +370,29 @@ figures only.
 
 ### loop
 
-- ff_passives_high_esr_0.1_iload_0.0001: dc_gain_db 5.959256e+01, ugf_hz 10281.7, crossings 1, pm_deg 75.5939, gain_10k_db 0.273976, gm_db 57.9896, gm_hz 1.97561e+06
-- ff_passives_high_esr_0.1_iload_0.001: dc_gain_db 6.373361e+01, ugf_hz 62129.6, crossings 1, pm_deg 68.5941, gain_10k_db 18.7292, gm_db 42.6454, gm_hz 2.35271e+06
-- ff_passives_high_esr_0.1_iload_0.02: dc_gain_db 6.485312e+01, ugf_hz 429723, crossings 1, pm_deg 54.7245, gain_10k_db 42.7254, gm_db 29.8946, gm_hz 5.00506e+06
-- ff_passives_high_esr_1.0_iload_0.0001: dc_gain_db 5.959234e+01, ugf_hz 10299.8, crossings 1, pm_deg 78.932, gain_10k_db 0.290179, gm_db 46.7103, gm_hz 3.03698e+06
-- ff_passives_high_esr_1.0_iload_0.001: dc_gain_db 6.373356e+01, ugf_hz 66326.7, crossings 1, pm_deg 88.5654, gain_10k_db 18.7408, gm_db 30.2, gm_hz 3.43116e+06
-- ff_passives_high_esr_1.0_iload_0.02: dc_gain_db 6.485312e+01, ugf_hz 2.15555e+06, crossings 1, pm_deg 67.4212, gain_10k_db 42.6586, gm_db 14.4328, gm_hz 6.39454e+06
+- ff_passives_high_esr_0.1_iload_0.0001: dc_gain_db 5.955279e+01, ugf_hz 10240.4, crossings 1, pm_deg 75.7248, gain_10k_db 0.234192, gm_db 59.3074, gm_hz 2.11511e+06
+- ff_passives_high_esr_0.1_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.918644e+01, ugf_hz 22624.4, crossings 1, pm_deg 64.3126, gain_10k_db 8.98606, gm_db 54.9736, gm_hz 2.05569e+06
+- ff_passives_high_esr_0.1_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 6.968276e+01, ugf_hz 23098.4, crossings 1, pm_deg 64.1961, gain_10k_db 9.226, gm_db 55.0464, gm_hz 2.12083e+06
+- ff_passives_high_esr_0.1_iload_0.001: dc_gain_db 6.369701e+01, ugf_hz 62139.4, crossings 1, pm_deg 69.4233, gain_10k_db 18.6928, gm_db 44.7697, gm_hz 2.65364e+06
+- ff_passives_high_esr_0.1_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 6.909723e+01, ugf_hz 106868, crossings 1, pm_deg 56.832, gain_10k_db 26.6513, gm_db 42.8983, gm_hz 3.23793e+06
+- ff_passives_high_esr_0.1_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 6.970037e+01, ugf_hz 108758, crossings 1, pm_deg 56.9286, gain_10k_db 26.9031, gm_db 42.9261, gm_hz 3.33287e+06
+- ff_passives_high_esr_0.1_iload_0.02: dc_gain_db 6.482017e+01, ugf_hz 445311, crossings 1, pm_deg 55.2842, gain_10k_db 42.6937, gm_db 32.1599, gm_hz 6.25213e+06
+- ff_passives_high_esr_0.1_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.829092e+01, ugf_hz 653759, crossings 1, pm_deg 53.8252, gain_10k_db 49.2377, gm_db 29.7478, gm_hz 7.91112e+06
+- ff_passives_high_esr_0.1_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.906176e+01, ugf_hz 672698, crossings 1, pm_deg 54.1427, gain_10k_db 49.6367, gm_db 29.6477, gm_hz 8.11931e+06
+- ff_passives_high_esr_1.0_iload_0.0001: dc_gain_db 5.955256e+01, ugf_hz 10258.1, crossings 1, pm_deg 79.0496, gain_10k_db 0.250396, gm_db 48.7027, gm_hz 3.41936e+06
+- ff_passives_high_esr_1.0_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.918624e+01, ugf_hz 22808.6, crossings 1, pm_deg 71.649, gain_10k_db 9.00206, gm_db 45.1784, gm_hz 3.48981e+06
+- ff_passives_high_esr_1.0_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 6.968256e+01, ugf_hz 23294.3, crossings 1, pm_deg 71.687, gain_10k_db 9.24203, gm_db 45.0198, gm_hz 3.56241e+06
+- ff_passives_high_esr_1.0_iload_0.001: dc_gain_db 6.369696e+01, ugf_hz 66371.2, crossings 1, pm_deg 89.4479, gain_10k_db 18.7045, gm_db 32.2631, gm_hz 3.93393e+06
+- ff_passives_high_esr_1.0_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 6.909720e+01, ugf_hz 128261, crossings 1, pm_deg 89.9783, gain_10k_db 26.6599, gm_db 29.1693, gm_hz 4.54185e+06
+- ff_passives_high_esr_1.0_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 6.970034e+01, ugf_hz 131513, crossings 1, pm_deg 90.6741, gain_10k_db 26.912, gm_db 29.0443, gm_hz 4.63972e+06
+- ff_passives_high_esr_1.0_iload_0.02: dc_gain_db 6.482016e+01, ugf_hz 2.09472e+06, crossings 1, pm_deg 73.5187, gain_10k_db 42.6269, gm_db 15.4555, gm_hz 7.53268e+06
+- ff_passives_high_esr_1.0_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.829092e+01, ugf_hz 3.55007e+06, crossings 1, pm_deg 56.3928, gain_10k_db 49.1348, gm_db 12.4197, gm_hz 9.18947e+06
+- ff_passives_high_esr_1.0_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.906176e+01, ugf_hz 3.68921e+06, crossings 1, pm_deg 55.467, gain_10k_db 49.5378, gm_db 12.2444, gm_hz 9.39697e+06
 
 ### psr
 
-- ff_passives_high_iload_0.02: psr_10k_db 4.690496e+01, psr_100k_db 3.391029e+01, psr_1m_db 2.821705e+01, gate_ripple_10k_db 4.497553e-01
+- ff_passives_high_iload_0.02: psr_10k_db 4.757949e+01, psr_100k_db 3.573064e+01, psr_1m_db 3.287027e+01, gate_ripple_10k_db 4.486224e-01
 
 ### loop_blocks
 
-- ff_passives_high: ota_gain_db 45.3344, ota_pole_hz 203835, ota_second_hz 2.01939e+06, step_low 1.82499, step_high 0.666049, step_start_hz 1544.41, step_end_hz 53647.5, gate_pole_hz 4.02634e+06, gm_pass_s 0.0122573, g_10k_s 0.543622, g_100k_s 0.354163
+- ff_passives_high: ota_gain_db 45.2978, ota_pole_hz 206528, ota_second_hz 3.20127e+06, step_low 1.82499, step_high 0.66604, step_start_hz 1544.42, step_end_hz 53657.6, gate_pole_hz 4.03031e+06, gm_pass_s 0.0122573, g_10k_s 0.541352, g_100k_s 0.356001
