@@ -22,7 +22,7 @@ stand side by side, 2 um apart ring to ring, under one routing channel. The shel
 | 1 | 10 DAC dummies | p+ taps, vss |
 | 2 to 9 | the 8 by 8 DAC map, with a dummy at each end | p+ taps, vss |
 | 10 | 10 DAC dummies | p+ taps, vss |
-| 11 | DAC reference diode MDD, steering switches MDA5 to MDC0 and MDH, integrator bias MIDIV, MIT, MITF, MITS and the boost tail MITB to MITD, ladder diodes MR1 and MR2, NMOS of the accelerator gates, the arming timer's NMOS, and MDIS | p+ taps, vss |
+| 11 | DAC reference diode MDD, tap cascodes MDK5 to MDK0 each beside its switch pair, steering switches MDA5 to MDC0 and MDH, integrator bias MIDIV, MIT, MITF, MITS and the boost tail MITB to MITD, ladder diodes MR1 and MR2, NMOS of the accelerator gates, the arming timer's NMOS, and MDIS | p+ taps, vss |
 | 12 | split sinks around the loads MN1 and MN2, detector copies MAD1 and MAD2, mirror MN3 and MN4, input and calibration switches, MIN, integrator pair MI1 and MI2, the integrator's NMOS output MW, both comparators' NMOS | p+ taps, vss |
 | 13 | input pair, first row | n+ taps, n-well on tail |
 | | tail units with MDB, mirror MP3 and MP4, MIP, MCHG, and the accelerator's PMOS (integrator loads, MWB, comparator loads, gates, the arming timer's source) | n+ taps, n-well on vin |
@@ -92,8 +92,8 @@ metal3 at the top of their trunks, with the schematic's names and in the order o
 net has one plain label on its first track, so its extracted name is the schematic's.
 
 Two moving nets never share an edge, in a channel or among the trunks. The script lists the quiet nets (supplies,
-biases, the DAC's taps and trim lines, the calibration and enable lines) and puts one of them between each pair of
-moving nets. Where a channel runs out of quiet nets, a vss shield track is drawn instead. Before this rule the
+biases, the DAC's trim lines, the calibration and enable lines) and puts one of them between each pair of
+moving nets. The DAC taps count as moving, because they sit at high impedance under their cascodes. Where a channel runs out of quiet nets, a vss shield track is drawn instead. Before this rule the
 tracks of mid and ota lay side by side over most of the core, and their 19 fF, multiplied by the output stage's
 gain, halved the OTA's second pole in the loop (doc/failures.md, "Wiring on the OTA output").
 
