@@ -53,7 +53,7 @@ lappend shelves {{~MP1 MP1 MP2 MP2 MP1 ~MP1}
     {MT0 MT1 MDB MT2 MT3 ~MP3 MP3 MP4 MP4 MP3 ~MP3 MIP MCHG
     MAP1 MAP2 MISRC MIL1 MIL2 MWB MRS MKDL1 MKDL2 MKCL2 MKCL1 MDN1 MDN2 MCI1 MCN1 MCN2
     MKI1 MTS MAN1 MAN2 MAO1}}
-lappend shelves {{~MP1 MP2 MP1 MP1 MP2 ~MP1} {~RF1 RF1 RF2 RF3 RF4 RDK RT1 RT2 ~RT1} CI CDK CT}
+lappend shelves {{~MP1 MP2 MP1 MP1 MP2 ~MP1} {~RF1 RF1 RF2 RF3 RF4 RT1 RT2 ~RT1} CI CT}
 
 # SPACING, um
 set pin_offset 0.8      ;# drain and source pins from the gate pin
@@ -71,7 +71,7 @@ set cap_clear 2.5       ;# from the shelf's last ring to the bottom plate
 # channel or among the trunks: a quiet net or a vss shield goes between them. Adjacent tracks of mid and ota
 # once put 19 fF between the mirror's gate and the OTA output, whose gain multiplied it into the second pole.
 # The DAC taps sit at high impedance under their cascodes, so they are not quiet either.
-set quiet {vin vss vbp vbn vcas vdac cal calb acc_en acc_enb armed armb tmr idiv itail imir trim5 trim4 trim3 trim2 trim1 trim0
+set quiet {vin vss vbp vbn vdac cal calb acc_en acc_enb armed armb tmr idiv itail imir trim5 trim4 trim3 trim2 trim1 trim0
     trimb5 trimb4 trimb3 trimb2 trimb1 trimb0}
 
 proc interleave {nets {shield ""}} {

@@ -14,13 +14,10 @@ xbias vin 0 vbp vbn rr_bias
 * MIRROR LOADS
 * The gate area of the regulator's own current sources outside rr_bias, summed from the cells' netlists:
 * 110 um2 on vbp (rr_core 72 with the accelerator's timer and integrator bias, rr_buffer 22, rr_softstart 12,
-* rr_replica 4) and 45 um2 on vbn (rr_core 44, rr_replica 1). vbn also charges the DAC cascode gates' filter in
-* rr_core, 1.8 pF behind 0.46 Mohm.
+* rr_replica 4) and 53.5 um2 on vbn (rr_core 52.5 with the DAC cascodes, rr_replica 1).
 xpl vin vbp vin vin sky130_fd_pr__pfet_01v8 w=110 l=1 ad=29.7 as=29.7 pd=112 ps=112 nf=1
-xnl vss_l vbn 0 0 sky130_fd_pr__nfet_01v8 w=45 l=1 ad=12.2 as=12.2 pd=46 ps=46 nf=1
+xnl vss_l vbn 0 0 sky130_fd_pr__nfet_01v8 w=53.5 l=1 ad=14.4 as=14.4 pd=54.5 ps=54.5 nf=1
 rnl vin vss_l 10k
-xrk vcas vbn 0 sky130_fd_pr__res_high_po w=0.35 l=500
-xck vcas 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * UNIT PROBES
 xpu pd vbp vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.54 as=0.54 pd=4.54 ps=4.54 nf=1
