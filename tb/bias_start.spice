@@ -13,9 +13,9 @@ xbias vin 0 vbp vbn rr_bias
 
 * MIRROR LOADS
 * The gate area of the regulator's own current sources outside rr_bias, summed from the cells' netlists:
-* 110 um2 on vbp (rr_core 72 with the accelerator's timer and integrator bias, rr_buffer 22, rr_softstart 12,
+* 110.2 um2 on vbp (rr_core 72.2 with the accelerator's timer and integrator bias, rr_buffer 22, rr_softstart 12,
 * rr_replica 4) and 53.5 um2 on vbn (rr_core 52.5 with the DAC cascodes, rr_replica 1).
-xpl vin vbp vin vin sky130_fd_pr__pfet_01v8 w=110 l=1 ad=29.7 as=29.7 pd=112 ps=112 nf=1
+xpl vin vbp vin vin sky130_fd_pr__pfet_01v8 w=110.2 l=1 ad=29.8 as=29.8 pd=112.2 ps=112.2 nf=1
 xnl vss_l vbn 0 0 sky130_fd_pr__nfet_01v8 w=53.5 l=1 ad=14.4 as=14.4 pd=54.5 ps=54.5 nf=1
 rnl vin vss_l 10k
 
