@@ -92,9 +92,9 @@ First review
        failures).
      - function bench prints the co-simulated code beside the code that the deck finds from operating points on
        a second instance (project row function_code, at most 1 LSB): equal at every corner, 30, 32 and 30 at tt, ss_cold and ff_hot (CI run). It also prints the
-       kit inverter's trip point (0.798 V at tt) and the OTA output at the end of the search (0.882 V) beside
-       its regulating level at 1 mA (0.851 V). function_mismatch_code on the samples with the largest raw
-       offset of each sign: equal on both samples at every corner (19 and 54 at tt, 17 and 63 at ss_cold, 22 and 48 at ff_hot) (CI run).
+       kit inverter's trip point (0.798 V at tt) and the OTA output at the end of the search (0.894 V) beside
+       its regulating level at 1 mA (0.852 V). function_mismatch_code on the samples with the largest raw
+       offset of each sign: equal on both samples at every corner (20 and 52 at tt, 18 and 62 at ss_cold, 22 and 45 at ff_hot) (CI run).
    * - DR-9
      - Trim range. A 24 mV span called four sigma is two sigma each side, and the MSB unit's DNL is near
        0.4 LSB.
@@ -269,17 +269,17 @@ present revision.
      - serious
      - Follower of 250 um with a 1:3 load-proportional pull-up, the level shift steered by the OTA output with
        four fifths of its current through a 4 kHz filter, OTA output mirrors at B = 2, and a 3.1 pF
-       feed-forward capacitor across the divider's top. No capacitor on the OTA. The plan's window is met in
-       part: the gate pole is 24.6 to 31.2 MHz at 20 mA, G above 100 kHz is 5.8 to 9.0 S at 20 mA (under 7 S
-       at ff_hot), the OTA pole inside the loop is 160 to 219 kHz at 20 mA against a crossover of 475 to 677
-       kHz, and the shift's step ends at 69 to 106 kHz (table below). The margin comes from the ESR and
+       feed-forward capacitor in series with 15 kohm across the divider's top. No capacitor on the OTA. The
+       plan's window is met in part: the gate pole is 24.4 to 31.1 MHz at 20 mA, G above 100 kHz is 5.9 to
+       9.1 S at 20 mA (under 7 S at ff_hot), the OTA pole inside the loop is 162 to 220 kHz at 20 mA against a
+       crossover of 488 to 700 kHz, and the shift's step ends at 69 to 106 kHz (table below). The margin comes from the ESR and
        feed-forward zeros, which the stability bench sees at every locked point. Three attempts at the window
        itself are in the design failures (follower gate charge, OTA bandwidth against the 1 ohm crossover,
        level-shift step).
-     - stability bench, every corner and locked point: 53.5 deg worst (tt, 20 mA, 0.1 ohm) with a gain margin of
-       12.2 dB or more (CI run). The table below at 0.1 to 20 mA, 50.3 deg worst (tt, 5 mA, 0.1 ohm).
-       stability_trimmed (project row, 5 samples a corner, 5 and 20 mA, 0.1 ohm): 49.2 deg worst (tt, 5 mA,
-       sample 3, CI run). Crossings: every one met (below).
+     - stability bench, every corner and locked point: 53.5 deg worst (ss_cold, 20 mA, 1 ohm) with a gain
+       margin of 11.5 dB or more (CI run). The table below at 0.1 to 20 mA, 51.7 deg worst (tt, 5 mA, 0.1 ohm).
+       stability_trimmed (project row, 5 samples a corner, 5 and 20 mA, 0.1 ohm): 50.3 deg worst (tt, 5 mA,
+       sample 5, CI run). Crossings: every one met (below).
    * - BR-2
      - The accelerator never acted: after trim its turn-on points lay 40 to 268 mV from VOUT.
      - serious
@@ -289,9 +289,9 @@ present revision.
        gate.
      - trim bench, after trim, every sample: rows accel_on_min, accel_on_max and accel_idle at VIN 1.8 V
        (20 samples a corner), and the same at each corner's own VIN and at 1.55 V (5 samples). In the CI run
-       turn-on lies at 8.98 to 14.03 mV at 1.8 V, 9.52 to 14.13 mV at the corners' own VIN and 9.48 to
-       13.98 mV at 1.55 V, and the idle current is at most 0.0077 nA. load_step prints the peak currents of
-       both devices: MDIS 13.0 to 19.3 uA on the 0 to 20 mA edge, MCHG up to 57.9 uA on the 20 to 0 mA edge
+       turn-on lies at 9.03 to 13.30 mV at 1.8 V, 9.18 to 13.33 mV at the corners' own VIN and 9.18 to
+       13.15 mV at 1.55 V, and the idle current is at most 0.0085 nA. load_step prints the peak currents of
+       both devices: MDIS 12.9 to 19.3 uA on the 0 to 20 mA edge, MCHG up to 60.1 uA on the 20 to 0 mA edge
        (CI run).
    * - BR-3
      - Start-up inrush: 298 mA at tt, 533 mA at ff_hot and 682 mA at ss_cold, 1.2 to 1.5 us after release.
@@ -299,7 +299,7 @@ present revision.
      - A linear ramp from vrefh over 1 Mohm into 3.8 pF, parked just below the follower's conduction and
        kicked 60 to 80 mV lower at release, so ref waits about 3 us while the loop closes at VOUT = 0.
      - startup bench, every corner, 0 and 20 mA: rows startup_peak, startup and startup_overshoot. In the CI
-       run the peak VIN current after release is at most 99.6 mA (ff_hot, 20 mA), start-up takes at most 55.6 us (ss_cold, 20 mA) and
+       run the peak VIN current after release is at most 99.6 mA (ff_hot, 20 mA), start-up takes at most 55.7 us (ss_cold, 20 mA) and
        the overshoot is at most 4.4 mV (ff_hot, zero load). restart row (EN low for 1 us at zero load): VOUT stays within
        1 % through the restart at every corner (CI run).
    * - BR-4
@@ -309,7 +309,7 @@ present revision.
        it at 10 uA (about 100 us per mV at zero load). After the 0 to 20 mA edge at ff_hot the slow node is
        the level shift's filter (2.5 Mohm and 16 pF, about 40 us).
      - load_step prints the time to return within 1 % after each edge. In the CI run VOUT is back within 1 %
-       0.3 to 1.6 us after the 0 to 20 mA edge and stays within it after the 20 to 0 mA edge. At ff_hot the
+       1.0 to 1.9 us after the 0 to 20 mA edge and stays within it after the 20 to 0 mA edge. At ff_hot the
        filter's tail leaves VOUT 10.2 mV low at the end of the bench's window.
    * - RR-1
      - A shift steered by the sensed load current closes a positive loop through the pass device.
@@ -323,13 +323,13 @@ present revision.
      - The OTA's bias is fixed (tail and split sinks from rr_bias), and rr_bias was rebuilt from 4 by 4 unit
        stacks so that its spread no longer moves the loop (LR-1). VOUT between 1 and 20 mA still moves more
        than 2 mV at ff_hot, from the OTA's DC gain, not from a load-following bias.
-     - load_move (project row, 20 samples a corner): 1.01 to 2.94 mV over the three corners, the worst at
-       ff_hot on sample 19 (CI run). Listed in signoff/pending with three attempts in the design failures.
+     - load_move (project row, 20 samples a corner): 1.03 to 3.01 mV over the three corners, the worst at
+       ff_hot on sample 3 (CI run). Listed in signoff/pending with three attempts in the design failures.
    * - RR-3
      - PSR at 10 kHz would fall to about 38 dB at ss_cold with G of 10 S and no shift step.
      - serious
-     - The level shift's step doubles G at 10 kHz against G above 100 kHz (G at 10 kHz 11.6 to 17.7 S at 20 mA).
-     - psr bench at every corner: 49.1 dB at tt, 45.5 dB at ss_cold and 49.2 dB at ff_hot (CI run). Crossings:
+     - The level shift's step doubles G at 10 kHz against G above 100 kHz (G at 10 kHz 11.7 to 17.6 S at 20 mA).
+     - psr bench at every corner: 49.8 dB at tt, 46.4 dB at ss_cold and 49.9 dB at ff_hot (CI run). Crossings:
        46.7 dB or more.
    * - RR-4
      - Fixed accelerator thresholds leave no window at ff_hot.
@@ -339,10 +339,10 @@ present revision.
    * - RR-5
      - Middle loads at ss_cold: about 40 degrees at 5 mA forecast, 7 degrees at tt, 5 mA in the first build.
      - moderate
-     - As BR-1. The OTA pole at tt with no load is 228 kHz, not the 0.5 MHz the fix asked for. The margin
+     - As BR-1. The OTA pole at tt with no load is 231 kHz, not the 0.5 MHz the fix asked for. The margin
        at mid loads comes from the zeros, as at 20 mA.
-     - loop bench at 2, 5 and 10 mA (table below): 50.3 deg worst (tt, 5 mA, 0.1 ohm) without mismatch;
-       stability_trimmed at 5 mA with mismatch (49.2 deg worst, CI run). Crossings.
+     - loop bench at 2, 5 and 10 mA (table below): 51.7 deg worst (tt, 5 mA, 0.1 ohm) without mismatch;
+       stability_trimmed at 5 mA with mismatch (50.3 deg worst, CI run). Crossings.
 
 Loop blocks by corner and load
 ------------------------------
@@ -369,202 +369,202 @@ gm_pass.
      - Margin, 1 ohm
    * - tt
      - 0.1 mA
-     - 232 kHz
-     - 3.67 MHz
+     - 231 kHz
+     - 3.65 MHz
      - 3.48 MHz
      - 77.7 kHz
-     - 0.148 S
-     - 0.0829 S
-     - 19.5 kHz
+     - 0.149 S
+     - 0.0833 S
+     - 19.6 kHz
      - 66.0 deg
-     - 72.3 deg
+     - 72.4 deg
    * - tt
      - 1 mA
-     - 197 kHz
-     - 4 MHz
+     - 196 kHz
+     - 3.99 MHz
      - 4.88 MHz
      - 82 kHz
-     - 1.18 S
-     - 0.615 S
-     - 98.4 kHz
-     - 59.0 deg
-     - 89.9 deg
+     - 1.19 S
+     - 0.618 S
+     - 98.7 kHz
+     - 58.8 deg
+     - 89.8 deg
    * - tt
      - 2 mA
-     - 183 kHz
-     - 4.23 MHz
-     - 6.54 MHz
+     - 182 kHz
+     - 4.22 MHz
+     - 6.53 MHz
      - 83.4 kHz
-     - 2.19 S
-     - 1.11 S
+     - 2.21 S
+     - 1.12 S
      - 152 kHz
-     - 55.4 deg
-     - 99.3 deg
+     - 55.2 deg
+     - 99.2 deg
    * - tt
      - 5 mA
-     - 170 kHz
-     - 4.64 MHz
+     - 168 kHz
+     - 4.62 MHz
      - 11.1 MHz
      - 85.1 kHz
-     - 4.96 S
-     - 2.44 S
+     - 4.99 S
+     - 2.45 S
      - 259 kHz
-     - 51.9 deg
-     - 106.3 deg
+     - 51.7 deg
+     - 106.2 deg
    * - tt
      - 10 mA
-     - 164 kHz
-     - 4.96 MHz
+     - 163 kHz
+     - 4.94 MHz
      - 17.6 MHz
      - 86.2 kHz
-     - 9.25 S
-     - 4.47 S
-     - 384 kHz
-     - 52.0 deg
+     - 9.31 S
+     - 4.49 S
+     - 385 kHz
+     - 51.9 deg
      - 87.4 deg
    * - tt
      - 20 mA
-     - 163 kHz
-     - 5.22 MHz
+     - 162 kHz
+     - 5.2 MHz
      - 28.3 MHz
      - 87 kHz
-     - 17 S
-     - 8.12 S
-     - 576 kHz
-     - 54.5 deg
-     - 63.9 deg
+     - 17.1 S
+     - 8.16 S
+     - 577 kHz
+     - 54.4 deg
+     - 63.8 deg
    * - ss_cold
      - 0.1 mA
-     - 238 kHz
-     - 3.68 MHz
-     - 3.22 MHz
+     - 237 kHz
+     - 3.67 MHz
+     - 3.21 MHz
      - 66.3 kHz
-     - 0.178 S
-     - 0.0982 S
-     - 22.5 kHz
+     - 0.179 S
+     - 0.0985 S
+     - 22.6 kHz
      - 65.0 deg
      - 72.3 deg
    * - ss_cold
      - 1 mA
-     - 200 kHz
-     - 3.99 MHz
+     - 199 kHz
+     - 3.98 MHz
      - 4.86 MHz
      - 68.2 kHz
      - 1.38 S
-     - 0.727 S
+     - 0.729 S
      - 112 kHz
-     - 61.3 deg
-     - 96.5 deg
+     - 61.2 deg
+     - 96.4 deg
    * - ss_cold
      - 2 mA
-     - 188 kHz
+     - 187 kHz
      - 4.21 MHz
      - 6.78 MHz
      - 68.8 kHz
-     - 2.5 S
-     - 1.3 S
-     - 174 kHz
-     - 58.5 deg
-     - 106.8 deg
+     - 2.51 S
+     - 1.31 S
+     - 175 kHz
+     - 58.3 deg
+     - 106.7 deg
    * - ss_cold
      - 5 mA
-     - 177 kHz
-     - 4.6 MHz
+     - 176 kHz
+     - 4.59 MHz
      - 12 MHz
      - 69.4 kHz
-     - 5.5 S
-     - 2.83 S
+     - 5.52 S
+     - 2.84 S
      - 302 kHz
-     - 55.9 deg
-     - 97.5 deg
+     - 55.8 deg
+     - 97.4 deg
    * - ss_cold
      - 10 mA
-     - 175 kHz
-     - 4.89 MHz
+     - 174 kHz
+     - 4.88 MHz
      - 19.3 MHz
      - 69.6 kHz
-     - 9.96 S
-     - 5.1 S
+     - 10 S
+     - 5.12 S
      - 458 kHz
-     - 56.2 deg
-     - 74.3 deg
+     - 56.1 deg
+     - 74.2 deg
    * - ss_cold
      - 20 mA
-     - 178 kHz
-     - 5.12 MHz
+     - 177 kHz
+     - 5.11 MHz
      - 31.1 MHz
      - 69.4 kHz
-     - 17.5 S
-     - 9.03 S
+     - 17.6 S
+     - 9.05 S
      - 700 kHz
-     - 57.2 deg
+     - 57.1 deg
      - 53.5 deg
    * - ff_hot
      - 0.1 mA
-     - 308 kHz
-     - 4.46 MHz
+     - 305 kHz
+     - 4.44 MHz
      - 4.22 MHz
      - 87 kHz
-     - 0.0747 S
-     - 0.0514 S
-     - 11.5 kHz
+     - 0.0752 S
+     - 0.0518 S
+     - 11.6 kHz
      - 72.9 deg
-     - 76.6 deg
+     - 76.7 deg
    * - ff_hot
      - 1 mA
-     - 282 kHz
-     - 4.38 MHz
+     - 280 kHz
+     - 4.36 MHz
      - 5.16 MHz
      - 92.7 kHz
-     - 0.688 S
-     - 0.419 S
-     - 72.1 kHz
-     - 67.7 deg
+     - 0.693 S
+     - 0.422 S
+     - 72.5 kHz
+     - 67.6 deg
      - 90.8 deg
    * - ff_hot
      - 2 mA
-     - 262 kHz
-     - 4.54 MHz
+     - 260 kHz
+     - 4.52 MHz
      - 6.49 MHz
      - 95.5 kHz
-     - 1.33 S
-     - 0.774 S
+     - 1.34 S
+     - 0.778 S
      - 118 kHz
-     - 64.1 deg
+     - 63.9 deg
      - 100.8 deg
    * - ff_hot
      - 5 mA
-     - 239 kHz
-     - 4.91 MHz
+     - 237 kHz
+     - 4.89 MHz
      - 10.2 MHz
-     - 99.2 kHz
-     - 3.14 S
-     - 1.73 S
+     - 99.3 kHz
+     - 3.17 S
+     - 1.74 S
      - 215 kHz
-     - 59.0 deg
-     - 111.0 deg
+     - 58.7 deg
+     - 110.9 deg
    * - ff_hot
      - 10 mA
-     - 227 kHz
-     - 5.23 MHz
+     - 226 kHz
+     - 5.21 MHz
      - 15.6 MHz
      - 102 kHz
-     - 6.04 S
-     - 3.19 S
+     - 6.08 S
+     - 3.21 S
      - 327 kHz
-     - 56.5 deg
-     - 101.2 deg
+     - 56.3 deg
+     - 101.1 deg
    * - ff_hot
      - 20 mA
-     - 222 kHz
-     - 5.51 MHz
+     - 220 kHz
+     - 5.49 MHz
      - 24.4 MHz
      - 106 kHz
-     - 11.6 S
-     - 5.86 S
+     - 11.7 S
+     - 5.89 S
      - 488 kHz
-     - 56.7 deg
-     - 75.1 deg
+     - 56.5 deg
+     - 75.0 deg
 
 Review of the loop and accelerator changes
 ------------------------------------------
@@ -590,26 +590,26 @@ used in the benches and before the output mirrors went to B = 2.
      - rr_bias from 4 by 4 stacks of W 1 um, L 1 um units (sigma of its degeneration voltage 6.3 to 2.0 mV),
        R1 at 64 um, so the OTA's own mismatch is what is left (design failures).
      - stability_trimmed (project row, loop_trim bench: trim by the shared search, then the loop's AC response
-       on the same sample, 5 samples, tt, ss_cold and ff_hot, 5 and 20 mA, 0.1 ohm): 49.2 to 63.6 deg (CI
+       on the same sample, 5 samples, tt, ss_cold and ff_hot, 5 and 20 mA, 0.1 ohm): 50.3 to 62.0 deg (CI
        run).
    * - LR-2
      - ff, -40 C, VIN 1.6 V lies inside the ranges, and the crossings did not visit it: 46.2 deg at 5 mA
        nominal, 39.3 deg with mismatch; with res high and cap low 44.0 deg nominal.
      - moderate
      - As LR-1. Two crossings added: ff_cold_low (ff, -40 C, 1.6 V, res and cap low) and ff_cold_low_rh (res
-       high, cap low). Not closed with mismatch at ff_cold_low_rh, 5 mA: there the bias follows the resistor
-       corner (units near 0.79 uA against 1.12 uA at tt), and the OTA pole (156 kHz at 1 mA) lies under the
-       crossover (242 to 274 kHz at 5 mA), so the pole must rise in rr_core. Listed in signoff/pending.
-     - crossings (below), without mismatch: 51.3 and 49.6 deg worst. loop_trim with 5 samples at the two
+       high, cap low). With mismatch at ff_cold_low_rh, 5 mA, 5 samples meet 45 deg with nothing to spare. There
+       the bias follows the resistor corner (units near 0.79 uA against 1.12 uA at tt), and the OTA pole (159 kHz at 1 mA) lies under the
+       crossover (259 to 269 kHz at 5 mA), so the pole must rise in rr_core. Listed in signoff/pending.
+     - crossings (below), without mismatch: 55.2 and 51.6 deg worst. loop_trim with 5 samples at the two
        corners (``signoff sim tb/crossings.toml loop_trim --corner ff_cold_low,ff_cold_low_rh`` on the present
-       circuit): ff_cold_low 47.5 to 51.7 deg at 5 mA and 52.8 to 58.3 deg at 20 mA; ff_cold_low_rh 43.4 to
-       48.2 deg at 5 mA (2 of 5 samples under 45 deg) and 47.6 to 53.7 deg at 20 mA.
+       circuit): ff_cold_low 48.9 to 55.1 deg at 5 mA and 55.5 to 60.2 deg at 20 mA; ff_cold_low_rh 45.0 to
+       51.8 deg at 5 mA (the least 45.003 deg, sigma 3.2 deg) and 50.3 to 55.3 deg at 20 mA.
    * - LR-3
      - load_move missed at ff_hot in every sample (3.03 to 4.42 mV), from 44.4 dB of OTA gain.
      - serious
      - Not fixed. Three attempts are recorded in the design failures, and the row is listed in
        signoff/pending with its figure.
-     - trim bench, load_move: 3.03 to 4.42 mV at ff_hot over 20 samples (reviewer's run), 1.01 to 2.94 mV
+     - trim bench, load_move: 3.03 to 4.42 mV at ff_hot over 20 samples (reviewer's run), 1.03 to 3.01 mV
        over the three corners on the present circuit (CI run).
    * - LR-4
      - Dropout after trim at ss_cold, 1.55 V, 20 mA: one sample of 20 at 2.03 %, with 21 uA through the
@@ -631,8 +631,8 @@ used in the benches and before the output mirrors went to B = 2.
      - serious
      - Comparator loads at W 4 um, L 0.18 um and 2 uA tails, 0.28 V across the pairs at 1.55 V.
      - accel_on_min_vin, accel_on_max_vin, accel_idle_vin and the same at 1.55 V (project rows, 5 samples):
-       9.0 to 11.3 mV at ss_cold at 1.55, 1.6 and 1.8 V (trim bench, ss_cold, samples 1 to 5
-       at each VIN).
+       9.1 to 10.4 mV at ss_cold at 1.55, 1.6 and 1.8 V (trim bench, ss_cold, samples 1 to 5
+       at each VIN, CI run).
    * - AR-2
      - EN low for 1 us with VOUT charged left the integrator wound up at ready; MDIS held the gate down and
        VOUT rose 57 mV at ss_cold.
@@ -640,7 +640,7 @@ used in the benches and before the output mirrors went to B = 2.
      - The devices are armed only once acc_en is high and z has stayed between the thresholds for 5 to 10 us
        (a timer on a 0.3 pF MIM, reset while z is outside), and the integrator keeps its fast tail until then.
      - restart (project row, restart bench, every corner): VOUT within 1 % through the restart at every
-       corner, with a peak deviation of 1.0 to 4.8 mV (CI run).
+       corner, with a peak deviation of 1.1 to 4.8 mV (CI run).
    * - AR-3
      - With the drawn core MDIS crossed 1 uA after the VOUT minimum on the 0 to 20 mA edge, and MCHG never
        fired on release.
@@ -660,7 +660,7 @@ used in the benches and before the output mirrors went to B = 2.
      - serious
      - Integrator output stage as an NMOS on avg with a PMOS bias from vbp, referred to ground.
      - line_step (project row, VIN 1.6 to 1.98 V and back in 1 us at 20 mA, every corner, at most
-       11 mV): 8.8 to 9.0 mV at the three corners (CI run).
+       11 mV): 6.6 to 7.0 mV at the three corners (CI run).
    * - AR-6
      - A restart at 20 mA with VOUT partly discharged brought the release peak at ff_hot to 138 to 142 mA,
        44 % above the first start.
@@ -706,11 +706,11 @@ calibration decks the logic is held by sources and a set current at the OTA outp
        low rail, so a residual under about 1.2 LSB that follows a rejected trial is lost in a 1.5 us bit and
        can leave the code 2 LSB below the operating-point search.
      - moderate
-     - Not fixed. A fourth cycle would bring start-up at ss_hot from 56.6 to about 59.6 us. The fix is to start
+     - Not fixed. A fourth cycle would bring start-up at ss_hot from 56.7 to about 59.7 us. The fix is to start
        each bit near the trip, by equalizing the OTA output to the replica's trip level when the code
        changes. Listed in signoff/pending.
      - reviewer's decks at ss_hot. The co-simulated runs at ss_hot found the deck's code on both function_mismatch
-       samples (20 and 53) and in the function bench (30), and start-up took 56.6 us (``signoff sim
+       samples (19 and 49) and in the function bench (30), and start-up took 56.7 us (``signoff sim
        tb/crossings.toml function_mismatch``, and ``function startup``, at ss_hot).
    * - RV-2
      - The comment on the three-cycle bit gave about 1.1 us for one LSB at ss_cold. That time was for a residual
@@ -744,69 +744,100 @@ instead of 60 us, the regulation error would be 0.92 % at ss_cold. It did not ch
 other mismatch samples, at ff_hot or at VIN 1.98 V, the kick's transient current during the VIN ramp, charge
 injection at code changes, or the rows left to the CI run.
 
-Crossings
----------
+Stability at -40 C
+------------------
 
-``make crossings`` runs each block's bench, and the stability and psr benches at all their points, at ss_hot
-(ss, 125 C, 1.6 V), ff_cold (ff, -40 C, 1.98 V), ff_hot_low (ff, 125 C, 1.6 V), ss_passives_low (ss devices,
-low res and cap), ff_passives_high (ff devices, high res and cap), ff_cold_low and ff_cold_low_rh (ff, -40 C,
-1.6 V, LR-2), with rr_core extracted. doc/crossings.md holds every figure that it printed.
+The loop bench was later run at -40 C with VIN at 1.8 and 1.98 V at every process corner (project row
+stability_cold). The change that met it was checked by the benches and the CI run, and was not reviewed.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 28 14 14 14 14
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - ST-1
+     - 40.97 deg at ss, -40 C, VIN 1.98 V, 20 mA, 1 ohm. The DAC switches tied the taps' wiring to d1 and d2,
+       more so as VIN rises.
+     - serious
+     - Tap cascodes MDK5 to MDK0 on vbn, and RFF (15 kohm) in series with CFF (design failures).
+     - stability_cold: 50.6 deg worst (ss, 1.98 V, 20 mA, 1 ohm), gain margin 11.0 dB or more (CI run).
+
+Crossings
+---------
+
+``make crossings`` runs each block's bench, and the stability, stability_cold and psr benches at all their
+points, at ss_hot (ss, 125 C, 1.6 V), ff_cold (ff, -40 C, 1.98 V), ff_hot_low (ff, 125 C, 1.6 V), ss_passives_low
+(ss devices, low res and cap), ff_passives_high (ff devices, high res and cap), ff_cold_low and ff_cold_low_rh
+(ff, -40 C, 1.6 V, LR-2), with rr_core extracted. stability_cold sets each crossing's temperature to -40 C and
+its VIN to 1.8 and 1.98 V, and keeps its process and passives. doc/crossings.md holds every figure that it
+printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 22 11 11 11 11
 
    * - Crossing
      - Stability, worst point
+     - stability_cold, worst point
      - PSR at 10 kHz
      - PSR at 100 kHz
      - Bias start
      - Status
    * - ss_hot
-     - 53.7 deg (0.1 ohm, 20 mA)
-     - 48.0 dB
-     - 34.4 dB
+     - 53.4 deg (0.1 ohm, 20 mA)
+     - 50.6 deg (1.0 ohm, 20 mA, 1.98 V)
+     - 48.8 dB
+     - 36.2 dB
      - 100 %
      - met
    * - ff_cold
-     - 46.6 deg (1.0 ohm, 20 mA)
-     - 50.6 dB
-     - 35.5 dB
+     - 53.8 deg (1.0 ohm, 20 mA)
+     - 53.8 deg (1.0 ohm, 20 mA, 1.98 V)
+     - 51.2 dB
+     - 36.9 dB
      - 100 %
      - met
    * - ff_hot_low
-     - 53.8 deg (0.1 ohm, 20 mA)
-     - 48.4 dB
-     - 34.3 dB
+     - 55.9 deg (0.1 ohm, 20 mA)
+     - 53.8 deg (1.0 ohm, 20 mA, 1.98 V)
+     - 49.0 dB
+     - 35.6 dB
      - 100 %
      - met
    * - ff_cold_low
-     - 51.3 deg (1.0 ohm, 20 mA)
-     - 48.8 dB
-     - 34.9 dB
+     - 55.2 deg (0.1 ohm, 1 mA)
+     - 53.8 deg (1.0 ohm, 20 mA, 1.98 V)
+     - 49.3 dB
+     - 36.2 dB
      - 100 %
      - met
    * - ff_cold_low_rh
-     - 49.6 deg (0.1 ohm, 20 mA)
-     - 46.9 dB
-     - 33.1 dB
+     - 51.6 deg (0.1 ohm, 20 mA)
+     - 52.1 deg (0.1 ohm, 20 mA, 1.8 V)
+     - 47.5 dB
+     - 34.6 dB
      - 100 %
      - met
    * - ss_passives_low
-     - 55.5 deg (1.0 ohm, 20 mA)
-     - 46.7 dB
-     - 35.0 dB
+     - 51.3 deg (1.0 ohm, 20 mA)
+     - 47.9 deg (1.0 ohm, 20 mA, 1.98 V)
+     - 47.8 dB
+     - 36.2 dB
      - 100 %
      - met
    * - ff_passives_high
-     - 54.7 deg (0.1 ohm, 20 mA)
-     - 46.9 dB
-     - 33.9 dB
+     - 55.1 deg (0.1 ohm, 20 mA)
+     - 53.7 deg (0.1 ohm, 20 mA, 1.8 V)
+     - 47.6 dB
+     - 35.7 dB
      - 100 %
      - met
 
-Every crossing meets the stability, psr and bias_start rows and the psr_100k stretch. The thinnest is ff_cold at
-20 mA and 1 ohm, 46.6 deg, with the crossover at 5.2 MHz and a gain margin of 10.2 dB. The crossings were run
-once on the present circuit, after the bias start-up change, by ``tb/crossings.py 2`` (the script of ``make
-crossings``, on two cores). The change to three-cycle calibration bits came after it and touches none of these
-benches.
+Every crossing meets the stability, stability_cold, psr and bias_start rows and the psr_100k stretch. The
+thinnest is ss_passives_low at -40 C, VIN 1.98 V, 20 mA and 1 ohm, 47.9 deg, with the crossover at 6.2 MHz and a
+gain margin of 9.8 dB. At its own temperature and VIN the same crossing reads 51.3 deg there. The crossings were
+run on the present circuit by ``tb/crossings.py 4`` (the script of ``make crossings``).

@@ -53,36 +53,37 @@ use fixed seeds (20 samples a corner for trim and its accelerator rows at 1.8 V,
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| function_tt, function | at most 2 % | 0.44 % | ff_hot (0.42 % at tt) | extracted core | met |
-| load_step | at most 50 mV | 22.94 mV | ff_hot, ESR 1 ohm | extracted core | met |
-| startup | at most 60 us | 55.6 us | ss_cold, 20 mA | extracted core | met |
-| trim (after trim) | at most 6 mV | 3.36 mV | ff_hot, sample 9 | extracted core | met |
-| trim_raw (before trim) | reported | -32.7 to 21.5 mV | 60 samples | extracted core | reported |
-| stability | at least 45 deg | 53.5 deg | tt, 20 mA, ESR 0.1 ohm | extracted core | met |
-| psr | at least 40 dB | 45.5 dB | ss_cold | extracted core | met |
-| dropout | at most 1 % | 0.055 % | ss_cold, 1.55 V | extracted core | met |
+| function_tt, function | at most 2 % | 0.44 % | ff_hot (0.41 % at tt) | extracted core | met |
+| load_step | at most 50 mV | 22.78 mV | ff_hot, ESR 1 ohm | extracted core | met |
+| startup | at most 60 us | 55.7 us | ss_cold, 20 mA | extracted core | met |
+| trim (after trim) | at most 6 mV | 2.09 mV | ff_hot, sample 19 | extracted core | met |
+| trim_raw (before trim) | reported | -31.2 to 18.9 mV | 60 samples | extracted core | reported |
+| stability | at least 45 deg | 53.5 deg | ss_cold, 20 mA, ESR 1 ohm | extracted core | met |
+| psr | at least 40 dB | 46.4 dB | ss_cold | extracted core | met |
+| dropout | at most 1 % | 0.051 % | ss_cold, 1.55 V | extracted core | met |
 | iq | at most 60 uA | 56.5 uA | tt | extracted core | met |
 | bias_start | at least 90 % | 100 % | every corner, both ramps | extracted core | met |
 | logic_reset | no unknown output | 0 | reset test | RTL in Icarus | met |
-| load_step_30mv (stretch) | at most 30 mV | 22.94 mV | ff_hot, ESR 1 ohm | extracted core | met |
-| psr_100k (stretch) | at least 30 dB | 34.1 dB | ss_cold | extracted core | met |
+| load_step_30mv (stretch) | at most 30 mV | 22.78 mV | ff_hot, ESR 1 ohm | extracted core | met |
+| psr_100k (stretch) | at least 30 dB | 35.9 dB | ss_cold | extracted core | met |
 | function_code (project) | at most 1 LSB | 0 LSB | every corner | extracted core | met |
 | function_mismatch_code (project) | at most 1 LSB | 0 LSB | every corner, both samples | extracted core | met |
-| function_mismatch_error (project) | at most 6 mV | 1.79 mV | ff_hot | extracted core | met |
-| load_step_trimmed (project) | at most 50 mV | 23.15 mV | ff_hot, ESR 1 ohm, sample 3 | extracted core | met |
-| stability_trimmed (project) | at least 45 deg | 49.2 deg | tt, 5 mA, sample 3 | extracted core | met |
+| function_mismatch_error (project) | at most 6 mV | 2.07 mV | ff_hot | extracted core | met |
+| load_step_trimmed (project) | at most 50 mV | 22.78 mV | ff_hot, ESR 1 ohm, sample 5 | extracted core | met |
+| stability_cold (project, -40 C, VIN 1.8 and 1.98 V) | at least 45 deg | 50.6 deg | ss, 1.98 V, 20 mA, ESR 1 ohm | extracted core | met |
+| stability_trimmed (project) | at least 45 deg | 50.3 deg | tt, 5 mA, sample 5 | extracted core | met |
 | startup_peak (project) | at most 150 mA | 99.6 mA | ff_hot, 20 mA | extracted core | met |
 | startup_overshoot (project) | within 12 mV | 4.4 mV | ff_hot, zero load | extracted core | met |
 | restart (project) | at most 60 us | 0 us | VOUT stays within 1 % | extracted core | met |
-| line_step (project) | at most 11 mV | 9.02 mV | ss_cold | extracted core | met |
+| line_step (project) | at most 11 mV | 6.97 mV | ff_hot | extracted core | met |
 | en_low (project) | at most 60 uA | 45.1 uA | ff_hot | extracted core | met |
-| accel_on_min, accel_on_max (project, 1.8 V, own VIN, 1.55 V) | 8 to 15 mV | 8.98 to 14.13 mV | ss_cold and ff_hot | extracted core | met |
-| accel_idle (project, same VIN sets) | at most 10 nA | 0.0077 nA | ff_hot | extracted core | met |
-| load_move (project) | at most 2 mV | 2.94 mV | ff_hot, sample 19 | extracted core | missed, in signoff/pending |
+| accel_on_min, accel_on_max (project, 1.8 V, own VIN, 1.55 V) | 8 to 15 mV | 9.03 to 13.33 mV | ss_cold and ff_hot | extracted core | met |
+| accel_idle (project, same VIN sets) | at most 10 nA | 0.0085 nA | ff_hot | extracted core | met |
+| load_move (project) | at most 2 mV | 3.01 mV | ff_hot, sample 3 | extracted core | missed, in signoff/pending |
 | model_agree, logic_bench, flow_* |  |  |  |  | not built, in signoff/pending |
 
 signoff/rr_core.toml passes in the same run: DRC, LVS, extraction and its load step with the extracted core at
-every corner and both ESR ends (22.94 mV worst, ff_hot, 1 ohm).
+every corner and both ESR ends (22.78 mV worst, ff_hot, 1 ohm).
 
 The trim row is taken after trim and trim_raw before it. Every open item is listed, with its figure and reason,
 in signoff/pending. doc/design_review.rst keeps the review findings and the runs that cover them, with the loop's
@@ -113,7 +114,7 @@ make test       # unit tests of tb/measure.py, then signoff run, whole, on each 
 
 Single benches run with `signoff sim signoff/rowan_rail.toml BENCH --corner tt`. CI runs `.ci/run`, which
 installs what it uses, builds everything from source and calls `make test`. On a clean clone with an empty HOME on
-this 8-core machine it took 25 minutes 40 seconds (wall time, 193 CPU-minutes), within the 30 minutes that CI aims
+this 8-core machine it took 48 minutes 35 seconds (wall time, 374 CPU-minutes), over the 30 minutes that CI aims
 at. Its verdict is SIGNOFF OPEN while rows stand in the pending list.
 
 | Folder | Contents |

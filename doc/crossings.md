@@ -9,11 +9,11 @@ figures only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 53.561 | deg | ss_hot esr=0.1 iload=0.02 | 53.561 | 91.23 | met on the schematic |
-| Supply rejection at 10 kHz, 20 mA | at least 40 | 48.792 | dB | ss_hot iload=0.02 | 48.792 | 48.792 | met on the schematic |
+| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 53.443 | deg | ss_hot esr=0.1 iload=0.02 | 53.443 | 91.148 | met on the schematic |
+| Supply rejection at 10 kHz, 20 mA | at least 40 | 48.804 | dB | ss_hot iload=0.02 | 48.804 | 48.804 | met on the schematic |
 | Bias current 5 us after a fast or slow VIN ramp, share of its final value | at least 90 | 100 | % | ss_hot ramp=1e-05 | 100 | 100 | met on the schematic |
-| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 36.182 | dB | ss_hot iload=0.02 | 36.182 | 36.182 | met on the schematic (stretch) |
-| Loop phase margin at -40 C with VIN at 1.8 and 1.98 V, loads of 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 50.677 | deg | ss_hot esr=1.0 iload=0.02 temp=-40 vdd=1.98 | 50.677 | 98.257 | met on the schematic |
+| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 36.193 | dB | ss_hot iload=0.02 | 36.193 | 36.193 | met on the schematic (stretch) |
+| Loop phase margin at -40 C with VIN at 1.8 and 1.98 V, loads of 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 50.637 | deg | ss_hot esr=1.0 iload=0.02 temp=-40 vdd=1.98 | 50.637 | 98.19 | met on the schematic |
 
 ### bias_start
 
@@ -22,7 +22,7 @@ figures only.
 
 ### core_block
 
-- ss_hot: gain_db 4.737799e+01, gain_lf 2.338297e+02, pole_hz 1.793388e+05, ugf_hz 1.436659e+07, gain_lf_1p5 2.338297e+02, pole_1p5p_hz 2.717553e+04, icore_ua 2.0657180000e+01, offset_code_0 -10.3733, offset_code_8 -7.5761, offset_code_16 -4.78575, offset_code_24 -1.99487, offset_code_31 0.453777, offset_code_32 0.790305, offset_code_33 1.14336, offset_code_40 3.5827, offset_code_48 6.37612, offset_code_56 9.17803, offset_code_63 11.643, out_code_0 1.53079, accel_discharge_na_code_0 0, accel_charge_na_code_0 0.0042836, cal_ota_code_0 1.53175, sense_code_0 3.19849E-05, out_code_32 0.703617, accel_discharge_na_code_32 0, accel_charge_na_code_32 0.0042836, cal_ota_code_32 0.755567, sense_code_32 1.59545, out_code_63 0.0631096, accel_discharge_na_code_63 0, accel_charge_na_code_63 0.00428331, cal_ota_code_63 0.0639246, sense_code_63 1.59624, sar_code 30, ota_at_sar_code 0.924627, dis_on_mv 1.322935e+01, chg_on_mv 1.342998e+01, charge_full_ua 40.7368, discharge_full_ua 8.62305, tail_vsd_1v55 5.4775323317e-01
+- ss_hot: gain_db 4.743285e+01, gain_lf 2.353110e+02, pole_hz 1.781347e+05, ugf_hz 1.434609e+07, gain_lf_1p5 2.353110e+02, pole_1p5p_hz 2.700624e+04, icore_ua 2.0673770000e+01, offset_code_0 -10.8092, offset_code_8 -7.90223, offset_code_16 -5.00268, offset_code_24 -2.10295, offset_code_31 0.440984, offset_code_32 0.790975, offset_code_33 1.15774, offset_code_40 3.69225, offset_code_48 6.59493, offset_code_56 9.50672, offset_code_63 12.0687, out_code_0 1.53301, accel_discharge_na_code_0 0, accel_charge_na_code_0 0.0042836, cal_ota_code_0 1.53394, sense_code_0 3.19706E-05, out_code_32 0.702254, accel_discharge_na_code_32 0, accel_charge_na_code_32 0.00428357, cal_ota_code_32 0.756296, sense_code_32 1.59542, out_code_63 0.0611417, accel_discharge_na_code_63 0, accel_charge_na_code_63 0.00428332, cal_ota_code_63 0.0619313, sense_code_63 1.59624, sar_code 30, ota_at_sar_code 0.932899, dis_on_mv 1.320158e+01, chg_on_mv 1.332899e+01, charge_full_ua 40.94, discharge_full_ua 8.62345, tail_vsd_1v55 5.4775805243e-01
 
 ### buffer_block
 
@@ -34,42 +34,42 @@ figures only.
 
 ### loop
 
-- ss_hot_esr_0.1_iload_0.0001: dc_gain_db 6.422498e+01, ugf_hz 15258, crossings 1, pm_deg 73.1858, gain_10k_db 4.2756, gm_db 57.1246, gm_hz 2.2659e+06
-- ss_hot_esr_0.1_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 7.030935e+01, ugf_hz 23697.1, crossings 1, pm_deg 64.8077, gain_10k_db 9.61999, gm_db 55.3043, gm_hz 2.5082e+06
-- ss_hot_esr_0.1_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.089248e+01, ugf_hz 24353.7, crossings 1, pm_deg 64.6868, gain_10k_db 9.93377, gm_db 55.289, gm_hz 2.57793e+06
-- ss_hot_esr_0.1_iload_0.001: dc_gain_db 6.662409e+01, ugf_hz 79733.4, crossings 1, pm_deg 65.8202, gain_10k_db 21.7462, gm_db 43.632, gm_hz 2.86333e+06
-- ss_hot_esr_0.1_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.071504e+01, ugf_hz 117415, crossings 1, pm_deg 60.781, gain_10k_db 27.4379, gm_db 41.8837, gm_hz 3.5767e+06
-- ss_hot_esr_0.1_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.142346e+01, ugf_hz 120187, crossings 1, pm_deg 60.747, gain_10k_db 27.7644, gm_db 41.8468, gm_hz 3.66822e+06
-- ss_hot_esr_0.1_iload_0.02: dc_gain_db 6.618325e+01, ugf_hz 494330, crossings 1, pm_deg 53.5607, gain_10k_db 44.6435, gm_db 30.5636, gm_hz 6.27385e+06
-- ss_hot_esr_0.1_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.958908e+01, ugf_hz 733918, crossings 1, pm_deg 56.8164, gain_10k_db 49.4289, gm_db 28.7968, gm_hz 8.51775e+06
-- ss_hot_esr_0.1_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 7.049038e+01, ugf_hz 757241, crossings 1, pm_deg 56.971, gain_10k_db 49.9215, gm_db 28.6577, gm_hz 8.72628e+06
-- ss_hot_esr_1.0_iload_0.0001: dc_gain_db 6.422475e+01, ugf_hz 15318, crossings 1, pm_deg 78.1407, gain_10k_db 4.2918, gm_db 45.9242, gm_hz 3.57656e+06
-- ss_hot_esr_1.0_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 7.030914e+01, ugf_hz 23908.7, crossings 1, pm_deg 72.5053, gain_10k_db 9.63607, gm_db 43.8698, gm_hz 3.93192e+06
-- ss_hot_esr_1.0_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.089226e+01, ugf_hz 24583.4, crossings 1, pm_deg 72.5998, gain_10k_db 9.94988, gm_db 43.6704, gm_hz 4.00735e+06
-- ss_hot_esr_1.0_iload_0.001: dc_gain_db 6.662404e+01, ugf_hz 88918.4, crossings 1, pm_deg 91.2299, gain_10k_db 21.7576, gm_db 30.5346, gm_hz 4.13966e+06
-- ss_hot_esr_1.0_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.071500e+01, ugf_hz 149411, crossings 1, pm_deg 97.4665, gain_10k_db 27.4474, gm_db 27.6822, gm_hz 4.89579e+06
-- ss_hot_esr_1.0_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.142343e+01, ugf_hz 154992, crossings 1, pm_deg 98.2566, gain_10k_db 27.7742, gm_db 27.5205, gm_hz 4.99155e+06
-- ss_hot_esr_1.0_iload_0.02: dc_gain_db 6.618325e+01, ugf_hz 2.43046e+06, crossings 1, pm_deg 67.5601, gain_10k_db 44.5727, gm_db 13.6496, gm_hz 7.49043e+06
-- ss_hot_esr_1.0_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.958908e+01, ugf_hz 4.19025e+06, crossings 1, pm_deg 51.7233, gain_10k_db 49.3412, gm_db 11.2069, gm_hz 9.75633e+06
-- ss_hot_esr_1.0_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 7.049038e+01, ugf_hz 4.35681e+06, crossings 1, pm_deg 50.6774, gain_10k_db 49.8378, gm_db 11.0034, gm_hz 9.96379e+06
+- ss_hot_esr_0.1_iload_0.0001: dc_gain_db 6.428035e+01, ugf_hz 15343.9, crossings 1, pm_deg 73.1735, gain_10k_db 4.33095, gm_db 57.0927, gm_hz 2.26071e+06
+- ss_hot_esr_0.1_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 7.034279e+01, ugf_hz 23772.2, crossings 1, pm_deg 64.793, gain_10k_db 9.6532, gm_db 55.2896, gm_hz 2.50543e+06
+- ss_hot_esr_0.1_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.092553e+01, ugf_hz 24429.7, crossings 1, pm_deg 64.6712, gain_10k_db 9.96659, gm_db 55.275, gm_hz 2.57531e+06
+- ss_hot_esr_0.1_iload_0.001: dc_gain_db 6.667872e+01, ugf_hz 80073.7, crossings 1, pm_deg 65.6478, gain_10k_db 21.8006, gm_db 43.5991, gm_hz 2.85623e+06
+- ss_hot_esr_0.1_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.074845e+01, ugf_hz 117662, crossings 1, pm_deg 60.6635, gain_10k_db 27.4709, gm_db 41.8701, gm_hz 3.57282e+06
+- ss_hot_esr_0.1_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.145645e+01, ugf_hz 120434, crossings 1, pm_deg 60.6323, gain_10k_db 27.797, gm_db 41.8336, gm_hz 3.66447e+06
+- ss_hot_esr_0.1_iload_0.02: dc_gain_db 6.623702e+01, ugf_hz 494465, crossings 1, pm_deg 53.4431, gain_10k_db 44.6966, gm_db 30.5319, gm_hz 6.25445e+06
+- ss_hot_esr_0.1_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.962251e+01, ugf_hz 733957, crossings 1, pm_deg 56.7551, gain_10k_db 49.4616, gm_db 28.7747, gm_hz 8.50397e+06
+- ss_hot_esr_0.1_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 7.052330e+01, ugf_hz 757296, crossings 1, pm_deg 56.9124, gain_10k_db 49.9536, gm_db 28.6355, gm_hz 8.71245e+06
+- ss_hot_esr_1.0_iload_0.0001: dc_gain_db 6.428012e+01, ugf_hz 15404.9, crossings 1, pm_deg 78.1563, gain_10k_db 4.34715, gm_db 45.8991, gm_hz 3.56964e+06
+- ss_hot_esr_1.0_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 7.034258e+01, ugf_hz 23985.9, crossings 1, pm_deg 72.5149, gain_10k_db 9.66928, gm_db 43.8593, gm_hz 3.9286e+06
+- ss_hot_esr_1.0_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.092531e+01, ugf_hz 24661.6, crossings 1, pm_deg 72.6085, gain_10k_db 9.9827, gm_db 43.6599, gm_hz 4.00417e+06
+- ss_hot_esr_1.0_iload_0.001: dc_gain_db 6.667868e+01, ugf_hz 89366.3, crossings 1, pm_deg 91.1476, gain_10k_db 21.812, gm_db 30.5109, gm_hz 4.13138e+06
+- ss_hot_esr_1.0_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.074842e+01, ugf_hz 149814, crossings 1, pm_deg 97.3972, gain_10k_db 27.4804, gm_db 27.6718, gm_hz 4.89155e+06
+- ss_hot_esr_1.0_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.145641e+01, ugf_hz 155404, crossings 1, pm_deg 98.1896, gain_10k_db 27.8067, gm_db 27.5102, gm_hz 4.98747e+06
+- ss_hot_esr_1.0_iload_0.02: dc_gain_db 6.623702e+01, ugf_hz 2.42891e+06, crossings 1, pm_deg 67.4775, gain_10k_db 44.6259, gm_db 13.6236, gm_hz 7.47041e+06
+- ss_hot_esr_1.0_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.962251e+01, ugf_hz 4.18866e+06, crossings 1, pm_deg 51.683, gain_10k_db 49.3739, gm_db 11.1831, gm_hz 9.74039e+06
+- ss_hot_esr_1.0_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 7.052330e+01, ugf_hz 4.35544e+06, crossings 1, pm_deg 50.6372, gain_10k_db 49.87, gm_db 10.9795, gm_hz 9.94788e+06
 
 ### psr
 
-- ss_hot_iload_0.02: psr_10k_db 4.879249e+01, psr_100k_db 3.618183e+01, psr_1m_db 3.393691e+01, gate_ripple_10k_db 4.773621e-01
+- ss_hot_iload_0.02: psr_10k_db 4.880385e+01, psr_100k_db 3.619265e+01, psr_1m_db 3.390425e+01, gate_ripple_10k_db 4.773720e-01
 
 ### loop_blocks
 
-- ss_hot: ota_gain_db 47.1978, ota_pole_hz 186964, ota_second_hz 3.30237e+06, step_low 2.0675, step_high 0.696453, step_start_hz 1688.39, step_end_hz 54941.9, gate_pole_hz 4.44278e+06, gm_pass_s 0.012791, g_10k_s 0.769419, g_100k_s 0.475581
+- ss_hot: ota_gain_db 47.2524, ota_pole_hz 185549, ota_second_hz 3.2903e+06, step_low 2.0675, step_high 0.696453, step_start_hz 1688.38, step_end_hz 54941.8, gate_pole_hz 4.44233e+06, gm_pass_s 0.012791, g_10k_s 0.774255, g_100k_s 0.477826
 
 ## ff_cold
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 53.883 | deg | ff_cold esr=1.0 iload=0.02 | 53.883 | 94.998 | met on the schematic |
-| Supply rejection at 10 kHz, 20 mA | at least 40 | 51.166 | dB | ff_cold iload=0.02 | 51.166 | 51.166 | met on the schematic |
+| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 53.828 | deg | ff_cold esr=1.0 iload=0.02 | 53.828 | 94.907 | met on the schematic |
+| Supply rejection at 10 kHz, 20 mA | at least 40 | 51.182 | dB | ff_cold iload=0.02 | 51.182 | 51.182 | met on the schematic |
 | Bias current 5 us after a fast or slow VIN ramp, share of its final value | at least 90 | 100 | % | ff_cold ramp=1e-05 | 100 | 100 | met on the schematic |
-| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 36.85 | dB | ff_cold iload=0.02 | 36.85 | 36.85 | met on the schematic (stretch) |
-| Loop phase margin at -40 C with VIN at 1.8 and 1.98 V, loads of 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 53.883 | deg | ff_cold esr=1.0 iload=0.02 temp=-40 vdd=1.98 | 53.883 | 94.998 | met on the schematic |
+| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 36.855 | dB | ff_cold iload=0.02 | 36.855 | 36.855 | met on the schematic (stretch) |
+| Loop phase margin at -40 C with VIN at 1.8 and 1.98 V, loads of 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 53.828 | deg | ff_cold esr=1.0 iload=0.02 temp=-40 vdd=1.98 | 53.828 | 94.907 | met on the schematic |
 
 ### bias_start
 
@@ -78,7 +78,7 @@ figures only.
 
 ### core_block
 
-- ff_cold: gain_db 4.845870e+01, gain_lf 2.648103e+02, pole_hz 2.044123e+05, ugf_hz 2.079062e+07, gain_lf_1p5 2.648103e+02, pole_1p5p_hz 3.563622e+04, icore_ua 2.0799440000e+01, offset_code_0 -10.1801, offset_code_8 -7.54835, offset_code_16 -4.92836, offset_code_24 -2.31582, offset_code_31 -0.022734, offset_code_32 0.293278, offset_code_33 0.623205, offset_code_40 2.90328, offset_code_48 5.51816, offset_code_56 8.14221, offset_code_63 10.4592, out_code_0 1.93065, accel_discharge_na_code_0 2.06224E-05, accel_charge_na_code_0 0, cal_ota_code_0 1.93158, sense_code_0 4.67315E-07, out_code_32 0.819402, accel_discharge_na_code_32 2.06224E-05, accel_charge_na_code_32 0, cal_ota_code_32 0.866925, sense_code_32 1.97406, out_code_63 0.0373914, accel_discharge_na_code_63 2.05946E-05, accel_charge_na_code_63 0, cal_ota_code_63 0.0376846, sense_code_63 1.97319, sar_code 31, ota_at_sar_code 0.954466, dis_on_mv 9.081603e+00, chg_on_mv 9.127018e+00, charge_full_ua 98.0201, discharge_full_ua 33.5089, tail_vsd_1v55 2.4573220532e-01
+- ff_cold: gain_db 4.850125e+01, gain_lf 2.661109e+02, pole_hz 2.033494e+05, ugf_hz 2.077806e+07, gain_lf_1p5 2.661109e+02, pole_1p5p_hz 3.545349e+04, icore_ua 2.0788470000e+01, offset_code_0 -10.4412, offset_code_8 -7.74259, offset_code_16 -5.05669, offset_code_24 -2.37882, offset_code_31 -0.028427, offset_code_32 0.295315, offset_code_33 0.633516, offset_code_40 2.9704, offset_code_48 5.65073, offset_code_56 8.34092, offset_code_63 10.717, out_code_0 1.93204, accel_discharge_na_code_0 2.06224E-05, accel_charge_na_code_0 0, cal_ota_code_0 1.93297, sense_code_0 4.67315E-07, out_code_32 0.818459, accel_discharge_na_code_32 2.06224E-05, accel_charge_na_code_32 0, cal_ota_code_32 0.867421, sense_code_32 1.97398, out_code_63 0.0363644, accel_discharge_na_code_63 2.05946E-05, accel_charge_na_code_63 0, cal_ota_code_63 0.0366502, sense_code_63 1.97319, sar_code 31, ota_at_sar_code 0.957524, dis_on_mv 9.142585e+00, chg_on_mv 9.175945e+00, charge_full_ua 100.165, discharge_full_ua 33.5081, tail_vsd_1v55 2.3588959087e-01
 
 ### buffer_block
 
@@ -90,42 +90,42 @@ figures only.
 
 ### loop
 
-- ff_cold_esr_0.1_iload_0.0001: dc_gain_db 7.028521e+01, ugf_hz 27883.5, crossings 1, pm_deg 62.6279, gain_10k_db 12.028, gm_db 59.1684, gm_hz 3.75512e+06
-- ff_cold_esr_0.1_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.978713e+01, ugf_hz 27296.8, crossings 1, pm_deg 62.7131, gain_10k_db 11.7736, gm_db 59.2044, gm_hz 3.66069e+06
-- ff_cold_esr_0.1_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.028521e+01, ugf_hz 27883.5, crossings 1, pm_deg 62.6279, gain_10k_db 12.028, gm_db 59.1684, gm_hz 3.75512e+06
-- ff_cold_esr_0.1_iload_0.001: dc_gain_db 7.071737e+01, ugf_hz 131525, crossings 1, pm_deg 55.1521, gain_10k_db 29.906, gm_db 44.4225, gm_hz 5.00171e+06
-- ff_cold_esr_0.1_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.011668e+01, ugf_hz 129307, crossings 1, pm_deg 55.1846, gain_10k_db 29.6394, gm_db 44.4579, gm_hz 4.88062e+06
-- ff_cold_esr_0.1_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.071737e+01, ugf_hz 131525, crossings 1, pm_deg 55.1521, gain_10k_db 29.906, gm_db 44.4225, gm_hz 5.00171e+06
-- ff_cold_esr_0.1_iload_0.02: dc_gain_db 6.968509e+01, ugf_hz 740420, crossings 1, pm_deg 57.7164, gain_10k_db 52.2424, gm_db 29.2986, gm_hz 1.09991e+07
-- ff_cold_esr_0.1_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.891463e+01, ugf_hz 720795, crossings 1, pm_deg 57.2139, gain_10k_db 51.8197, gm_db 29.418, gm_hz 1.07443e+07
-- ff_cold_esr_0.1_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.968509e+01, ugf_hz 740420, crossings 1, pm_deg 57.7164, gain_10k_db 52.2424, gm_db 29.2986, gm_hz 1.09991e+07
-- ff_cold_esr_1.0_iload_0.0001: dc_gain_db 7.028501e+01, ugf_hz 28224.5, crossings 1, pm_deg 71.6946, gain_10k_db 12.044, gm_db 44.974, gm_hz 5.13945e+06
-- ff_cold_esr_1.0_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.978694e+01, ugf_hz 27617.1, crossings 1, pm_deg 71.5912, gain_10k_db 11.7896, gm_db 45.1331, gm_hz 5.04295e+06
-- ff_cold_esr_1.0_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.028501e+01, ugf_hz 28224.5, crossings 1, pm_deg 71.6946, gain_10k_db 12.044, gm_db 44.974, gm_hz 5.13945e+06
-- ff_cold_esr_1.0_iload_0.001: dc_gain_db 7.071734e+01, ugf_hz 173131, crossings 1, pm_deg 94.9982, gain_10k_db 29.9149, gm_db 28.5771, gm_hz 6.27646e+06
-- ff_cold_esr_1.0_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.011665e+01, ugf_hz 168501, crossings 1, pm_deg 94.3862, gain_10k_db 29.648, gm_db 28.704, gm_hz 6.15334e+06
-- ff_cold_esr_1.0_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.071734e+01, ugf_hz 173131, crossings 1, pm_deg 94.9982, gain_10k_db 29.9149, gm_db 28.5771, gm_hz 6.27646e+06
-- ff_cold_esr_1.0_iload_0.02: dc_gain_db 6.968509e+01, ugf_hz 5.2335e+06, crossings 1, pm_deg 53.8825, gain_10k_db 52.1435, gm_db 11.1485, gm_hz 1.21646e+07
-- ff_cold_esr_1.0_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.891463e+01, ugf_hz 5.04322e+06, crossings 1, pm_deg 54.8987, gain_10k_db 51.7168, gm_db 11.313, gm_hz 1.19109e+07
-- ff_cold_esr_1.0_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.968509e+01, ugf_hz 5.2335e+06, crossings 1, pm_deg 53.8825, gain_10k_db 52.1435, gm_db 11.1485, gm_hz 1.21646e+07
+- ff_cold_esr_0.1_iload_0.0001: dc_gain_db 7.032797e+01, ugf_hz 27992.7, crossings 1, pm_deg 62.6112, gain_10k_db 12.0704, gm_db 59.1493, gm_hz 3.74951e+06
+- ff_cold_esr_0.1_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.983037e+01, ugf_hz 27405.1, crossings 1, pm_deg 62.6966, gain_10k_db 11.8165, gm_db 59.1845, gm_hz 3.65491e+06
+- ff_cold_esr_0.1_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.032797e+01, ugf_hz 27992.7, crossings 1, pm_deg 62.6112, gain_10k_db 12.0704, gm_db 59.1493, gm_hz 3.74951e+06
+- ff_cold_esr_0.1_iload_0.001: dc_gain_db 7.076002e+01, ugf_hz 131867, crossings 1, pm_deg 55.003, gain_10k_db 29.9481, gm_db 44.405, gm_hz 4.99433e+06
+- ff_cold_esr_0.1_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.015983e+01, ugf_hz 129649, crossings 1, pm_deg 55.0312, gain_10k_db 29.6819, gm_db 44.44, gm_hz 4.87307e+06
+- ff_cold_esr_0.1_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.076002e+01, ugf_hz 131867, crossings 1, pm_deg 55.003, gain_10k_db 29.9481, gm_db 44.405, gm_hz 4.99433e+06
+- ff_cold_esr_0.1_iload_0.02: dc_gain_db 6.972760e+01, ugf_hz 740495, crossings 1, pm_deg 57.6358, gain_10k_db 52.2839, gm_db 29.2717, gm_hz 1.09751e+07
+- ff_cold_esr_0.1_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.895771e+01, ugf_hz 720848, crossings 1, pm_deg 57.1292, gain_10k_db 51.8618, gm_db 29.3913, gm_hz 1.07204e+07
+- ff_cold_esr_0.1_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.972760e+01, ugf_hz 740495, crossings 1, pm_deg 57.6358, gain_10k_db 52.2839, gm_db 29.2717, gm_hz 1.09751e+07
+- ff_cold_esr_1.0_iload_0.0001: dc_gain_db 7.032777e+01, ugf_hz 28338.5, crossings 1, pm_deg 71.7119, gain_10k_db 12.0864, gm_db 44.9592, gm_hz 5.13321e+06
+- ff_cold_esr_1.0_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.983018e+01, ugf_hz 27729.3, crossings 1, pm_deg 71.6094, gain_10k_db 11.8325, gm_db 45.1179, gm_hz 5.0365e+06
+- ff_cold_esr_1.0_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.032777e+01, ugf_hz 28338.5, crossings 1, pm_deg 71.7119, gain_10k_db 12.0864, gm_db 44.9592, gm_hz 5.13321e+06
+- ff_cold_esr_1.0_iload_0.001: dc_gain_db 7.075999e+01, ugf_hz 173718, crossings 1, pm_deg 94.907, gain_10k_db 29.957, gm_db 28.5625, gm_hz 6.26858e+06
+- ff_cold_esr_1.0_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.015980e+01, ugf_hz 169085, crossings 1, pm_deg 94.2915, gain_10k_db 29.6905, gm_db 28.6892, gm_hz 6.14526e+06
+- ff_cold_esr_1.0_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.075999e+01, ugf_hz 173718, crossings 1, pm_deg 94.907, gain_10k_db 29.957, gm_db 28.5625, gm_hz 6.26858e+06
+- ff_cold_esr_1.0_iload_0.02: dc_gain_db 6.972759e+01, ugf_hz 5.23037e+06, crossings 1, pm_deg 53.8282, gain_10k_db 52.185, gm_db 11.1207, gm_hz 1.21386e+07
+- ff_cold_esr_1.0_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.895771e+01, ugf_hz 5.03984e+06, crossings 1, pm_deg 54.8447, gain_10k_db 51.7589, gm_db 11.2854, gm_hz 1.18849e+07
+- ff_cold_esr_1.0_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.972759e+01, ugf_hz 5.23037e+06, crossings 1, pm_deg 53.8282, gain_10k_db 52.185, gm_db 11.1207, gm_hz 1.21386e+07
 
 ### psr
 
-- ff_cold_iload_0.02: psr_10k_db 5.116617e+01, psr_100k_db 3.685019e+01, psr_1m_db 3.282862e+01, gate_ripple_10k_db 4.233592e-01
+- ff_cold_iload_0.02: psr_10k_db 5.118221e+01, psr_100k_db 3.685525e+01, psr_1m_db 3.279004e+01, gate_ripple_10k_db 4.233642e-01
 
 ### loop_blocks
 
-- ff_cold: ota_gain_db 48.4503, ota_pole_hz 231461, ota_second_hz 4.99916e+06, step_low 2.72078, step_high 0.643283, step_start_hz 3253.31, step_end_hz 119249, gate_pole_hz 5.996e+06, gm_pass_s 0.0197035, g_10k_s 1.97015, g_100k_s 0.917836
+- ff_cold: ota_gain_db 48.493, ota_pole_hz 230076, ota_second_hz 4.98624e+06, step_low 2.72078, step_high 0.643282, step_start_hz 3253.31, step_end_hz 119249, gate_pole_hz 5.99534e+06, gm_pass_s 0.0197035, g_10k_s 1.97971, g_100k_s 0.921631
 
 ## ff_hot_low
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 56.015 | deg | ff_hot_low esr=0.1 iload=0.02 | 56.015 | 90.122 | met on the schematic |
-| Supply rejection at 10 kHz, 20 mA | at least 40 | 48.99 | dB | ff_hot_low iload=0.02 | 48.99 | 48.99 | met on the schematic |
+| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 55.856 | deg | ff_hot_low esr=0.1 iload=0.02 | 55.856 | 90.084 | met on the schematic |
+| Supply rejection at 10 kHz, 20 mA | at least 40 | 49.005 | dB | ff_hot_low iload=0.02 | 49.005 | 49.005 | met on the schematic |
 | Bias current 5 us after a fast or slow VIN ramp, share of its final value | at least 90 | 100 | % | ff_hot_low ramp=1e-05 | 100 | 100 | met on the schematic |
-| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 35.625 | dB | ff_hot_low iload=0.02 | 35.625 | 35.625 | met on the schematic (stretch) |
-| Loop phase margin at -40 C with VIN at 1.8 and 1.98 V, loads of 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 53.883 | deg | ff_hot_low esr=1.0 iload=0.02 temp=-40 vdd=1.98 | 53.883 | 94.998 | met on the schematic |
+| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 35.634 | dB | ff_hot_low iload=0.02 | 35.634 | 35.634 | met on the schematic (stretch) |
+| Loop phase margin at -40 C with VIN at 1.8 and 1.98 V, loads of 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 53.828 | deg | ff_hot_low esr=1.0 iload=0.02 temp=-40 vdd=1.98 | 53.828 | 94.907 | met on the schematic |
 
 ### bias_start
 
@@ -134,7 +134,7 @@ figures only.
 
 ### core_block
 
-- ff_hot_low: gain_db 4.738489e+01, gain_lf 2.340155e+02, pole_hz 1.850463e+05, ugf_hz 1.646010e+07, gain_lf_1p5 2.340155e+02, pole_1p5p_hz 3.238343e+04, icore_ua 2.5488190000e+01, offset_code_0 -13.2756, offset_code_8 -9.77079, offset_code_16 -6.27657, offset_code_24 -2.78511, offset_code_31 0.278938, offset_code_32 0.701003, offset_code_33 1.14219, offset_code_40 4.19399, offset_code_48 7.69135, offset_code_56 11.2012, offset_code_63 14.294, out_code_0 1.53947, accel_discharge_na_code_0 0.000925302, accel_charge_na_code_0 0, cal_ota_code_0 1.5407, sense_code_0 0.000386702, out_code_32 0.725803, accel_discharge_na_code_32 0.00092569, accel_charge_na_code_32 0, cal_ota_code_32 0.876112, sense_code_32 1.59272, out_code_63 0.0567083, accel_discharge_na_code_63 11678.9, accel_charge_na_code_63 0, cal_ota_code_63 0.064615, sense_code_63 1.59491, sar_code 30, ota_at_sar_code 1.05434, dis_on_mv 1.244424e+01, chg_on_mv 1.279141e+01, charge_full_ua 47.7662, discharge_full_ua 11.6784, tail_vsd_1v55 5.6639809522e-01
+- ff_hot_low: gain_db 4.745190e+01, gain_lf 2.358277e+02, pole_hz 1.835646e+05, ugf_hz 1.642827e+07, gain_lf_1p5 2.358277e+02, pole_1p5p_hz 3.212655e+04, icore_ua 2.5496540000e+01, offset_code_0 -13.812, offset_code_8 -10.1715, offset_code_16 -6.54276, offset_code_24 -2.91749, offset_code_31 0.263793, offset_code_32 0.702156, offset_code_33 1.16022, offset_code_40 4.32888, offset_code_48 7.96062, offset_code_56 11.6059, offset_code_63 14.8191, out_code_0 1.54168, accel_discharge_na_code_0 0.000924566, accel_charge_na_code_0 0, cal_ota_code_0 1.54289, sense_code_0 0.000385897, out_code_32 0.724218, accel_discharge_na_code_32 0.00092569, accel_charge_na_code_32 0, cal_ota_code_32 0.877586, sense_code_32 1.59259, out_code_63 0.0546564, accel_discharge_na_code_63 11679, accel_charge_na_code_63 0, cal_ota_code_63 0.0622983, sense_code_63 1.59491, sar_code 30, ota_at_sar_code 1.0637, dis_on_mv 1.238157e+01, chg_on_mv 1.262816e+01, charge_full_ua 47.7664, discharge_full_ua 11.6786, tail_vsd_1v55 5.6640471576e-01
 
 ### buffer_block
 
@@ -146,42 +146,42 @@ figures only.
 
 ### loop
 
-- ff_hot_low_esr_0.1_iload_0.0001: dc_gain_db 5.983159e+01, ugf_hz 12018.9, crossings 1, pm_deg 72.829, gain_10k_db 1.9483, gm_db 63.6921, gm_hz 3.54064e+06
-- ff_hot_low_esr_0.1_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.978713e+01, ugf_hz 27296.8, crossings 1, pm_deg 62.7131, gain_10k_db 11.7736, gm_db 59.2044, gm_hz 3.66069e+06
-- ff_hot_low_esr_0.1_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.028521e+01, ugf_hz 27883.5, crossings 1, pm_deg 62.6279, gain_10k_db 12.028, gm_db 59.1684, gm_hz 3.75512e+06
-- ff_hot_low_esr_0.1_iload_0.001: dc_gain_db 6.356670e+01, ugf_hz 72026.4, crossings 1, pm_deg 67.0821, gain_10k_db 20.8072, gm_db 47.4764, gm_hz 4.03319e+06
-- ff_hot_low_esr_0.1_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.011668e+01, ugf_hz 129307, crossings 1, pm_deg 55.1846, gain_10k_db 29.6394, gm_db 44.4579, gm_hz 4.88062e+06
-- ff_hot_low_esr_0.1_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.071737e+01, ugf_hz 131525, crossings 1, pm_deg 55.1521, gain_10k_db 29.906, gm_db 44.4225, gm_hz 5.00171e+06
-- ff_hot_low_esr_0.1_iload_0.02: dc_gain_db 6.352568e+01, ugf_hz 472260, crossings 1, pm_deg 56.015, gain_10k_db 44.5005, gm_db 32.1854, gm_hz 8.28881e+06
-- ff_hot_low_esr_0.1_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.891463e+01, ugf_hz 720795, crossings 1, pm_deg 57.2139, gain_10k_db 51.8197, gm_db 29.418, gm_hz 1.07443e+07
-- ff_hot_low_esr_0.1_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.968509e+01, ugf_hz 740420, crossings 1, pm_deg 57.7164, gain_10k_db 52.2424, gm_db 29.2986, gm_hz 1.09991e+07
-- ff_hot_low_esr_1.0_iload_0.0001: dc_gain_db 5.983138e+01, ugf_hz 12046.3, crossings 1, pm_deg 76.732, gain_10k_db 1.96441, gm_db 49.4414, gm_hz 4.81017e+06
-- ff_hot_low_esr_1.0_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.978694e+01, ugf_hz 27617.1, crossings 1, pm_deg 71.5912, gain_10k_db 11.7896, gm_db 45.1331, gm_hz 5.04295e+06
-- ff_hot_low_esr_1.0_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.028501e+01, ugf_hz 28224.5, crossings 1, pm_deg 71.6946, gain_10k_db 12.044, gm_db 44.974, gm_hz 5.13945e+06
-- ff_hot_low_esr_1.0_iload_0.001: dc_gain_db 6.356666e+01, ugf_hz 78536.7, crossings 1, pm_deg 90.1221, gain_10k_db 20.8182, gm_db 32.495, gm_hz 5.28212e+06
-- ff_hot_low_esr_1.0_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.011665e+01, ugf_hz 168501, crossings 1, pm_deg 94.3862, gain_10k_db 29.648, gm_db 28.704, gm_hz 6.15334e+06
-- ff_hot_low_esr_1.0_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.071734e+01, ugf_hz 173131, crossings 1, pm_deg 94.9982, gain_10k_db 29.9149, gm_db 28.5771, gm_hz 6.27646e+06
-- ff_hot_low_esr_1.0_iload_0.02: dc_gain_db 6.352568e+01, ugf_hz 2.7456e+06, crossings 1, pm_deg 76.5298, gain_10k_db 44.4207, gm_db 14.5349, gm_hz 9.4423e+06
-- ff_hot_low_esr_1.0_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.891463e+01, ugf_hz 5.04322e+06, crossings 1, pm_deg 54.8987, gain_10k_db 51.7168, gm_db 11.313, gm_hz 1.19109e+07
-- ff_hot_low_esr_1.0_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.968509e+01, ugf_hz 5.2335e+06, crossings 1, pm_deg 53.8825, gain_10k_db 52.1435, gm_db 11.1485, gm_hz 1.21646e+07
+- ff_hot_low_esr_0.1_iload_0.0001: dc_gain_db 5.989566e+01, ugf_hz 12092.6, crossings 1, pm_deg 72.835, gain_10k_db 2.01201, gm_db 63.6555, gm_hz 3.53045e+06
+- ff_hot_low_esr_0.1_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.983037e+01, ugf_hz 27405.1, crossings 1, pm_deg 62.6966, gain_10k_db 11.8165, gm_db 59.1845, gm_hz 3.65491e+06
+- ff_hot_low_esr_0.1_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.032797e+01, ugf_hz 27992.7, crossings 1, pm_deg 62.6112, gain_10k_db 12.0704, gm_db 59.1493, gm_hz 3.74951e+06
+- ff_hot_low_esr_0.1_iload_0.001: dc_gain_db 6.362748e+01, ugf_hz 72415.4, crossings 1, pm_deg 66.9356, gain_10k_db 20.8675, gm_db 47.4387, gm_hz 4.02113e+06
+- ff_hot_low_esr_0.1_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.015983e+01, ugf_hz 129649, crossings 1, pm_deg 55.0312, gain_10k_db 29.6819, gm_db 44.44, gm_hz 4.87307e+06
+- ff_hot_low_esr_0.1_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.076002e+01, ugf_hz 131867, crossings 1, pm_deg 55.003, gain_10k_db 29.9481, gm_db 44.405, gm_hz 4.99433e+06
+- ff_hot_low_esr_0.1_iload_0.02: dc_gain_db 6.358245e+01, ugf_hz 472530, crossings 1, pm_deg 55.8562, gain_10k_db 44.5563, gm_db 32.149, gm_hz 8.25835e+06
+- ff_hot_low_esr_0.1_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.895771e+01, ugf_hz 720848, crossings 1, pm_deg 57.1292, gain_10k_db 51.8618, gm_db 29.3913, gm_hz 1.07204e+07
+- ff_hot_low_esr_0.1_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.972760e+01, ugf_hz 740495, crossings 1, pm_deg 57.6358, gain_10k_db 52.2839, gm_db 29.2717, gm_hz 1.09751e+07
+- ff_hot_low_esr_1.0_iload_0.0001: dc_gain_db 5.989544e+01, ugf_hz 12120.5, crossings 1, pm_deg 76.7623, gain_10k_db 2.02812, gm_db 49.4108, gm_hz 4.79828e+06
+- ff_hot_low_esr_1.0_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.983018e+01, ugf_hz 27729.3, crossings 1, pm_deg 71.6094, gain_10k_db 11.8325, gm_db 45.1179, gm_hz 5.0365e+06
+- ff_hot_low_esr_1.0_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.032777e+01, ugf_hz 28338.5, crossings 1, pm_deg 71.7119, gain_10k_db 12.0864, gm_db 44.9592, gm_hz 5.13321e+06
+- ff_hot_low_esr_1.0_iload_0.001: dc_gain_db 6.362744e+01, ugf_hz 79026.7, crossings 1, pm_deg 90.0841, gain_10k_db 20.8785, gm_db 32.4652, gm_hz 5.26857e+06
+- ff_hot_low_esr_1.0_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.015980e+01, ugf_hz 169085, crossings 1, pm_deg 94.2915, gain_10k_db 29.6905, gm_db 28.6892, gm_hz 6.14526e+06
+- ff_hot_low_esr_1.0_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.075999e+01, ugf_hz 173718, crossings 1, pm_deg 94.907, gain_10k_db 29.957, gm_db 28.5625, gm_hz 6.26858e+06
+- ff_hot_low_esr_1.0_iload_0.02: dc_gain_db 6.358245e+01, ugf_hz 2.74309e+06, crossings 1, pm_deg 76.4318, gain_10k_db 44.4766, gm_db 14.5027, gm_hz 9.41053e+06
+- ff_hot_low_esr_1.0_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.895771e+01, ugf_hz 5.03984e+06, crossings 1, pm_deg 54.8447, gain_10k_db 51.7589, gm_db 11.2854, gm_hz 1.18849e+07
+- ff_hot_low_esr_1.0_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.972759e+01, ugf_hz 5.23037e+06, crossings 1, pm_deg 53.8282, gain_10k_db 52.185, gm_db 11.1207, gm_hz 1.21386e+07
 
 ### psr
 
-- ff_hot_low_iload_0.02: psr_10k_db 4.899018e+01, psr_100k_db 3.562534e+01, psr_1m_db 3.212441e+01, gate_ripple_10k_db 5.260964e-01
+- ff_hot_low_iload_0.02: psr_10k_db 4.900545e+01, psr_100k_db 3.563415e+01, psr_1m_db 3.205997e+01, gate_ripple_10k_db 5.261026e-01
 
 ### loop_blocks
 
-- ff_hot_low: ota_gain_db 45.7729, ota_pole_hz 270364, ota_second_hz 4.14757e+06, step_low 1.91554, step_high 0.679529, step_start_hz 2644.84, step_end_hz 92706.1, gate_pole_hz 5.0185e+06, gm_pass_s 0.0123028, g_10k_s 0.690585, g_100k_s 0.417767
+- ff_hot_low: ota_gain_db 45.8336, ota_pole_hz 268095, ota_second_hz 4.12731e+06, step_low 1.91554, step_high 0.67953, step_start_hz 2644.84, step_end_hz 92706.1, gate_pole_hz 5.01791e+06, gm_pass_s 0.0123028, g_10k_s 0.695394, g_100k_s 0.420328
 
 ## ff_cold_low
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 55.387 | deg | ff_cold_low esr=0.1 iload=0.001 | 55.387 | 93.495 | met on the schematic |
-| Supply rejection at 10 kHz, 20 mA | at least 40 | 49.307 | dB | ff_cold_low iload=0.02 | 49.307 | 49.307 | met on the schematic |
+| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 55.227 | deg | ff_cold_low esr=0.1 iload=0.001 | 55.227 | 93.396 | met on the schematic |
+| Supply rejection at 10 kHz, 20 mA | at least 40 | 49.331 | dB | ff_cold_low iload=0.02 | 49.331 | 49.331 | met on the schematic |
 | Bias current 5 us after a fast or slow VIN ramp, share of its final value | at least 90 | 100 | % | ff_cold_low ramp=1e-05 | 100 | 100 | met on the schematic |
-| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 36.186 | dB | ff_cold_low iload=0.02 | 36.186 | 36.186 | met on the schematic (stretch) |
-| Loop phase margin at -40 C with VIN at 1.8 and 1.98 V, loads of 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 53.883 | deg | ff_cold_low esr=1.0 iload=0.02 temp=-40 vdd=1.98 | 53.883 | 94.998 | met on the schematic |
+| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 36.192 | dB | ff_cold_low iload=0.02 | 36.192 | 36.192 | met on the schematic (stretch) |
+| Loop phase margin at -40 C with VIN at 1.8 and 1.98 V, loads of 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 53.828 | deg | ff_cold_low esr=1.0 iload=0.02 temp=-40 vdd=1.98 | 53.828 | 94.907 | met on the schematic |
 
 ### bias_start
 
@@ -190,7 +190,7 @@ figures only.
 
 ### core_block
 
-- ff_cold_low: gain_db 4.790209e+01, gain_lf 2.483731e+02, pole_hz 1.968832e+05, ugf_hz 1.636713e+07, gain_lf_1p5 2.483731e+02, pole_1p5p_hz 3.363772e+04, icore_ua 1.9580630000e+01, offset_code_0 -8.82512, offset_code_8 -6.17547, offset_code_16 -3.53449, offset_code_24 -0.897848, offset_code_31 1.41903, offset_code_32 1.73843, offset_code_33 2.07204, offset_code_40 4.37884, offset_code_48 7.02742, offset_code_56 9.68861, offset_code_63 12.0413, out_code_0 1.5535, accel_discharge_na_code_0 0.000400679, accel_charge_na_code_0 0, cal_ota_code_0 1.55442, sense_code_0 1.15147E-07, out_code_32 0.448512, accel_discharge_na_code_32 0.000400666, accel_charge_na_code_32 0, cal_ota_code_32 0.493283, sense_code_32 1.58388, out_code_63 0.0318446, accel_discharge_na_code_63 19819.6, accel_charge_na_code_63 0, cal_ota_code_63 0.032076, sense_code_63 1.59556, sar_code 31, ota_at_sar_code 0.576207, dis_on_mv 9.050275e+00, chg_on_mv 8.779543e+00, charge_full_ua 39.2873, discharge_full_ua 19.8221, tail_vsd_1v55 2.4573220532e-01
+- ff_cold_low: gain_db 4.794733e+01, gain_lf 2.496700e+02, pole_hz 1.958532e+05, ugf_hz 1.636125e+07, gain_lf_1p5 2.496700e+02, pole_1p5p_hz 3.346528e+04, icore_ua 1.9573990000e+01, offset_code_0 -9.09479, offset_code_8 -27.6677, offset_code_16 -3.67102, offset_code_24 -0.968656, offset_code_31 1.406, offset_code_32 1.73321, offset_code_33 2.07517, offset_code_40 4.4394, offset_code_48 7.15427, offset_code_56 9.88262, offset_code_63 12.2954, out_code_0 1.55487, accel_discharge_na_code_0 0.000400679, accel_charge_na_code_0 0, cal_ota_code_0 1.55578, sense_code_0 1.15147E-07, out_code_32 0.447472, accel_discharge_na_code_32 0.000400666, accel_charge_na_code_32 0, cal_ota_code_32 0.493779, sense_code_32 1.58353, out_code_63 0.030993, accel_discharge_na_code_63 19819.7, accel_charge_na_code_63 0, cal_ota_code_63 0.0312195, sense_code_63 1.59556, sar_code 31, ota_at_sar_code 0.57918, dis_on_mv 9.102781e+00, chg_on_mv 8.826241e+00, charge_full_ua 38.6573, discharge_full_ua 19.8207, tail_vsd_1v55 2.3588959087e-01
 
 ### buffer_block
 
@@ -202,42 +202,42 @@ figures only.
 
 ### loop
 
-- ff_cold_low_esr_0.1_iload_0.0001: dc_gain_db 6.896004e+01, ugf_hz 26354.6, crossings 1, pm_deg 62.8282, gain_10k_db 11.3619, gm_db 59.2742, gm_hz 3.53318e+06
-- ff_cold_low_esr_0.1_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.978713e+01, ugf_hz 27296.8, crossings 1, pm_deg 62.7131, gain_10k_db 11.7736, gm_db 59.2044, gm_hz 3.66069e+06
-- ff_cold_low_esr_0.1_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.028521e+01, ugf_hz 27883.5, crossings 1, pm_deg 62.6279, gain_10k_db 12.028, gm_db 59.1684, gm_hz 3.75512e+06
-- ff_cold_low_esr_0.1_iload_0.001: dc_gain_db 6.909370e+01, ugf_hz 125386, crossings 1, pm_deg 55.3874, gain_10k_db 29.1731, gm_db 44.5433, gm_hz 4.71838e+06
-- ff_cold_low_esr_0.1_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.011668e+01, ugf_hz 129307, crossings 1, pm_deg 55.1846, gain_10k_db 29.6394, gm_db 44.4579, gm_hz 4.88062e+06
-- ff_cold_low_esr_0.1_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.071737e+01, ugf_hz 131525, crossings 1, pm_deg 55.1521, gain_10k_db 29.906, gm_db 44.4225, gm_hz 5.00171e+06
-- ff_cold_low_esr_0.1_iload_0.02: dc_gain_db 6.750159e+01, ugf_hz 692044, crossings 1, pm_deg 56.6813, gain_10k_db 51.0547, gm_db 29.5884, gm_hz 1.03603e+07
-- ff_cold_low_esr_0.1_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.891463e+01, ugf_hz 720795, crossings 1, pm_deg 57.2139, gain_10k_db 51.8197, gm_db 29.418, gm_hz 1.07443e+07
-- ff_cold_low_esr_0.1_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.968509e+01, ugf_hz 740420, crossings 1, pm_deg 57.7164, gain_10k_db 52.2424, gm_db 29.2986, gm_hz 1.09991e+07
-- ff_cold_low_esr_1.0_iload_0.0001: dc_gain_db 6.895985e+01, ugf_hz 26641.4, crossings 1, pm_deg 71.4, gain_10k_db 11.3778, gm_db 45.373, gm_hz 4.90829e+06
-- ff_cold_low_esr_1.0_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.978694e+01, ugf_hz 27617.1, crossings 1, pm_deg 71.5912, gain_10k_db 11.7896, gm_db 45.1331, gm_hz 5.04295e+06
-- ff_cold_low_esr_1.0_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.028501e+01, ugf_hz 28224.5, crossings 1, pm_deg 71.6946, gain_10k_db 12.044, gm_db 44.974, gm_hz 5.13945e+06
-- ff_cold_low_esr_1.0_iload_0.001: dc_gain_db 6.909367e+01, ugf_hz 160721, crossings 1, pm_deg 93.4952, gain_10k_db 29.1811, gm_db 28.9046, gm_hz 5.98342e+06
-- ff_cold_low_esr_1.0_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.011665e+01, ugf_hz 168501, crossings 1, pm_deg 94.3862, gain_10k_db 29.648, gm_db 28.704, gm_hz 6.15334e+06
-- ff_cold_low_esr_1.0_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.071734e+01, ugf_hz 173131, crossings 1, pm_deg 94.9982, gain_10k_db 29.9149, gm_db 28.5771, gm_hz 6.27646e+06
-- ff_cold_low_esr_1.0_iload_0.02: dc_gain_db 6.750159e+01, ugf_hz 4.76464e+06, crossings 1, pm_deg 56.4634, gain_10k_db 50.9439, gm_db 11.5612, gm_hz 1.15269e+07
-- ff_cold_low_esr_1.0_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.891463e+01, ugf_hz 5.04322e+06, crossings 1, pm_deg 54.8987, gain_10k_db 51.7168, gm_db 11.313, gm_hz 1.19109e+07
-- ff_cold_low_esr_1.0_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.968509e+01, ugf_hz 5.2335e+06, crossings 1, pm_deg 53.8825, gain_10k_db 52.1435, gm_db 11.1485, gm_hz 1.21646e+07
+- ff_cold_low_esr_0.1_iload_0.0001: dc_gain_db 6.900460e+01, ugf_hz 26462.2, crossings 1, pm_deg 62.8142, gain_10k_db 11.4061, gm_db 59.2528, gm_hz 3.52695e+06
+- ff_cold_low_esr_0.1_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.983037e+01, ugf_hz 27405.1, crossings 1, pm_deg 62.6966, gain_10k_db 11.8165, gm_db 59.1845, gm_hz 3.65491e+06
+- ff_cold_low_esr_0.1_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.032797e+01, ugf_hz 27992.7, crossings 1, pm_deg 62.6112, gain_10k_db 12.0704, gm_db 59.1493, gm_hz 3.74951e+06
+- ff_cold_low_esr_0.1_iload_0.001: dc_gain_db 6.913827e+01, ugf_hz 125736, crossings 1, pm_deg 55.2265, gain_10k_db 29.217, gm_db 44.5247, gm_hz 4.71034e+06
+- ff_cold_low_esr_0.1_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.015983e+01, ugf_hz 129649, crossings 1, pm_deg 55.0312, gain_10k_db 29.6819, gm_db 44.44, gm_hz 4.87307e+06
+- ff_cold_low_esr_0.1_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.076002e+01, ugf_hz 131867, crossings 1, pm_deg 55.003, gain_10k_db 29.9481, gm_db 44.405, gm_hz 4.99433e+06
+- ff_cold_low_esr_0.1_iload_0.02: dc_gain_db 6.754635e+01, ugf_hz 692083, crossings 1, pm_deg 56.5877, gain_10k_db 51.0984, gm_db 29.5625, gm_hz 1.03363e+07
+- ff_cold_low_esr_0.1_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.895771e+01, ugf_hz 720848, crossings 1, pm_deg 57.1292, gain_10k_db 51.8618, gm_db 29.3913, gm_hz 1.07204e+07
+- ff_cold_low_esr_0.1_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.972760e+01, ugf_hz 740495, crossings 1, pm_deg 57.6358, gain_10k_db 52.2839, gm_db 29.2717, gm_hz 1.09751e+07
+- ff_cold_low_esr_1.0_iload_0.0001: dc_gain_db 6.900441e+01, ugf_hz 26753.2, crossings 1, pm_deg 71.4196, gain_10k_db 11.422, gm_db 45.3579, gm_hz 4.90148e+06
+- ff_cold_low_esr_1.0_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.983018e+01, ugf_hz 27729.3, crossings 1, pm_deg 71.6094, gain_10k_db 11.8325, gm_db 45.1179, gm_hz 5.0365e+06
+- ff_cold_low_esr_1.0_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.032777e+01, ugf_hz 28338.5, crossings 1, pm_deg 71.7119, gain_10k_db 12.0864, gm_db 44.9592, gm_hz 5.13321e+06
+- ff_cold_low_esr_1.0_iload_0.001: dc_gain_db 6.913824e+01, ugf_hz 161300, crossings 1, pm_deg 93.3963, gain_10k_db 29.2251, gm_db 28.8896, gm_hz 5.975e+06
+- ff_cold_low_esr_1.0_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.015980e+01, ugf_hz 169085, crossings 1, pm_deg 94.2915, gain_10k_db 29.6905, gm_db 28.6892, gm_hz 6.14526e+06
+- ff_cold_low_esr_1.0_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.075999e+01, ugf_hz 173718, crossings 1, pm_deg 94.907, gain_10k_db 29.957, gm_db 28.5625, gm_hz 6.26858e+06
+- ff_cold_low_esr_1.0_iload_0.02: dc_gain_db 6.754635e+01, ugf_hz 4.76076e+06, crossings 1, pm_deg 56.4096, gain_10k_db 50.9877, gm_db 11.5347, gm_hz 1.15009e+07
+- ff_cold_low_esr_1.0_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.895771e+01, ugf_hz 5.03984e+06, crossings 1, pm_deg 54.8447, gain_10k_db 51.7589, gm_db 11.2854, gm_hz 1.18849e+07
+- ff_cold_low_esr_1.0_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.972759e+01, ugf_hz 5.23037e+06, crossings 1, pm_deg 53.8282, gain_10k_db 52.185, gm_db 11.1207, gm_hz 1.21386e+07
 
 ### psr
 
-- ff_cold_low_iload_0.02: psr_10k_db 4.930705e+01, psr_100k_db 3.618552e+01, psr_1m_db 3.212754e+01, gate_ripple_10k_db 4.788140e-01
+- ff_cold_low_iload_0.02: psr_10k_db 4.933119e+01, psr_100k_db 3.619167e+01, psr_1m_db 3.209540e+01, gate_ripple_10k_db 4.788231e-01
 
 ### loop_blocks
 
-- ff_cold_low: ota_gain_db 47.8997, ota_pole_hz 227035, ota_second_hz 4.699e+06, step_low 2.6218, step_high 0.641799, step_start_hz 3216.92, step_end_hz 116691, gate_pole_hz 5.72952e+06, gm_pass_s 0.0199141, g_10k_s 1.81087, g_100k_s 0.858089
+- ff_cold_low: ota_gain_db 47.9443, ota_pole_hz 225631, ota_second_hz 4.68529e+06, step_low 2.6218, step_high 0.641798, step_start_hz 3216.92, step_end_hz 116691, gate_pole_hz 5.72883e+06, gm_pass_s 0.0199141, g_10k_s 1.82005, g_100k_s 0.861802
 
 ## ff_cold_low_rh
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 51.648 | deg | ff_cold_low_rh esr=0.1 iload=0.02 | 51.648 | 84.308 | met on the schematic |
-| Supply rejection at 10 kHz, 20 mA | at least 40 | 47.503 | dB | ff_cold_low_rh iload=0.02 | 47.503 | 47.503 | met on the schematic |
+| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 51.566 | deg | ff_cold_low_rh esr=0.1 iload=0.02 | 51.566 | 84.204 | met on the schematic |
+| Supply rejection at 10 kHz, 20 mA | at least 40 | 47.521 | dB | ff_cold_low_rh iload=0.02 | 47.521 | 47.521 | met on the schematic |
 | Bias current 5 us after a fast or slow VIN ramp, share of its final value | at least 90 | 100 | % | ff_cold_low_rh ramp=1e-05 | 100 | 100 | met on the schematic |
-| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 34.642 | dB | ff_cold_low_rh iload=0.02 | 34.642 | 34.642 | met on the schematic (stretch) |
-| Loop phase margin at -40 C with VIN at 1.8 and 1.98 V, loads of 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 52.168 | deg | ff_cold_low_rh esr=0.1 iload=0.02 temp=-40 vdd=1.8 | 52.168 | 85.756 | met on the schematic |
+| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 34.649 | dB | ff_cold_low_rh iload=0.02 | 34.649 | 34.649 | met on the schematic (stretch) |
+| Loop phase margin at -40 C with VIN at 1.8 and 1.98 V, loads of 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 52.092 | deg | ff_cold_low_rh esr=0.1 iload=0.02 temp=-40 vdd=1.8 | 52.092 | 85.662 | met on the schematic |
 
 ### bias_start
 
@@ -246,7 +246,7 @@ figures only.
 
 ### core_block
 
-- ff_cold_low_rh: gain_db 4.728929e+01, gain_lf 2.314539e+02, pole_hz 1.446297e+05, ugf_hz 1.227534e+07, gain_lf_1p5 2.314539e+02, pole_1p5p_hz 2.482588e+04, icore_ua 1.3317010000e+01, offset_code_0 -8.67143, offset_code_8 -6.05201, offset_code_16 -3.44089, offset_code_24 -0.833912, offset_code_31 1.45773, offset_code_32 1.77265, offset_code_33 2.10275, offset_code_40 4.38311, offset_code_48 7.00126, offset_code_56 9.63135, offset_code_63 11.9568, out_code_0 1.55705, accel_discharge_na_code_0 0.00040061, accel_charge_na_code_0 0, cal_ota_code_0 1.55795, sense_code_0 1.48891E-07, out_code_32 0.470656, accel_discharge_na_code_32 0.000400596, accel_charge_na_code_32 0, cal_ota_code_32 0.512356, sense_code_32 1.58797, out_code_63 0.0294328, accel_discharge_na_code_63 0.000400596, accel_charge_na_code_63 0, cal_ota_code_63 0.0296683, sense_code_63 1.59594, sar_code 31, ota_at_sar_code 0.588589, dis_on_mv 1.022791e+01, chg_on_mv 9.971590e+00, charge_full_ua 38.5196, discharge_full_ua 19.8248, tail_vsd_1v55 2.5314882666e-01
+- ff_cold_low_rh: gain_db 4.733061e+01, gain_lf 2.325575e+02, pole_hz 1.439072e+05, ugf_hz 1.226981e+07, gain_lf_1p5 2.325575e+02, pole_1p5p_hz 2.471014e+04, icore_ua 1.3311000000e+01, offset_code_0 -8.91149, offset_code_8 -6.23258, offset_code_16 -3.56265, offset_code_24 -0.897245, offset_code_31 1.44579, offset_code_32 1.76762, offset_code_33 2.10516, offset_code_40 4.43656, offset_code_48 7.11362, offset_code_56 9.80334, offset_code_63 12.1822, out_code_0 1.55824, accel_discharge_na_code_0 0.00040061, accel_charge_na_code_0 0, cal_ota_code_0 1.55912, sense_code_0 1.48891E-07, out_code_32 0.470007, accel_discharge_na_code_32 0.000400596, accel_charge_na_code_32 0, cal_ota_code_32 0.512787, sense_code_32 1.58777, out_code_63 0.0287113, accel_discharge_na_code_63 19821.3, accel_charge_na_code_63 0, cal_ota_code_63 0.028942, sense_code_63 1.59594, sar_code 31, ota_at_sar_code 0.591065, dis_on_mv 1.031980e+01, chg_on_mv 1.002721e+01, charge_full_ua 40.2289, discharge_full_ua 19.8236, tail_vsd_1v55 2.6644014518e-01
 
 ### buffer_block
 
@@ -258,42 +258,42 @@ figures only.
 
 ### loop
 
-- ff_cold_low_rh_esr_0.1_iload_0.0001: dc_gain_db 6.838028e+01, ugf_hz 22732.2, crossings 1, pm_deg 62.268, gain_10k_db 9.34406, gm_db 57.092, gm_hz 2.17984e+06
-- ff_cold_low_rh_esr_0.1_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.918645e+01, ugf_hz 23494, crossings 1, pm_deg 62.1198, gain_10k_db 9.72593, gm_db 57.1228, gm_hz 2.27057e+06
-- ff_cold_low_rh_esr_0.1_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 6.968278e+01, ugf_hz 23990.3, crossings 1, pm_deg 62.016, gain_10k_db 9.97173, gm_db 57.1664, gm_hz 2.34094e+06
-- ff_cold_low_rh_esr_0.1_iload_0.001: dc_gain_db 6.809741e+01, ugf_hz 103775, crossings 1, pm_deg 52.4297, gain_10k_db 26.9697, gm_db 44.3632, gm_hz 3.35098e+06
-- ff_cold_low_rh_esr_0.1_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 6.909725e+01, ugf_hz 106809, crossings 1, pm_deg 52.3504, gain_10k_db 27.3996, gm_db 44.3245, gm_hz 3.47678e+06
-- ff_cold_low_rh_esr_0.1_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 6.970039e+01, ugf_hz 108658, crossings 1, pm_deg 52.3954, gain_10k_db 27.6589, gm_db 44.3257, gm_hz 3.57502e+06
-- ff_cold_low_rh_esr_0.1_iload_0.02: dc_gain_db 6.692033e+01, ugf_hz 572512, crossings 1, pm_deg 51.6482, gain_10k_db 49.2862, gm_db 30.7453, gm_hz 7.95739e+06
-- ff_cold_low_rh_esr_0.1_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.829094e+01, ugf_hz 595684, crossings 1, pm_deg 52.168, gain_10k_db 49.9894, gm_db 30.607, gm_hz 8.27262e+06
-- ff_cold_low_rh_esr_0.1_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.906177e+01, ugf_hz 612344, crossings 1, pm_deg 52.6348, gain_10k_db 50.3987, gm_db 30.4994, gm_hz 8.48963e+06
-- ff_cold_low_rh_esr_1.0_iload_0.0001: dc_gain_db 6.838008e+01, ugf_hz 22916.8, crossings 1, pm_deg 69.6423, gain_10k_db 9.36001, gm_db 46.5823, gm_hz 3.58213e+06
-- ff_cold_low_rh_esr_1.0_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.918625e+01, ugf_hz 23697.5, crossings 1, pm_deg 69.7396, gain_10k_db 9.74193, gm_db 46.3405, gm_hz 3.68318e+06
-- ff_cold_low_rh_esr_1.0_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 6.968257e+01, ugf_hz 24207.5, crossings 1, pm_deg 69.7949, gain_10k_db 9.98776, gm_db 46.1694, gm_hz 3.75876e+06
-- ff_cold_low_rh_esr_1.0_iload_0.001: dc_gain_db 6.809739e+01, ugf_hz 121721, crossings 1, pm_deg 84.3084, gain_10k_db 26.9777, gm_db 30.3105, gm_hz 4.61278e+06
-- ff_cold_low_rh_esr_1.0_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 6.909722e+01, ugf_hz 126529, crossings 1, pm_deg 85.1372, gain_10k_db 27.4083, gm_db 30.0964, gm_hz 4.74644e+06
-- ff_cold_low_rh_esr_1.0_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 6.970036e+01, ugf_hz 129572, crossings 1, pm_deg 85.7561, gain_10k_db 27.6678, gm_db 29.9654, gm_hz 4.84771e+06
-- ff_cold_low_rh_esr_1.0_iload_0.02: dc_gain_db 6.692033e+01, ugf_hz 3.22943e+06, crossings 1, pm_deg 62.7455, gain_10k_db 49.1755, gm_db 13.4184, gm_hz 9.22384e+06
-- ff_cold_low_rh_esr_1.0_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.829093e+01, ugf_hz 3.42741e+06, crossings 1, pm_deg 61.1973, gain_10k_db 49.8866, gm_db 13.1705, gm_hz 9.53887e+06
-- ff_cold_low_rh_esr_1.0_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.906177e+01, ugf_hz 3.56908e+06, crossings 1, pm_deg 60.1431, gain_10k_db 50.2999, gm_db 12.9944, gm_hz 9.75376e+06
+- ff_cold_low_rh_esr_0.1_iload_0.0001: dc_gain_db 6.842095e+01, ugf_hz 22817.7, crossings 1, pm_deg 62.2404, gain_10k_db 9.38434, gm_db 57.0657, gm_hz 2.17548e+06
+- ff_cold_low_rh_esr_0.1_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.922615e+01, ugf_hz 23580, crossings 1, pm_deg 62.0924, gain_10k_db 9.76524, gm_db 57.0984, gm_hz 2.26643e+06
+- ff_cold_low_rh_esr_0.1_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 6.972209e+01, ugf_hz 24077.3, crossings 1, pm_deg 61.9864, gain_10k_db 10.0107, gm_db 57.1429, gm_hz 2.33686e+06
+- ff_cold_low_rh_esr_0.1_iload_0.001: dc_gain_db 6.813806e+01, ugf_hz 104009, crossings 1, pm_deg 52.2748, gain_10k_db 27.0095, gm_db 44.3424, gm_hz 3.34465e+06
+- ff_cold_low_rh_esr_0.1_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 6.913685e+01, ugf_hz 107040, crossings 1, pm_deg 52.2022, gain_10k_db 27.4385, gm_db 44.3046, gm_hz 3.47073e+06
+- ff_cold_low_rh_esr_0.1_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 6.973960e+01, ugf_hz 108890, crossings 1, pm_deg 52.2513, gain_10k_db 27.6973, gm_db 44.3063, gm_hz 3.56918e+06
+- ff_cold_low_rh_esr_0.1_iload_0.02: dc_gain_db 6.696103e+01, ugf_hz 572518, crossings 1, pm_deg 51.5656, gain_10k_db 49.3257, gm_db 30.7196, gm_hz 7.93794e+06
+- ff_cold_low_rh_esr_0.1_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.833044e+01, ugf_hz 595706, crossings 1, pm_deg 52.0922, gain_10k_db 50.0277, gm_db 30.5807, gm_hz 8.2529e+06
+- ff_cold_low_rh_esr_0.1_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.910083e+01, ugf_hz 612386, crossings 1, pm_deg 52.5624, gain_10k_db 50.4365, gm_db 30.473, gm_hz 8.47018e+06
+- ff_cold_low_rh_esr_1.0_iload_0.0001: dc_gain_db 6.842076e+01, ugf_hz 23004.5, crossings 1, pm_deg 69.6422, gain_10k_db 9.40028, gm_db 46.5666, gm_hz 3.57693e+06
+- ff_cold_low_rh_esr_1.0_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.922594e+01, ugf_hz 23785.9, crossings 1, pm_deg 69.7385, gain_10k_db 9.78124, gm_db 46.3254, gm_hz 3.67821e+06
+- ff_cold_low_rh_esr_1.0_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 6.972188e+01, ugf_hz 24296.9, crossings 1, pm_deg 69.7934, gain_10k_db 10.0267, gm_db 46.1546, gm_hz 3.75391e+06
+- ff_cold_low_rh_esr_1.0_iload_0.001: dc_gain_db 6.813803e+01, ugf_hz 122044, crossings 1, pm_deg 84.2045, gain_10k_db 27.0176, gm_db 30.2974, gm_hz 4.60623e+06
+- ff_cold_low_rh_esr_1.0_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 6.913682e+01, ugf_hz 126855, crossings 1, pm_deg 85.0391, gain_10k_db 27.4471, gm_db 30.0826, gm_hz 4.74007e+06
+- ff_cold_low_rh_esr_1.0_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 6.973957e+01, ugf_hz 129902, crossings 1, pm_deg 85.6616, gain_10k_db 27.7062, gm_db 29.9517, gm_hz 4.84145e+06
+- ff_cold_low_rh_esr_1.0_iload_0.02: dc_gain_db 6.696103e+01, ugf_hz 3.22661e+06, crossings 1, pm_deg 62.6901, gain_10k_db 49.2151, gm_db 13.3927, gm_hz 9.20207e+06
+- ff_cold_low_rh_esr_1.0_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.833044e+01, ugf_hz 3.42486e+06, crossings 1, pm_deg 61.1424, gain_10k_db 49.9249, gm_db 13.144, gm_hz 9.5171e+06
+- ff_cold_low_rh_esr_1.0_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.910083e+01, ugf_hz 3.56672e+06, crossings 1, pm_deg 60.0881, gain_10k_db 50.3377, gm_db 12.9678, gm_hz 9.73194e+06
 
 ### psr
 
-- ff_cold_low_rh_iload_0.02: psr_10k_db 4.750253e+01, psr_100k_db 3.464239e+01, psr_1m_db 3.157049e+01, gate_ripple_10k_db 4.796650e-01
+- ff_cold_low_rh_iload_0.02: psr_10k_db 4.752074e+01, psr_100k_db 3.464881e+01, psr_1m_db 3.155465e+01, gate_ripple_10k_db 4.796746e-01
 
 ### loop_blocks
 
-- ff_cold_low_rh: ota_gain_db 47.2708, ota_pole_hz 159978, ota_second_hz 3.56066e+06, step_low 2.50795, step_high 0.6053, step_start_hz 2418.13, step_end_hz 88302.7, gate_pole_hz 4.70097e+06, gm_pass_s 0.0198522, g_10k_s 1.40511, g_100k_s 0.662251
+- ff_cold_low_rh: ota_gain_db 47.3115, ota_pole_hz 159088, ota_second_hz 3.55045e+06, step_low 2.50795, step_high 0.605299, step_start_hz 2418.13, step_end_hz 88302.6, gate_pole_hz 4.70035e+06, gm_pass_s 0.0198522, g_10k_s 1.41157, g_100k_s 0.664417
 
 ## ss_passives_low
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 51.381 | deg | ss_passives_low esr=1.0 iload=0.02 | 51.381 | 100.82 | met on the schematic |
-| Supply rejection at 10 kHz, 20 mA | at least 40 | 47.729 | dB | ss_passives_low iload=0.02 | 47.729 | 47.729 | met on the schematic |
+| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 51.339 | deg | ss_passives_low esr=1.0 iload=0.02 | 51.339 | 100.75 | met on the schematic |
+| Supply rejection at 10 kHz, 20 mA | at least 40 | 47.763 | dB | ss_passives_low iload=0.02 | 47.763 | 47.763 | met on the schematic |
 | Bias current 5 us after a fast or slow VIN ramp, share of its final value | at least 90 | 100 | % | ss_passives_low ramp=1e-05 | 100 | 100 | met on the schematic |
-| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 36.231 | dB | ss_passives_low iload=0.02 | 36.231 | 36.231 | met on the schematic (stretch) |
-| Loop phase margin at -40 C with VIN at 1.8 and 1.98 V, loads of 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 47.964 | deg | ss_passives_low esr=1.0 iload=0.02 temp=-40 vdd=1.98 | 47.964 | 102.42 | met on the schematic |
+| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 36.241 | dB | ss_passives_low iload=0.02 | 36.241 | 36.241 | met on the schematic (stretch) |
+| Loop phase margin at -40 C with VIN at 1.8 and 1.98 V, loads of 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 47.919 | deg | ss_passives_low esr=1.0 iload=0.02 temp=-40 vdd=1.98 | 47.919 | 102.35 | met on the schematic |
 
 ### bias_start
 
@@ -302,7 +302,7 @@ figures only.
 
 ### core_block
 
-- ss_passives_low: gain_db 4.815925e+01, gain_lf 2.558366e+02, pole_hz 2.305141e+05, ugf_hz 1.038573e+07, gain_lf_1p5 2.558366e+02, pole_1p5p_hz 2.883707e+04, icore_ua 2.4499690000e+01, offset_code_0 -6.72616, offset_code_8 -18.6655, offset_code_16 -2.45102, offset_code_24 -0.316796, offset_code_31 1.55437, offset_code_32 1.81778, offset_code_33 2.08699, offset_code_40 3.95563, offset_code_48 6.09854, offset_code_56 8.24902, offset_code_63 10.1419, out_code_0 1.53761, accel_discharge_na_code_0 0.000400471, accel_charge_na_code_0 0, cal_ota_code_0 1.53871, sense_code_0 8.31941E-08, out_code_32 0.414884, accel_discharge_na_code_32 0.000400457, accel_charge_na_code_32 0, cal_ota_code_32 0.451747, sense_code_32 0.0123745, out_code_63 0.0407776, accel_discharge_na_code_63 14172.4, accel_charge_na_code_63 0, cal_ota_code_63 0.04107, sense_code_63 1.59671, sar_code 32, ota_at_sar_code 0.451747, dis_on_mv 9.078674e+00, chg_on_mv 8.827561e+00, charge_full_ua 32.2556, discharge_full_ua 14.2068, tail_vsd_1v55 1.9787393286e-01
+- ss_passives_low: gain_db 4.819865e+01, gain_lf 2.569995e+02, pole_hz 2.296425e+05, ugf_hz 1.039259e+07, gain_lf_1p5 2.569995e+02, pole_1p5p_hz 2.875068e+04, icore_ua 2.4505130000e+01, offset_code_0 -6.97226, offset_code_8 -4.77199, offset_code_16 -2.576, offset_code_24 -0.381636, offset_code_31 1.54223, offset_code_32 1.81302, offset_code_33 2.08984, offset_code_40 4.01113, offset_code_48 6.21465, offset_code_56 8.4263, offset_code_63 10.3734, out_code_0 1.53945, accel_discharge_na_code_0 0.000400471, accel_charge_na_code_0 0, cal_ota_code_0 1.54053, sense_code_0 8.31941E-08, out_code_32 0.41409, accel_discharge_na_code_32 0.000400457, accel_charge_na_code_32 0, cal_ota_code_32 0.452155, sense_code_32 0.0120685, out_code_63 0.0397887, accel_discharge_na_code_63 0.000400416, accel_charge_na_code_63 0, cal_ota_code_63 0.0400753, sense_code_63 1.59672, sar_code 32, ota_at_sar_code 0.452155, dis_on_mv 9.091372e+00, chg_on_mv 8.800179e+00, charge_full_ua 30.4168, discharge_full_ua 14.1816, tail_vsd_1v55 1.9787841088e-01
 
 ### buffer_block
 
@@ -314,42 +314,42 @@ figures only.
 
 ### loop
 
-- ss_passives_low_esr_0.1_iload_0.0001: dc_gain_db 6.982021e+01, ugf_hz 27112.9, crossings 1, pm_deg 63.0043, gain_10k_db 11.8712, gm_db 58.9851, gm_hz 4.18954e+06
-- ss_passives_low_esr_0.1_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 7.090408e+01, ugf_hz 28685.8, crossings 1, pm_deg 62.8833, gain_10k_db 12.5233, gm_db 58.704, gm_hz 4.2945e+06
-- ss_passives_low_esr_0.1_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.150537e+01, ugf_hz 29532.4, crossings 1, pm_deg 62.8025, gain_10k_db 12.8666, gm_db 58.5988, gm_hz 4.39219e+06
-- ss_passives_low_esr_0.1_iload_0.001: dc_gain_db 7.036176e+01, ugf_hz 133397, crossings 1, pm_deg 59.5869, gain_10k_db 29.7602, gm_db 43.5712, gm_hz 5.24872e+06
-- ss_passives_low_esr_0.1_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.172662e+01, ugf_hz 140587, crossings 1, pm_deg 58.758, gain_10k_db 30.5251, gm_db 43.2906, gm_hz 5.3678e+06
-- ss_passives_low_esr_0.1_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.245362e+01, ugf_hz 144002, crossings 1, pm_deg 58.5681, gain_10k_db 30.8863, gm_db 43.2041, gm_hz 5.48554e+06
-- ss_passives_low_esr_0.1_iload_0.02: dc_gain_db 6.826175e+01, ugf_hz 766853, crossings 1, pm_deg 61.7407, gain_10k_db 50.8786, gm_db 28.6551, gm_hz 1.1123e+07
-- ss_passives_low_esr_0.1_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 7.025483e+01, ugf_hz 807645, crossings 1, pm_deg 61.3629, gain_10k_db 52.1472, gm_db 28.308, gm_hz 1.13829e+07
-- ss_passives_low_esr_0.1_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 7.118751e+01, ugf_hz 833010, crossings 1, pm_deg 61.6894, gain_10k_db 52.6929, gm_db 28.1525, gm_hz 1.16344e+07
-- ss_passives_low_esr_1.0_iload_0.0001: dc_gain_db 6.982001e+01, ugf_hz 27423.9, crossings 1, pm_deg 71.8413, gain_10k_db 11.8872, gm_db 44.137, gm_hz 5.53576e+06
-- ss_passives_low_esr_1.0_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 7.090388e+01, ugf_hz 29056.2, crossings 1, pm_deg 72.2301, gain_10k_db 12.5394, gm_db 43.739, gm_hz 5.64258e+06
-- ss_passives_low_esr_1.0_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.150516e+01, ugf_hz 29936.4, crossings 1, pm_deg 72.4225, gain_10k_db 12.8826, gm_db 43.5408, gm_hz 5.74325e+06
-- ss_passives_low_esr_1.0_iload_0.001: dc_gain_db 7.036173e+01, ugf_hz 181495, crossings 1, pm_deg 100.819, gain_10k_db 29.7691, gm_db 27.559, gm_hz 6.52391e+06
-- ss_passives_low_esr_1.0_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.172659e+01, ugf_hz 197942, crossings 1, pm_deg 101.732, gain_10k_db 30.5346, gm_db 27.1973, gm_hz 6.6467e+06
-- ss_passives_low_esr_1.0_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.245359e+01, ugf_hz 206480, crossings 1, pm_deg 102.424, gain_10k_db 30.8961, gm_db 27.0405, gm_hz 6.76842e+06
-- ss_passives_low_esr_1.0_iload_0.02: dc_gain_db 6.826175e+01, ugf_hz 5.6137e+06, crossings 1, pm_deg 51.3812, gain_10k_db 50.7831, gm_db 10.4574, gm_hz 1.22608e+07
-- ss_passives_low_esr_1.0_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 7.025483e+01, ugf_hz 5.93867e+06, crossings 1, pm_deg 49.1094, gain_10k_db 52.0596, gm_db 10.0567, gm_hz 1.25221e+07
-- ss_passives_low_esr_1.0_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 7.118751e+01, ugf_hz 6.16448e+06, crossings 1, pm_deg 47.9644, gain_10k_db 52.6093, gm_db 9.86122, gm_hz 1.2773e+07
+- ss_passives_low_esr_0.1_iload_0.0001: dc_gain_db 6.985942e+01, ugf_hz 27210.6, crossings 1, pm_deg 63.0035, gain_10k_db 11.9101, gm_db 58.9731, gm_hz 4.18566e+06
+- ss_passives_low_esr_0.1_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 7.094143e+01, ugf_hz 28784.5, crossings 1, pm_deg 62.8787, gain_10k_db 12.5604, gm_db 58.6919, gm_hz 4.29068e+06
+- ss_passives_low_esr_0.1_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.154214e+01, ugf_hz 29632.3, crossings 1, pm_deg 62.7968, gain_10k_db 12.9031, gm_db 58.5873, gm_hz 4.38857e+06
+- ss_passives_low_esr_0.1_iload_0.001: dc_gain_db 7.040123e+01, ugf_hz 133763, crossings 1, pm_deg 59.4543, gain_10k_db 29.7991, gm_db 43.5592, gm_hz 5.2438e+06
+- ss_passives_low_esr_0.1_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.176396e+01, ugf_hz 140935, crossings 1, pm_deg 58.6312, gain_10k_db 30.562, gm_db 43.2781, gm_hz 5.36286e+06
+- ss_passives_low_esr_0.1_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.249033e+01, ugf_hz 144346, crossings 1, pm_deg 58.4452, gain_10k_db 30.9226, gm_db 43.1921, gm_hz 5.48082e+06
+- ss_passives_low_esr_0.1_iload_0.02: dc_gain_db 6.830211e+01, ugf_hz 766993, crossings 1, pm_deg 61.6613, gain_10k_db 50.9182, gm_db 28.6308, gm_hz 1.11058e+07
+- ss_passives_low_esr_0.1_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 7.029228e+01, ugf_hz 807753, crossings 1, pm_deg 61.2947, gain_10k_db 52.1838, gm_db 28.2831, gm_hz 1.13648e+07
+- ss_passives_low_esr_0.1_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 7.122418e+01, ugf_hz 833136, crossings 1, pm_deg 61.6255, gain_10k_db 52.7287, gm_db 28.1274, gm_hz 1.16163e+07
+- ss_passives_low_esr_1.0_iload_0.0001: dc_gain_db 6.985922e+01, ugf_hz 27525.1, crossings 1, pm_deg 71.8723, gain_10k_db 11.9261, gm_db 44.127, gm_hz 5.53156e+06
+- ss_passives_low_esr_1.0_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 7.094123e+01, ugf_hz 29159, crossings 1, pm_deg 72.2574, gain_10k_db 12.5764, gm_db 43.728, gm_hz 5.63825e+06
+- ss_passives_low_esr_1.0_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 7.154193e+01, ugf_hz 30041.1, crossings 1, pm_deg 72.4484, gain_10k_db 12.9191, gm_db 43.5301, gm_hz 5.73915e+06
+- ss_passives_low_esr_1.0_iload_0.001: dc_gain_db 7.040120e+01, ugf_hz 182190, crossings 1, pm_deg 100.748, gain_10k_db 29.8081, gm_db 27.5482, gm_hz 6.51871e+06
+- ss_passives_low_esr_1.0_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 7.176393e+01, ugf_hz 198616, crossings 1, pm_deg 101.658, gain_10k_db 30.5714, gm_db 27.1857, gm_hz 6.64125e+06
+- ss_passives_low_esr_1.0_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 7.249030e+01, ugf_hz 207169, crossings 1, pm_deg 102.35, gain_10k_db 30.9323, gm_db 27.0287, gm_hz 6.76319e+06
+- ss_passives_low_esr_1.0_iload_0.02: dc_gain_db 6.830211e+01, ugf_hz 5.61209e+06, crossings 1, pm_deg 51.3387, gain_10k_db 50.8227, gm_db 10.4305, gm_hz 1.22414e+07
+- ss_passives_low_esr_1.0_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 7.029227e+01, ugf_hz 5.93725e+06, crossings 1, pm_deg 49.0647, gain_10k_db 52.0962, gm_db 10.0302, gm_hz 1.25016e+07
+- ss_passives_low_esr_1.0_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 7.122418e+01, ugf_hz 6.16345e+06, crossings 1, pm_deg 47.9191, gain_10k_db 52.6451, gm_db 9.83408, gm_hz 1.27527e+07
 
 ### psr
 
-- ss_passives_low_iload_0.02: psr_10k_db 4.772872e+01, psr_100k_db 3.623108e+01, psr_1m_db 3.281210e+01, gate_ripple_10k_db 4.237272e-01
+- ss_passives_low_iload_0.02: psr_10k_db 4.776252e+01, psr_100k_db 3.624053e+01, psr_1m_db 3.277777e+01, gate_ripple_10k_db 4.237397e-01
 
 ### loop_blocks
 
-- ss_passives_low: ota_gain_db 47.822, ota_pole_hz 280205, ota_second_hz 5.24987e+06, step_low 2.73364, step_high 0.671316, step_start_hz 3420.39, step_end_hz 115017, gate_pole_hz 6.18406e+06, gm_pass_s 0.0200688, g_10k_s 1.93744, g_100k_s 0.92093
+- ss_passives_low: ota_gain_db 47.8615, ota_pole_hz 278543, ota_second_hz 5.2409e+06, step_low 2.73364, step_high 0.671315, step_start_hz 3420.39, step_end_hz 115017, gate_pole_hz 6.18343e+06, gm_pass_s 0.0200689, g_10k_s 1.94616, g_100k_s 0.924748
 
 ## ff_passives_high
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 55.284 | deg | ff_passives_high esr=0.1 iload=0.02 | 55.284 | 89.448 | met on the schematic |
-| Supply rejection at 10 kHz, 20 mA | at least 40 | 47.579 | dB | ff_passives_high iload=0.02 | 47.579 | 47.579 | met on the schematic |
+| Loop phase margin at 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 55.138 | deg | ff_passives_high esr=0.1 iload=0.02 | 55.138 | 89.401 | met on the schematic |
+| Supply rejection at 10 kHz, 20 mA | at least 40 | 47.597 | dB | ff_passives_high iload=0.02 | 47.597 | 47.597 | met on the schematic |
 | Bias current 5 us after a fast or slow VIN ramp, share of its final value | at least 90 | 100 | % | ff_passives_high ramp=1e-05 | 100 | 100 | met on the schematic |
-| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 35.731 | dB | ff_passives_high iload=0.02 | 35.731 | 35.731 | met on the schematic (stretch) |
-| Loop phase margin at -40 C with VIN at 1.8 and 1.98 V, loads of 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 53.825 | deg | ff_passives_high esr=0.1 iload=0.02 temp=-40 vdd=1.8 | 53.825 | 90.674 | met on the schematic |
+| Supply rejection at 100 kHz, 20 mA, stretch | at least 30 | 35.74 | dB | ff_passives_high iload=0.02 | 35.74 | 35.74 | met on the schematic (stretch) |
+| Loop phase margin at -40 C with VIN at 1.8 and 1.98 V, loads of 0.1, 1 and 20 mA, ESR 0.1 and 1 ohm | at least 45 | 53.749 | deg | ff_passives_high esr=0.1 iload=0.02 temp=-40 vdd=1.8 | 53.749 | 90.585 | met on the schematic |
 
 ### bias_start
 
@@ -358,7 +358,7 @@ figures only.
 
 ### core_block
 
-- ff_passives_high: gain_db 4.795752e+01, gain_lf 2.499632e+02, pole_hz 1.271713e+05, ugf_hz 1.220203e+07, gain_lf_1p5 2.499632e+02, pole_1p5p_hz 2.226780e+04, icore_ua 1.8059320000e+01, offset_code_0 -14.3867, offset_code_8 -11.0064, offset_code_16 -7.6408, offset_code_24 -4.2803, offset_code_31 -1.33204, offset_code_32 -0.930048, offset_code_33 -0.505227, offset_code_40 2.42545, offset_code_48 5.78102, offset_code_56 9.1462, offset_code_63 12.1107, out_code_0 1.92417, accel_discharge_na_code_0 0.00053893, accel_charge_na_code_0 0, cal_ota_code_0 1.92512, sense_code_0 0.00073993, out_code_32 1.13923, accel_discharge_na_code_32 0.000541428, accel_charge_na_code_32 0, cal_ota_code_32 1.30871, sense_code_32 1.97387, out_code_63 0.0567866, accel_discharge_na_code_63 0.000612496, accel_charge_na_code_63 0, cal_ota_code_63 0.0857591, sense_code_63 1.9734, sar_code 30, ota_at_sar_code 1.47117, dis_on_mv 1.395732e+01, chg_on_mv 1.447697e+01, charge_full_ua 96.7678, discharge_full_ua 17.8506, tail_vsd_1v55 5.9246407815e-01
+- ff_passives_high: gain_db 4.802032e+01, gain_lf 2.517769e+02, pole_hz 1.262106e+05, ugf_hz 1.217908e+07, gain_lf_1p5 2.517769e+02, pole_1p5p_hz 2.210961e+04, icore_ua 1.8057550000e+01, offset_code_0 -14.8783, offset_code_8 -11.3704, offset_code_16 -7.87865, offset_code_24 -4.39287, offset_code_31 -1.33501, offset_code_32 -0.917816, offset_code_33 -0.477228, offset_code_40 2.56245, offset_code_48 6.04318, offset_code_56 9.53433, offset_code_63 12.6105, out_code_0 1.92522, accel_discharge_na_code_0 0, accel_charge_na_code_0 96683.7, cal_ota_code_0 1.92746, sense_code_0 0.000738164, out_code_32 1.13776, accel_discharge_na_code_32 0.000541414, accel_charge_na_code_32 0, cal_ota_code_32 1.3102, sense_code_32 1.97374, out_code_63 0.0546451, accel_discharge_na_code_63 0.174455, accel_charge_na_code_63 0, cal_ota_code_63 0.0817901, sense_code_63 1.97327, sar_code 30, ota_at_sar_code 1.47962, dis_on_mv 1.403497e+01, chg_on_mv 1.447855e+01, charge_full_ua 96.7544, discharge_full_ua 17.8506, tail_vsd_1v55 5.9247002120e-01
 
 ### buffer_block
 
@@ -370,29 +370,29 @@ figures only.
 
 ### loop
 
-- ff_passives_high_esr_0.1_iload_0.0001: dc_gain_db 5.955279e+01, ugf_hz 10240.4, crossings 1, pm_deg 75.7248, gain_10k_db 0.234192, gm_db 59.3074, gm_hz 2.11511e+06
-- ff_passives_high_esr_0.1_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.918644e+01, ugf_hz 22624.4, crossings 1, pm_deg 64.3126, gain_10k_db 8.98606, gm_db 54.9736, gm_hz 2.05569e+06
-- ff_passives_high_esr_0.1_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 6.968276e+01, ugf_hz 23098.4, crossings 1, pm_deg 64.1961, gain_10k_db 9.226, gm_db 55.0464, gm_hz 2.12083e+06
-- ff_passives_high_esr_0.1_iload_0.001: dc_gain_db 6.369701e+01, ugf_hz 62139.4, crossings 1, pm_deg 69.4233, gain_10k_db 18.6928, gm_db 44.7697, gm_hz 2.65364e+06
-- ff_passives_high_esr_0.1_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 6.909723e+01, ugf_hz 106868, crossings 1, pm_deg 56.832, gain_10k_db 26.6513, gm_db 42.8983, gm_hz 3.23793e+06
-- ff_passives_high_esr_0.1_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 6.970037e+01, ugf_hz 108758, crossings 1, pm_deg 56.9286, gain_10k_db 26.9031, gm_db 42.9261, gm_hz 3.33287e+06
-- ff_passives_high_esr_0.1_iload_0.02: dc_gain_db 6.482017e+01, ugf_hz 445311, crossings 1, pm_deg 55.2842, gain_10k_db 42.6937, gm_db 32.1599, gm_hz 6.25213e+06
-- ff_passives_high_esr_0.1_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.829092e+01, ugf_hz 653759, crossings 1, pm_deg 53.8252, gain_10k_db 49.2377, gm_db 29.7478, gm_hz 7.91112e+06
-- ff_passives_high_esr_0.1_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.906176e+01, ugf_hz 672698, crossings 1, pm_deg 54.1427, gain_10k_db 49.6367, gm_db 29.6477, gm_hz 8.11931e+06
-- ff_passives_high_esr_1.0_iload_0.0001: dc_gain_db 5.955256e+01, ugf_hz 10258.1, crossings 1, pm_deg 79.0496, gain_10k_db 0.250396, gm_db 48.7027, gm_hz 3.41936e+06
-- ff_passives_high_esr_1.0_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.918624e+01, ugf_hz 22808.6, crossings 1, pm_deg 71.649, gain_10k_db 9.00206, gm_db 45.1784, gm_hz 3.48981e+06
-- ff_passives_high_esr_1.0_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 6.968256e+01, ugf_hz 23294.3, crossings 1, pm_deg 71.687, gain_10k_db 9.24203, gm_db 45.0198, gm_hz 3.56241e+06
-- ff_passives_high_esr_1.0_iload_0.001: dc_gain_db 6.369696e+01, ugf_hz 66371.2, crossings 1, pm_deg 89.4479, gain_10k_db 18.7045, gm_db 32.2631, gm_hz 3.93393e+06
-- ff_passives_high_esr_1.0_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 6.909720e+01, ugf_hz 128261, crossings 1, pm_deg 89.9783, gain_10k_db 26.6599, gm_db 29.1693, gm_hz 4.54185e+06
-- ff_passives_high_esr_1.0_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 6.970034e+01, ugf_hz 131513, crossings 1, pm_deg 90.6741, gain_10k_db 26.912, gm_db 29.0443, gm_hz 4.63972e+06
-- ff_passives_high_esr_1.0_iload_0.02: dc_gain_db 6.482016e+01, ugf_hz 2.09472e+06, crossings 1, pm_deg 73.5187, gain_10k_db 42.6269, gm_db 15.4555, gm_hz 7.53268e+06
-- ff_passives_high_esr_1.0_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.829092e+01, ugf_hz 3.55007e+06, crossings 1, pm_deg 56.3928, gain_10k_db 49.1348, gm_db 12.4197, gm_hz 9.18947e+06
-- ff_passives_high_esr_1.0_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.906176e+01, ugf_hz 3.68921e+06, crossings 1, pm_deg 55.467, gain_10k_db 49.5378, gm_db 12.2444, gm_hz 9.39697e+06
+- ff_passives_high_esr_0.1_iload_0.0001: dc_gain_db 5.961529e+01, ugf_hz 10305.4, crossings 1, pm_deg 75.7269, gain_10k_db 0.296591, gm_db 59.2607, gm_hz 2.10798e+06
+- ff_passives_high_esr_0.1_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.922613e+01, ugf_hz 22708.6, crossings 1, pm_deg 64.2839, gain_10k_db 9.02542, gm_db 54.9482, gm_hz 2.05186e+06
+- ff_passives_high_esr_0.1_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 6.972207e+01, ugf_hz 23183.3, crossings 1, pm_deg 64.1675, gain_10k_db 9.26498, gm_db 55.022, gm_hz 2.11711e+06
+- ff_passives_high_esr_0.1_iload_0.001: dc_gain_db 6.375555e+01, ugf_hz 62457, crossings 1, pm_deg 69.2849, gain_10k_db 18.7511, gm_db 44.7225, gm_hz 2.6441e+06
+- ff_passives_high_esr_0.1_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 6.913684e+01, ugf_hz 107112, crossings 1, pm_deg 56.6865, gain_10k_db 26.6903, gm_db 42.8774, gm_hz 3.23214e+06
+- ff_passives_high_esr_0.1_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 6.973958e+01, ugf_hz 109004, crossings 1, pm_deg 56.7872, gain_10k_db 26.9416, gm_db 42.9058, gm_hz 3.32714e+06
+- ff_passives_high_esr_0.1_iload_0.02: dc_gain_db 6.487405e+01, ugf_hz 445546, crossings 1, pm_deg 55.1381, gain_10k_db 42.7469, gm_db 32.1172, gm_hz 6.22495e+06
+- ff_passives_high_esr_0.1_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.833042e+01, ugf_hz 653761, crossings 1, pm_deg 53.7486, gain_10k_db 49.2761, gm_db 29.7233, gm_hz 7.89273e+06
+- ff_passives_high_esr_0.1_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.910082e+01, ugf_hz 672720, crossings 1, pm_deg 54.0691, gain_10k_db 49.6747, gm_db 29.6231, gm_hz 8.10124e+06
+- ff_passives_high_esr_1.0_iload_0.0001: dc_gain_db 5.961506e+01, ugf_hz 10323.5, crossings 1, pm_deg 79.0728, gain_10k_db 0.312795, gm_db 48.6683, gm_hz 3.41e+06
+- ff_passives_high_esr_1.0_iload_0.0001_temp_-40_vdd_1.8: dc_gain_db 6.922593e+01, ugf_hz 22895, crossings 1, pm_deg 71.6476, gain_10k_db 9.04142, gm_db 45.163, gm_hz 3.48502e+06
+- ff_passives_high_esr_1.0_iload_0.0001_temp_-40_vdd_1.98: dc_gain_db 6.972187e+01, ugf_hz 23381.3, crossings 1, pm_deg 71.6854, gain_10k_db 9.28101, gm_db 45.0042, gm_hz 3.55774e+06
+- ff_passives_high_esr_1.0_iload_0.001: dc_gain_db 6.375550e+01, ugf_hz 66750.5, crossings 1, pm_deg 89.4012, gain_10k_db 18.7627, gm_db 32.2312, gm_hz 3.92292e+06
+- ff_passives_high_esr_1.0_iload_0.001_temp_-40_vdd_1.8: dc_gain_db 6.913681e+01, ugf_hz 128616, crossings 1, pm_deg 89.8853, gain_10k_db 26.6989, gm_db 29.1557, gm_hz 4.53571e+06
+- ff_passives_high_esr_1.0_iload_0.001_temp_-40_vdd_1.98: dc_gain_db 6.973955e+01, ugf_hz 131873, crossings 1, pm_deg 90.5846, gain_10k_db 26.9505, gm_db 29.0309, gm_hz 4.6337e+06
+- ff_passives_high_esr_1.0_iload_0.02: dc_gain_db 6.487405e+01, ugf_hz 2.09277e+06, crossings 1, pm_deg 73.4062, gain_10k_db 42.6801, gm_db 15.4217, gm_hz 7.50497e+06
+- ff_passives_high_esr_1.0_iload_0.02_temp_-40_vdd_1.8: dc_gain_db 6.833042e+01, ugf_hz 3.54734e+06, crossings 1, pm_deg 56.3388, gain_10k_db 49.1732, gm_db 12.3956, gm_hz 9.16945e+06
+- ff_passives_high_esr_1.0_iload_0.02_temp_-40_vdd_1.98: dc_gain_db 6.910082e+01, ugf_hz 3.68662e+06, crossings 1, pm_deg 55.4132, gain_10k_db 49.5758, gm_db 12.2203, gm_hz 9.37694e+06
 
 ### psr
 
-- ff_passives_high_iload_0.02: psr_10k_db 4.757949e+01, psr_100k_db 3.573064e+01, psr_1m_db 3.287027e+01, gate_ripple_10k_db 4.486224e-01
+- ff_passives_high_iload_0.02: psr_10k_db 4.759676e+01, psr_100k_db 3.573960e+01, psr_1m_db 3.283473e+01, gate_ripple_10k_db 4.486280e-01
 
 ### loop_blocks
 
-- ff_passives_high: ota_gain_db 45.2978, ota_pole_hz 206528, ota_second_hz 3.20127e+06, step_low 1.82499, step_high 0.66604, step_start_hz 1544.42, step_end_hz 53657.6, gate_pole_hz 4.03031e+06, gm_pass_s 0.0122573, g_10k_s 0.541352, g_100k_s 0.356001
+- ff_passives_high: ota_gain_db 45.3563, ota_pole_hz 204941, ota_second_hz 3.18459e+06, step_low 1.82499, step_high 0.666041, step_start_hz 1544.42, step_end_hz 53657.6, gate_pole_hz 4.02987e+06, gm_pass_s 0.0122573, g_10k_s 0.544995, g_100k_s 0.357882

@@ -457,6 +457,26 @@ The load-step decks integrated with the trapezoidal rule, and the pin meter coul
 2 ns step after the release edge, which the bench then printed as the discharge device's peak on release. Both
 decks, and the line-step deck, now use gear integration.
 
+## DAC tap wiring on the diode nodes at -40 C
+With the loop bench extended to -40 C at VIN 1.8 and 1.98 V, the margin read 40.97 deg at ss, 1.98 V, 20 mA,
+ESR 1 ohm (loop bench, extracted core). The extracted DAC taps carry 58 to 273 fF of wiring each, and the
+steering switches tied them straight to d1 and d2. Those switches' gates come from VIN, so their resistance falls
+as VIN rises and the taps load the diode nodes harder: at ss and -40 C the OTA's phase at 4 MHz went from -133 to
+-142 deg between VIN 1.6 and 1.98 V. The same core without the tap wiring showed no such shift. Each bit now has
+an NMOS cascode on vbn between its tap and its switch pair (MDK5 to MDK0), which took the shift from 13.5 to
+3 deg, and a 15 kohm resistor (RFF) in series with the divider's feed-forward capacitor trades about 1 deg at
+ESR 0.1 ohm for 4 deg at 1 ohm. Under the cascodes the units carry 3 to 6 % less, so the DAC reference MDB went
+from 2 to 2.1 uA to keep the LSB.
+
+## Charge device fired by a VIN step
+With the tap cascodes on vbn, a 1.6 to 1.98 V step in 1 us moved vbn by about 8 mV, and the taps' wiring pushed
+unequal charge into d1 and d2. The detector's z, which already rose about 100 mV on the step against a threshold
+83 mV away, then crossed it for longer, and line_step at ss_cold read 12.20 mV against 11 mV. A filter on the
+cascode gates met the row but tipped the function bench's marginal operating points at ss_cold into a failed DC
+sweep, and was taken out again. Most of z's rise came through the output conductance of the detector's PMOS
+mirror into its 2 Mohm resistor, so MAP1 and MAP2 went to L 4 um at twice the width. The charge device now stays
+idle through the step (line_step bench, every corner, extracted core).
+
 ## VOUT move between 1 and 20 mA at ff_hot (open)
 The trim bench at ff_hot reads VOUT 3.0 to 4.5 mV lower at 20 mA than at 1 mA over its samples, against the 2 mV
 of the load_move row. On sample 3 (operating points, VIN 1.8 V) the pass gate moves 254 mV between the two loads,
@@ -483,8 +503,8 @@ quarter of it comes from elsewhere.
   crossover back) needs about 0.5 ms after each load change, so the function bench's reading 9 us after its
   step to 1 mA found the OTA output 84 mV short of its level, and the row's reading at tt rose from 1.70 to
   2.76 mV. That form was not finished or run over the trim samples, and was not taken into the design.
-The row stays open in signoff/pending with its figure on the present design: 2.94 mV at ff_hot, the worst of
+The row stays open in signoff/pending with its figure on the present design: 3.01 mV at ff_hot, the worst of
 the trim row's 20 samples a corner (whole CI run of the regulator's configuration on a clean clone, 60 values
-from 1.01 to 2.94 mV over the three corners). The analysis above leaves one route: DC gain below the level
+from 1.03 to 3.01 mV over the three corners). The analysis above leaves one route: DC gain below the level
 shift's step that is fast enough for the function bench's settling, which the plan's DC accuracy section budgets
 at about 2.5 and the built buffer gives at 1.77.

@@ -93,13 +93,14 @@ net has one plain label on its first track, so its extracted name is the schemat
 
 Two moving nets never share an edge, in a channel or among the trunks. The script lists the quiet nets (supplies,
 biases, the DAC's trim lines, the calibration and enable lines) and puts one of them between each pair of
-moving nets. The DAC taps count as moving, because they sit at high impedance under their cascodes. Where a channel runs out of quiet nets, a vss shield track is drawn instead. Before this rule the
-tracks of mid and ota lay side by side over most of the core, and their 19 fF, multiplied by the output stage's
-gain, halved the OTA's second pole in the loop (doc/failures.md, "Wiring on the OTA output").
+moving nets. The DAC taps count as moving, because they sit at high impedance under their cascodes. Where a
+channel runs out of quiet nets, a vss shield track is drawn instead. Before this rule the tracks of mid and ota
+lay side by side over most of the core, and their 19 fF, multiplied by the output stage's gain, halved the OTA's
+second pole in the loop (doc/failures.md, "Wiring on the OTA output").
 
 ## Results
 
-The core is 242.1 um by 293.6 um (make layout), 70,501 um2. The DAC rows and the trunks set the width. Most nets
+The core is 259.2 um by 301.3 um (make layout), 77,470 um2. Shelf 11 and the trunks set the width. Most nets
 of the OTA and the accelerator reach more than one shelf, and the channels of the upper shelves, with their
 shields, take about a third of the height.
 
@@ -109,9 +110,9 @@ present revision, on the extracted layout with capacitance only.
 | Check | Result |
 |---|---|
 | DRC, KLayout deck on one thread and Magic's full rules | no violation |
-| LVS, Magic and netgen | 169 devices and 26 ports match |
-| Area | 70,501 um2 |
-| Wiring capacitance | 4,523 fF |
+| LVS, Magic and netgen | 175 devices and 26 ports match |
+| Area | 77,470 um2 |
+| Wiring capacitance | 4,699 fF |
 
 The load step runs the whole regulator with rr_core extracted and the other blocks as schematics, with the
 estimated wire loads of the top level left in place. It is the `load_step` bench of the same run, and the table
@@ -119,9 +120,9 @@ gives its peak VOUT deviation.
 
 | Corner | ESR 0.1 ohm | ESR 1 ohm |
 |---|---|---|
-| tt | 14.20 mV | 22.45 mV |
-| ss_cold | 14.45 mV | 22.01 mV |
-| ff_hot | 17.27 mV | 22.94 mV |
+| tt | 13.70 mV | 22.37 mV |
+| ss_cold | 14.34 mV | 22.08 mV |
+| ff_hot | 16.64 mV | 22.78 mV |
 
 The limit is 50 mV. The planted fault `tests/faults/short_drain_bar.patch` fails LVS in the same run.
 
