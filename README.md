@@ -43,6 +43,24 @@ Every schematic is drawn by hand except rr_divider, whose regular resistor strin
 xschem/gen_rr_divider.py (with xschem/schematic.py), as its first line says. rr_core alone is drawn as layout:
 doc/rr_core_layout.md describes it, and every bench simulates it from its extraction.
 
+## Pins
+
+| Pin | Type | Function |
+|---|---|---|
+| VIN | supply | input, 1.6 to 1.98 V |
+| VSS | supply | ground |
+| VOUT | output | 1.2 V at 0 to 20 mA, with 1 uF off-chip (ESR 0.1 to 1 ohm) |
+| VREF | input | 0.6 V reference |
+| CLK | input | 2 MHz clock of rr_cal, swinging to VIN |
+| EN | input | asynchronous active-low reset of rr_cal, swinging to VIN |
+| READY | output | high once the search and the soft-start are done |
+
+EN is the calibration logic's reset, and the logic has no power-on reset of its own. EN must be held low until
+VIN is within its range and CLK runs. The search starts when EN rises, and the start-up figure is taken with EN
+rising at the end of the 10 us VIN ramp, as in the function, start-up and restart benches. With EN tied high
+through power-up the flops start in an unknown state and the search is not run from its start, so VOUT is left at
+a code that can miss the function row.
+
 ## Results
 
 Every row is judged by `signoff run signoff/rowan_rail.toml` in CI at tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C)
@@ -56,7 +74,7 @@ use fixed seeds (20 samples a corner for trim and its accelerator rows at 1.8 V,
 | function_tt, function | at most 2 % | 0.44 % | ff_hot (0.41 % at tt) | extracted core | met |
 | load_step | at most 50 mV | 22.78 mV | ff_hot, ESR 1 ohm | extracted core | met |
 | startup | at most 60 us | 55.7 us | ss_cold, 20 mA | extracted core | met |
-| trim (after trim) | at most 6 mV | 2.09 mV | ff_hot, sample 19 | extracted core | met |
+| trim (after trim) | at most 6 mV | 2.09 mV | ff_hot, sample 19, calibrated at the corner where it is read | extracted core | met |
 | trim_raw (before trim) | reported | -31.2 to 18.9 mV | 60 samples | extracted core | reported |
 | stability | at least 45 deg | 53.5 deg | ss_cold, 20 mA, ESR 1 ohm | extracted core | met |
 | psr | at least 40 dB | 46.4 dB | ss_cold | extracted core | met |
@@ -74,7 +92,7 @@ use fixed seeds (20 samples a corner for trim and its accelerator rows at 1.8 V,
 | stability_trimmed (project) | at least 45 deg | 50.3 deg | tt, 5 mA, sample 5 | extracted core | met |
 | startup_peak (project) | at most 150 mA | 99.6 mA | ff_hot, 20 mA | extracted core | met |
 | startup_overshoot (project) | within 12 mV | 4.4 mV | ff_hot, zero load | extracted core | met |
-| restart (project) | at most 60 us | 0 us | VOUT stays within 1 % | extracted core | met |
+| restart (project) | at most 60 us | 0 us | EN low for 1 us at zero load, VOUT stays within 1 % | extracted core | met |
 | line_step (project) | at most 11 mV | 6.97 mV | ff_hot | extracted core | met |
 | en_low (project) | at most 60 uA | 45.1 uA | ff_hot | extracted core | met |
 | accel_on_min, accel_on_max (project, 1.8 V, own VIN, 1.55 V) | 8 to 15 mV | 9.03 to 13.33 mV | ss_cold and ff_hot | extracted core | met |
@@ -85,7 +103,11 @@ use fixed seeds (20 samples a corner for trim and its accelerator rows at 1.8 V,
 signoff/rr_core.toml passes in the same run: DRC, LVS, extraction and its load step with the extracted core at
 every corner and both ESR ends (22.78 mV worst, ff_hot, 1 ohm).
 
-The trim row is taken after trim and trim_raw before it. Every open item is listed, with its figure and reason,
+The trim row is taken after trim and trim_raw before it. Each sample's calibration runs at the corner and VIN
+where the row is read, and the code is then held. The 6 mV figure is therefore not held when temperature or VIN
+moves after calibration, and only a restart through EN finds the code again. While EN is low and during the search
+that follows, the pass device is off and VOUT is held only by the output capacitor. The restart row is met at
+zero load, but under load a restart is a new start-up. Every open item is listed, with its figure and reason,
 in signoff/pending. doc/design_review.rst keeps the review findings and the runs that cover them, with the loop's
 poles by corner and load and the crossings, and doc/failures.md the design failures met so far.
 
