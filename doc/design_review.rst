@@ -90,11 +90,12 @@ First review
      - Isolation brings the OTA output's time constant down. Ten settle cycles before the MSB and three cycles
        a bit. Two cycles a bit left a one-LSB residual unresolved from a rail at ss_cold with mismatch (design
        failures).
-     - function bench prints the co-simulated code beside the code that the deck finds from operating points on
-       a second instance (project row function_code, at most 1 LSB): equal at every corner, 30, 32 and 30 at tt, ss_cold and ff_hot (CI run). It also prints the
-       kit inverter's trip point (0.798 V at tt) and the OTA output at the end of the search (0.894 V) beside
-       its regulating level at 1 mA (0.852 V). function_mismatch_code on the samples with the largest raw
-       offset of each sign: equal on both samples at every corner (20 and 52 at tt, 18 and 62 at ss_cold, 22 and 45 at ff_hot) (CI run).
+     - function bench prints the co-simulated code beside the code that the deck finds from operating points on a
+       second instance (project row function_code, at most 1 LSB): equal at every corner, 30, 32 and 30 at tt,
+       ss_cold and ff_hot (CI run). It also prints the kit inverter's trip point (0.798 V at tt) and the OTA output
+       at the end of the search (0.894 V) beside its regulating level at 1 mA (0.852 V). function_mismatch_code on
+       the samples with the largest raw offset of each sign: equal on both samples at every corner (20 and 52 at tt,
+       18 and 62 at ss_cold, 22 and 45 at ff_hot) (CI run).
    * - DR-9
      - Trim range. A 24 mV span called four sigma is two sigma each side, and the MSB unit's DNL is near
        0.4 LSB.
@@ -267,15 +268,14 @@ present revision.
      - Stability at ESR 0.1 ohm: 10.5 degrees at tt, 20 mA, and under 45 degrees at 1 and 20 mA at every
        corner. The OTA pole inside the loop sat at 45 kHz and G was 17 to 27 S above 300 kHz.
      - serious
-     - Follower of 250 um with a 1:3 load-proportional pull-up, the level shift steered by the OTA output with
-       four fifths of its current through a 4 kHz filter, OTA output mirrors at B = 2, and a 3.1 pF
-       feed-forward capacitor in series with 15 kohm across the divider's top. No capacitor on the OTA. The
-       plan's window is met in part: the gate pole is 24.4 to 31.1 MHz at 20 mA, G above 100 kHz is 5.9 to
-       9.1 S at 20 mA (under 7 S at ff_hot), the OTA pole inside the loop is 162 to 220 kHz at 20 mA against a
-       crossover of 488 to 700 kHz, and the shift's step ends at 69 to 106 kHz (table below). The margin comes from the ESR and
-       feed-forward zeros, which the stability bench sees at every locked point. Three attempts at the window
-       itself are in the design failures (follower gate charge, OTA bandwidth against the 1 ohm crossover,
-       level-shift step).
+     - Follower of 250 um with a 1:3 load-proportional pull-up, the level shift steered by the OTA output with four
+       fifths of its current through a 4 kHz filter, OTA output mirrors at B = 2, and a 3.1 pF feed-forward capacitor
+       in series with 15 kohm across the divider's top. No capacitor on the OTA. The plan's window is met in part:
+       the gate pole is 24.4 to 31.1 MHz at 20 mA, G above 100 kHz is 5.9 to 9.1 S at 20 mA (under 7 S at ff_hot),
+       the OTA pole inside the loop is 162 to 220 kHz at 20 mA against a crossover of 488 to 700 kHz, and the shift's
+       step ends at 69 to 106 kHz (table below). The margin comes from the ESR and feed-forward zeros, which the
+       stability bench sees at every locked point. Three attempts at the window itself are in the design failures
+       (follower gate charge, OTA bandwidth against the 1 ohm crossover, level-shift step).
      - stability bench, every corner and locked point: 53.5 deg worst (ss_cold, 20 mA, 1 ohm) with a gain
        margin of 11.5 dB or more (CI run). The table below at 0.1 to 20 mA, 51.7 deg worst (tt, 5 mA, 0.1 ohm).
        stability_trimmed (project row, 5 samples a corner, 5 and 20 mA, 0.1 ohm): 50.3 deg worst (tt, 5 mA,
@@ -298,10 +298,10 @@ present revision.
      - serious
      - A linear ramp from vrefh over 1 Mohm into 3.8 pF, parked just below the follower's conduction and
        kicked 60 to 80 mV lower at release, so ref waits about 3 us while the loop closes at VOUT = 0.
-     - startup bench, every corner, 0 and 20 mA: rows startup_peak, startup and startup_overshoot. In the CI
-       run the peak VIN current after release is at most 99.6 mA (ff_hot, 20 mA), start-up takes at most 55.7 us (ss_cold, 20 mA) and
-       the overshoot is at most 4.4 mV (ff_hot, zero load). restart row (EN low for 1 us at zero load): VOUT stays within
-       1 % through the restart at every corner (CI run).
+     - startup bench, every corner, 0 and 20 mA: rows startup_peak, startup and startup_overshoot. In the CI run the
+       peak VIN current after release is at most 99.6 mA (ff_hot, 20 mA), start-up takes at most 55.7 us
+       (ss_cold, 20 mA) and the overshoot is at most 4.4 mV (ff_hot, zero load). restart row (EN low for 1 us at
+       zero load): VOUT stays within 1 % through the restart at every corner (CI run).
    * - BR-4
      - Slow tail after release, its node not named.
      - moderate
@@ -330,7 +330,7 @@ present revision.
      - serious
      - The level shift's step doubles G at 10 kHz against G above 100 kHz (G at 10 kHz 11.7 to 17.6 S at 20 mA).
      - psr bench at every corner: 49.8 dB at tt, 46.4 dB at ss_cold and 49.9 dB at ff_hot (CI run). Crossings:
-       46.7 dB or more.
+       47.5 dB or more.
    * - RR-4
      - Fixed accelerator thresholds leave no window at ff_hot.
      - serious
@@ -596,10 +596,11 @@ used in the benches and before the output mirrors went to B = 2.
      - ff, -40 C, VIN 1.6 V lies inside the ranges, and the crossings did not visit it: 46.2 deg at 5 mA
        nominal, 39.3 deg with mismatch; with res high and cap low 44.0 deg nominal.
      - moderate
-     - As LR-1. Two crossings added: ff_cold_low (ff, -40 C, 1.6 V, res and cap low) and ff_cold_low_rh (res
-       high, cap low). With mismatch at ff_cold_low_rh, 5 mA, 5 samples meet 45 deg with nothing to spare. There
-       the bias follows the resistor corner (units near 0.79 uA against 1.12 uA at tt), and the OTA pole (159 kHz at 1 mA) lies under the
-       crossover (259 to 269 kHz at 5 mA), so the pole must rise in rr_core. Listed in signoff/pending.
+     - As LR-1. Two crossings added: ff_cold_low (ff, -40 C, 1.6 V, res and cap low) and ff_cold_low_rh (res high,
+       cap low). With mismatch at ff_cold_low_rh, 5 mA, 5 samples meet 45 deg with nothing to spare. There the bias
+       follows the resistor corner (units near 0.79 uA against 1.12 uA at tt), and the OTA pole (159 kHz at 1 mA)
+       lies under the crossover (259 to 269 kHz at 5 mA), so the pole must rise in rr_core. Listed in
+       signoff/pending.
      - crossings (below), without mismatch: 55.2 and 51.6 deg worst. loop_trim with 5 samples at the two
        corners (``signoff sim tb/crossings.toml loop_trim --corner ff_cold_low,ff_cold_low_rh`` on the present
        circuit): ff_cold_low 48.9 to 55.1 deg at 5 mA and 55.5 to 60.2 deg at 20 mA; ff_cold_low_rh 45.0 to
